@@ -41,6 +41,7 @@ rsel1 sel1_s sel1 1k
 rsel2 sel2_s sel2 1k
 rsel3 sel3_s sel3 1k
 
+.include $ROOT/cells/ctia_channel.spice
 xdut vdda vddd 0 vref iin out_r out_s bias_en rst samp_r samp_s track_ref sel1 sel2 sel3 clamp ctia_channel
 cadc_r out_r 0 5p
 cadc_s out_s 0 5p

@@ -41,7 +41,24 @@ rsel1 sel1_s sel1 1k
 rsel2 sel2_s sel2 1k
 rsel3 sel3_s sel3 1k
 
-xdut vdda vddd 0 vref iin out_r out_s bias_en rst samp_r samp_s track_ref sel1 sel2 sel3 clamp ctia_channel
+* CHANNEL WITH THE LOOP PROBE
+* The blocks are wired as in ctia_channel, with the probe in this copy of the wire from the ota output to the bank.
+* Both probe elements are zero at DC and take turns carrying the AC injection of Tian's method.
+xls_en vdda vddd 0 bias_en enable enableb ctia_ls
+xls_rst vdda vddd 0 rst rst_a rst_ab ctia_ls
+xls_sel1 vdda vddd 0 sel1 sel1_a sel1_ab ctia_ls
+xls_sel2 vdda vddd 0 sel2 sel2_a sel2_ab ctia_ls
+xls_sel3 vdda vddd 0 sel3 sel3_a sel3_ab ctia_ls
+xbias vdda vddd 0 bias_en ib_ota ib_out ib_sf_r ib_sf_s ctia_bias
+xota vdda 0 vref iin vo ib_ota ib_out enable enableb ctia_ota
+xbank vdda 0 iin fb vref rst_a rst_ab sel1_a sel1_ab sel2_a sel2_ab sel3_a sel3_ab ctia_bank
+xcds vdda vddd 0 vo vref hold_r hold_s samp_r samp_s track_ref clamp ctia_cds
+xsf_r vdda vddd 0 hold_r out_r ib_sf_r clamp ctia_sf
+xsf_s vdda vddd 0 hold_s out_s ib_sf_s clamp ctia_sf
+cw_iin iin 0 30f
+cw_vo vo 0 50f
+vloop vo fb dc 0 ac 0
+iloop 0 fb dc 0 ac 0
 cadc_r out_r 0 5p
 cadc_s out_s 0 5p
 
@@ -50,7 +67,7 @@ cadc_s out_s 0 5p
 * over below 0.1 Hz, far under the loop's band. servo_on = 0 frees vo while the reset is closed.
 vtarget target 0 0.75
 vservo servo_on 0 1
-bserr serr 0 v = v(target) - v(xdut.vo)
+bserr serr 0 v = v(target) - v(vo)
 gsint 0 sint serr 0 0.03
 csint sint 0 1
 rsint sint 0 1e9
@@ -76,20 +93,20 @@ foreach range 2 4 6 8
     let target_v = $level / 1000
     alter vtarget dc = target_v
     op
-    let level_v = v(xdut.vo)
+    let level_v = v(vo)
     set level_now = "$&level_v"
     set target_now = "$&target_v"
-    alter @v.xdut.vloop[acmag] = 1
-    alter @i.xdut.iloop[acmag] = 0
+    alter @vloop[acmag] = 1
+    alter @iloop[acmag] = 0
     ac dec 20 10 1g
-    let lv = real(v(xdut.fb)) * 0 + $level_now
-    let tv = real(v(xdut.fb)) * 0 + $target_now
-    wrdata loop_{$range}p_{$level}_v.txt v(xdut.fb) lv tv
-    alter @v.xdut.vloop[acmag] = 0
-    alter @i.xdut.iloop[acmag] = 1
+    let lv = real(v(fb)) * 0 + $level_now
+    let tv = real(v(fb)) * 0 + $target_now
+    wrdata loop_{$range}p_{$level}_v.txt v(fb) lv tv
+    alter @vloop[acmag] = 0
+    alter @iloop[acmag] = 1
     ac dec 20 10 1g
-    wrdata loop_{$range}p_{$level}_i.txt v.xdut.vloop#branch
-    alter @i.xdut.iloop[acmag] = 0
+    wrdata loop_{$range}p_{$level}_i.txt vloop#branch
+    alter @iloop[acmag] = 0
   end
 end
 
@@ -101,16 +118,16 @@ alter vrst_on dc = 1
 alter vservo dc = 0
 alter vtarget dc = 0.75
 op
-let level_v = v(xdut.vo)
+let level_v = v(vo)
 set level_now = "$&level_v"
-alter @v.xdut.vloop[acmag] = 1
+alter @vloop[acmag] = 1
 ac dec 20 10 1g
-let lv = real(v(xdut.fb)) * 0 + $level_now
-let tv = real(v(xdut.fb)) * 0 + $level_now
-wrdata loop_reset_v.txt v(xdut.fb) lv tv
-alter @v.xdut.vloop[acmag] = 0
-alter @i.xdut.iloop[acmag] = 1
+let lv = real(v(fb)) * 0 + $level_now
+let tv = real(v(fb)) * 0 + $level_now
+wrdata loop_reset_v.txt v(fb) lv tv
+alter @vloop[acmag] = 0
+alter @iloop[acmag] = 1
 ac dec 20 10 1g
-wrdata loop_reset_i.txt v.xdut.vloop#branch
+wrdata loop_reset_i.txt vloop#branch
 .endc
 .end

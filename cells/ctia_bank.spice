@@ -1,10 +1,4 @@
-.subckt ctia_bank vdda vddd vss sum fb vref rst sel1 sel2 sel3
-
-* CONTROL ENTRY
-Xls_rst vdda vddd vss rst rst_a rst_ab ctia_ls
-Xls_sel1 vdda vddd vss sel1 sel1_a sel1_ab ctia_ls
-Xls_sel2 vdda vddd vss sel2 sel2_a sel2_ab ctia_ls
-Xls_sel3 vdda vddd vss sel3 sel3_a sel3_ab ctia_ls
+.subckt ctia_bank vdda vss sum fb vref rst rstb sel1 sel1b sel2 sel2b sel3 sel3b
 
 * U1 ALWAYS IN THE LOOP
 * each unit is four 0.5 pF sub-units, as in the 4 by 4 common-centroid array
@@ -14,16 +8,18 @@ XC1c sum fb sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 XC1d sum fb sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 
 * U2 TO U4 SWITCHED ON BOTH PLATES
-XU2 vdda vss sum fb vref sel1_a sel1_ab ctia_bank_unit
-XU3 vdda vss sum fb vref sel2_a sel2_ab ctia_bank_unit
-XU4 vdda vss sum fb vref sel3_a sel3_ab ctia_bank_unit
+XU2 vdda vss sum fb vref sel1 sel1b ctia_bank_unit
+XU3 vdda vss sum fb vref sel2 sel2b ctia_bank_unit
+XU4 vdda vss sum fb vref sel3 sel3b ctia_bank_unit
 
 * RESET ACROSS THE BANK
-XMrn sum rst_a fb vss sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 nf=1    ; conducts alone at 0.75 V, slow_cold
-XMrp sum rst_ab fb vdda sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1    ; the kit's shortest lvt pmos
+* The pmos is svt because an lvt one at vdda stops being off once fb comes within about 0.25 V of vdda at 125 C,
+* and then leaks fb into sum near the top of the swing.
+XMrn sum rst fb vss sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 nf=1    ; conducts alone at 0.75 V, slow_cold
+XMrp sum rstb fb vdda sky130_fd_pr__pfet_01v8 W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1    ; svt, off up to vdda at 125 C
 * The dummy has both ends on sum and the opposite phases, so it takes back about half the reset switch's channel charge.
-XMdn sum rst_ab sum vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1    ; half size
-XMdp sum rst_a sum vdda sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+XMdn sum rstb sum vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1    ; half size
+XMdp sum rst sum vdda sky130_fd_pr__pfet_01v8 W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 
 * WIRE ESTIMATES
 Cw_sum sum vss 40f     ; summing-node routing in the bank
@@ -39,9 +35,11 @@ XCd top bot sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 
 * TOP PLATE TO SUM
 XMtn sum sel top vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1    ; under 5 kOhm at 0.75 V, slow_cold
-XMtp sum selb top vdda sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+XMtp sum selb top vdda sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1    ; both ends sit at vref when off
 
 * BOTTOM PLATE TO FB
+* An lvt pmos leaks from fb near the top of the swing while the unit is parked. That current goes from the ota output
+* to vref through the park switch and never reaches sum, so the faster device stays.
 XMbn fb sel bot vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1     ; fb swings 0.75 to 1.43 V
 XMbp fb selb bot vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1    ; carries the top of the swing
 

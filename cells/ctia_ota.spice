@@ -1,7 +1,4 @@
-.subckt ctia_ota vdda vddd vss inp inn out ib_ota ib_out bias_en
-
-* ENABLE
-Xshift vdda vddd vss bias_en enable enable_b ctia_ls
+.subckt ctia_ota vdda vss inp inn out ib_ota ib_out enable enableb
 
 * BIAS DIODES
 XMdiode_tail ib_ota ib_ota vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 m=1    ; tail unit at 1 uA
@@ -32,8 +29,8 @@ XRnull first comp vss sky130_fd_pr__res_high_po w=1 l=8.2    ; 3 kOhm puts the z
 XCmiller comp out sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 m=4    ; 4 pF for a 4 MHz GBW
 
 * POWER-DOWN CLAMPS
-XMoff_tail ib_ota enable_b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1
-XMoff_load ib_out enable_b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1
+XMoff_tail ib_ota enableb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1
+XMoff_load ib_out enableb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1
 XMoff_driver first enable vdda vdda sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1
 
 * WIRE ESTIMATES
