@@ -17,7 +17,7 @@ iph iin vref pwl(0 12n 125u 12n 125.1u 48n)
 
 .control
 set num_threads=1
-save v(pd) v(out_r) v(out_s) v(xdut.hold_r) v(xdut.hold_s) v(rst) v(samp_r) v(samp_s) v(eor) v(xdut.vo)
+save v(pd) v(iin) v(vdda) v(out_r) v(out_s) v(xdut.hold_r) v(xdut.hold_s) v(rst) v(samp_r) v(samp_s) v(eor) v(xdut.vo)
 tran 20n 272u 0 50n
 
 * EDGES
@@ -41,6 +41,15 @@ meas tran hold_r_v find v(xdut.hold_r) at=$&t_valid
 meas tran vo_reset find v(xdut.vo) at=$&t_reset_sample
 meas tran vo_signal find v(xdut.vo) at=$&t_signal_sample
 
+* POWER-DOWN AND WAKE-UP, 12 NA
+* From the operating point in power-down to the reset sample, neither vo nor the summing node may leave the supply
+* range, where their junctions would inject into the substrate.
+meas tran vo_min min v(xdut.vo) from=0 to=$&t_reset_sample
+meas tran vo_max max v(xdut.vo) from=0 to=$&t_reset_sample
+meas tran sum_min min v(iin) from=0 to=$&t_reset_sample
+meas tran sum_max max v(iin) from=0 to=$&t_reset_sample
+meas tran vdda_v find v(vdda) at=$&t_reset_sample
+
 * SECOND READ, CDS OFF, 8 PF
 let t_valid2 = t_eor2 + 20u
 meas tran out_s2_v find v(out_s) at=$&t_valid2
@@ -54,6 +63,15 @@ let reset_sample_us = 1e6 * (t_reset_sample - t_release)
 let gap_us = 1e6 * (t_rst_rise - t_signal_sample)
 let eor_us = 1e6 * t_eor
 let cds_off_8p_v = out_s2_v - out_r2_v
+let park_low_v = vo_min
+if sum_min < vo_min
+  let park_low_v = sum_min
+end
+let park_over_v = vo_max - vdda_v
+if sum_max > vo_max
+  let park_over_v = sum_max - vdda_v
+end
+print park_low_v park_over_v vo_min vo_max sum_min sum_max
 print cds_fs_v droop_uv follower_gain window_us reset_sample_us gap_us eor_us cds_off_8p_v
 .endc
 .end

@@ -16,11 +16,13 @@ vrange1 range1_s 0 pwl(0 0 8u 0 8.002u {vddd} 125u {vddd} 125.002u 0)
 vrange0 range0_s 0 pwl(0 0 8u 0 8.002u {vddd} 125u {vddd} 125.002u 0)
 
 * PHOTOCURRENT
-iph iin vref 12n
+* Ten times full scale through power-down and the start of the wake count, then 12 nA from 10 us before the reset
+* sample, while the reset is still closed.
+iph iin vref pwl(0 120n 7u 120n 7.1u 12n)
 
 .control
 set num_threads=1
-save v(pd) v(out_r) v(out_s) v(samp_r) v(eor)
+save v(pd) v(iin) v(vdda) v(xdut.vo) v(out_r) v(out_s) v(samp_r) v(eor)
 tran 20n 266u 0 50n
 
 meas tran t_release when v(pd)=0.8 fall=1
@@ -34,10 +36,26 @@ meas tran out_r1 find v(out_r) at=$&t_valid1
 meas tran out_s2 find v(out_s) at=$&t_valid2
 meas tran out_r2 find v(out_r) at=$&t_valid2
 
+* POWER-DOWN AND WAKE-UP, 120 NA
+meas tran vo_min min v(xdut.vo) from=0 to=$&t_reset_sample
+meas tran vo_max max v(xdut.vo) from=0 to=$&t_reset_sample
+meas tran sum_min min v(iin) from=0 to=$&t_reset_sample
+meas tran sum_max max v(iin) from=0 to=$&t_reset_sample
+meas tran vdda_v find v(vdda) at=$&t_reset_sample
+let park_low_v = vo_min
+if sum_min < vo_min
+  let park_low_v = sum_min
+end
+let park_over_v = vo_max - vdda_v
+if sum_max > vo_max
+  let park_over_v = sum_max - vdda_v
+end
+
 let first_read_v = out_s1 - out_r1
 let steady_read_v = out_s2 - out_r2
 let reset_sample_us = 1e6 * (t_reset_sample - t_release)
 let first_read_err_pct = 100 * abs(first_read_v - steady_read_v) / 0.6
 print reset_sample_us first_read_err_pct first_read_v steady_read_v
+print park_low_v park_over_v vo_min vo_max sum_min sum_max
 .endc
 .end

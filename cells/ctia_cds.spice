@@ -6,23 +6,30 @@ Xls_ss vdda vddd vss samp_s samp_s_a samp_s_ab ctia_ls
 Xls_tr vdda vddd vss track_ref track_a track_ab ctia_ls
 Xls_cl vdda vddd vss clamp clamp_a clamp_ab ctia_ls
 
+* Both hold nodes carry the same devices (nmos sample gate, track switch, clamp), so that their junction and channel
+* leakage at 125 C drains them alike and cancels in out_s - out_r over the conversion window.
+
 * SIGNAL SAMPLE
-XMsn vo samp_s_a hold_s vss sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 nf=1    ; Ron*Csh under 100 ns from 0.75 to 1.43 V at slow_cold
-* The pmos is svt, so that it stays off with hold_s near vdda and vo back at the reset level after eor.
-XMsp vo samp_s_ab hold_s vdda sky130_fd_pr__pfet_01v8 W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1   ; carries the top of the swing
+* The gate is bootstrapped to vo plus about vdda, because between 0.9 and 1.2 V at slow_cold the nmos is held off by
+* body effect and an svt pmos is not yet on, while an lvt pmos leaks hold_s into vo after eor at 125 C.
+Xboot vdda vss vo boost samp_s_a samp_s_ab ctia_boot
+XMsn vo boost band_s vss sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 nf=1    ; about 1 kOhm at every level, Vgs near vdda
+XRbs band_s hold_s vss sky130_fd_pr__res_high_po w=0.35 l=26    ; 25 kOhm, with Csh a 1.6 MHz band at the sample
+XMsd vref vss hold_s vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1   ; never on, matches the track switch on hold_r
 XCs1 hold_s vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47    ; 2 pF unit, bottom plate on vss
 XCs2 hold_s vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 
 * RESET SAMPLE
-* NMOS only, so a vo held near the rail in overload cannot leak into hold_r through a pmos.
-XMrn vo samp_r_a hold_r vss sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 nf=1    ; samples near 0.75 V only
-XMtn vref track_a hold_r vss sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 nf=1   ; tracks vref with CDS off
+* NMOS only, because it samples near 0.75 V, and a vo held near the rail in overload cannot leak into hold_r.
+XMrn vo samp_r_a band_r vss sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 nf=1    ; as XMsn
+XRbr band_r hold_r vss sky130_fd_pr__res_high_po w=0.35 l=26    ; as XRbs
+XMtn vref track_a hold_r vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1   ; tracks vref with CDS off, small against leakage
 XCr1 hold_r vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 XCr2 hold_r vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 
 * CLAMPS
-XMcs hold_s clamp_a vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1   ; slow is fine, long against leakage
-XMcr hold_r clamp_a vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1
+XMcs hold_s clamp_a vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1   ; slow is fine, long against leakage
+XMcr hold_r clamp_a vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1
 
 * PARK
 * vo is held at vref while the clamp is high, so that in power-down the photocurrent flows into vref through the closed
@@ -34,3 +41,24 @@ Cw_vo vo vss 100f       ; vo run from the ota to both hold switches
 Cw_hs hold_s vss 30f
 Cw_hr hold_r vss 30f
 .ends ctia_cds
+
+* gate bootstrap of one sample switch: while on is high, gate sits at in plus the charge of Cb, about 0.85 vdda
+.subckt ctia_boot vdda vss in gate on onb
+
+* BOOT CAPACITOR
+XCb top bot sky130_fd_pr__cap_mim_m3_1 w=7 l=7    ; 100 fF against about 15 fF on gate and top
+XMchg vdda gate top top sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1    ; recharges Cb to vdda while off, its well on the highest node
+XMbot bot onb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1
+
+* ON: CB BETWEEN IN AND GATE
+XMin bot gate in vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1
+XMtop gate steer top top sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1
+XMst_on steer on bot vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1    ; starts the boost
+XMst_hold steer gate bot vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1    ; keeps steer at in, so Mtop sees vdda at most
+XMst_off steer gate top top sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1    ; weak, lets Mst_on win
+
+* OFF: GATE TO GROUND
+* The cascode keeps the pull-down's drain under vdda while the gate is boosted.
+XMcas gate vdda casc vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1
+XMoff casc onb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1
+.ends ctia_boot

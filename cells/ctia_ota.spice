@@ -8,8 +8,8 @@ XMdiode_load ib_out ib_out vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.
 XMtail tail ib_ota vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 m=9    ; nine units give 8.6 uA, the low drain voltage costs one, Vdsat 0.09 V
 XMinn mirror inn tail vss sky130_fd_pr__nfet_01v8_lvt W=50 L=2 ad=7.25 as=8.7 pd=52.9 ps=63.48 nf=5    ; 100 um2 against 1/f noise, weak inversion for 100 uS
 XMinp first inp tail vss sky130_fd_pr__nfet_01v8_lvt W=50 L=2 ad=7.25 as=8.7 pd=52.9 ps=63.48 nf=5
-XMload_diode mirror mirror vdda vdda sky130_fd_pr__pfet_01v8 W=8 L=1 ad=1.16 as=1.39 pd=8.58 ps=10.87 nf=2    ; strong inversion keeps its noise below the pair's
-XMload first mirror vdda vdda sky130_fd_pr__pfet_01v8 W=8 L=1 ad=1.16 as=1.39 pd=8.58 ps=10.87 nf=2
+XMload_diode mirror mirror vdda vdda sky130_fd_pr__pfet_01v8 W=16 L=4 ad=2.32 as=2.78 pd=16.58 ps=18.87 nf=2    ; 64 um2 against the 1/f that CDS off keeps, low gm against the pair's
+XMload first mirror vdda vdda sky130_fd_pr__pfet_01v8 W=16 L=4 ad=2.32 as=2.78 pd=16.58 ps=18.87 nf=2
 
 * SECOND STAGE
 XMdriver out first vdda vdda sky130_fd_pr__pfet_01v8 W=160 L=0.5 ad=23.2 as=24.65 pd=169.28 ps=179.86 nf=32    ; Vdsat 0.08 V keeps the gain at 1.43 V on 1.62 V, gm 0.8 mS

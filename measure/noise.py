@@ -1,4 +1,5 @@
 import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -6,56 +7,142 @@ from measure.table import MeasureError, read_table
 
 RANGES = (2, 4, 6, 8)
 LEVEL_TOLERANCE = 0.010  # the servo must hold vo within 10 mV of its target
+TOTAL_TOLERANCE = 0.01  # the device shares must add up to ngspice's total within 1% in power
+
+# PATHS BY DEVICE NAME
+# Each follower, its sink and its own bias mirror output are converted at the same instant as the other output and
+# are independent of it. The rest of the bias is common to both followers and cancels in out_s - out_r. The detector
+# is a current into the summing node, integrated on Cint from reset release. Every other device is upstream of the
+# holds.
+FOLLOWER_S = (".xsf_s.", ".xbias.xmsfs.")
+FOLLOWER_R = (".xsf_r.", ".xbias.xmsfr.")
+BIAS = (".xbias.",)
+DETECTOR = ("onoise_rdet",)
 
 
-def cds_weight(freq, window):
-    """Power transfer of the difference of two samples taken a window apart."""
-    return 4.0 * np.sin(np.pi * np.asarray(freq) * window) ** 2
+def window_weight(f_low, f_high, window):
+    """Integral over [f_low, f_high] of 4 sin^2(pi f T), the power transfer of two samples a window T apart."""
+    f_low, f_high = np.asarray(f_low, dtype=float), np.asarray(f_high, dtype=float)
+    return 2.0 * (f_high - f_low) - (np.sin(2 * np.pi * f_high * window)
+                                     - np.sin(2 * np.pi * f_low * window)) / (np.pi * window)
 
 
-def integrate(freq, density, weight=1.0):
-    """Integrated power of an output noise density in V/sqrt(Hz), in V^2."""
+def integrate(freq, density, window=None):
+    """Integrated power of an output noise density in V/sqrt(Hz), in V^2.
+
+    With a window the density is weighted by the difference of two samples that far apart. The weight is integrated
+    exactly over each interval, because it oscillates faster than a log grid samples it above 1/T.
+    """
     freq = np.asarray(freq, dtype=float)
     if freq.size < 2 or np.any(np.diff(freq) <= 0):
         raise MeasureError("noise frequencies must rise strictly")
-    power = np.asarray(density, dtype=float) ** 2 * weight
-    return float(np.sum(0.5 * (power[1:] + power[:-1]) * np.diff(freq)))
+    power = np.asarray(density, dtype=float) ** 2
+    mean = 0.5 * (power[1:] + power[:-1])
+    if window is None:
+        return float(np.sum(mean * np.diff(freq)))
+    return float(np.sum(mean * window_weight(freq[:-1], freq[1:], window)))
 
 
-def cds_on(freq, density, window):
-    """Both samples taken from the open-reset spectrum, a window apart."""
-    return np.sqrt(integrate(freq, density, cds_weight(freq, window)))
+def is_path(name, patterns):
+    return any(pattern in name or name.startswith(pattern) for pattern in patterns)
 
 
-def cds_off(freq, density, window, frozen_freq, frozen_density):
-    """Reset noise frozen at release, plus the open-reset noise over the window to the signal sample."""
-    return np.sqrt(integrate(frozen_freq, frozen_density) + integrate(freq, density, cds_weight(freq, window)))
+class Breakdown:
+    """One .noise run: the frequency, every device's share of the output density, the total and the dc level."""
+
+    def __init__(self, path):
+        names, rows = read_table(path)
+        data = np.asarray(rows)
+        columns = {}
+        for index, name in enumerate(names):
+            columns.setdefault(name, data[:, index])
+        for needed in ("frequency", "onoise_spectrum", "level", "target"):
+            if needed not in columns:
+                raise MeasureError(f"{path}: no {needed} column")
+        self.path = path
+        self.freq = columns["frequency"]
+        self.total = columns["onoise_spectrum"]
+        self.level, target = columns["level"][0], columns["target"][0]
+        if abs(self.level - target) > LEVEL_TOLERANCE:
+            raise MeasureError(f"{path}: vo at {self.level:.4f} V, target {target:.4f} V: the servo did not hold it")
+        shares = [name for name in columns if name.startswith("onoise") and name != "onoise_spectrum"]
+        # A generator's share is named after its device with a suffix, so only names that extend no other are devices.
+        self.devices = {name: columns[name] for name in shares
+                        if not any(name.startswith(other + ".") or name.startswith(other + "_")
+                                   for other in shares if other != name)}
+        if self.devices:
+            summed = np.sum([density ** 2 for density in self.devices.values()], axis=0)
+            error = np.max(np.abs(summed - self.total ** 2) / np.maximum(self.total ** 2, 1e-300))
+            if error > TOTAL_TOLERANCE:
+                raise MeasureError(f"{path}: device shares differ from the total by {100 * error:.1f}% in power")
+
+    def density(self, keep):
+        """Combined density of the devices that keep() accepts."""
+        chosen = [density ** 2 for name, density in self.devices.items() if keep(name)]
+        if not chosen:
+            return np.zeros_like(self.freq)
+        return np.sqrt(np.sum(chosen, axis=0))
 
 
-def read_spectrum(path):
-    """frequency, density, and the dc level with its target, repeated on every row."""
-    names, rows = read_table(path, columns=4)
-    data = np.asarray(rows)
-    level, target = data[0, 2], data[0, 3]
-    if abs(level - target) > LEVEL_TOLERANCE:
-        raise MeasureError(f"{path}: vo at {level:.4f} V, target {target:.4f} V: the servo did not hold it")
-    return data[:, 0], data[:, 1], level
+def estimate(open_run, ref_run, reset_run, window):
+    """Both CDS modes, path by path, as V^2 of out_s - out_r.
+
+    open_run is out_s with the reset open, ref_run out_r in the same state with hold_r tracking vref, and reset_run the
+    charge that reset release freezes on the summing node (total only).
+    """
+    if not open_run.devices or not ref_run.devices:
+        raise MeasureError("the open-reset runs carry no device shares")
+    follower = lambda patterns: (lambda name: is_path(name, patterns))
+    common = lambda name: is_path(name, BIAS) and not is_path(name, FOLLOWER_S + FOLLOWER_R)
+    upstream = lambda name: not (is_path(name, FOLLOWER_S + FOLLOWER_R) or common(name))
+    detector = lambda name: upstream(name) and is_path(name, DETECTOR)
+    amplifier = lambda name: upstream(name) and not is_path(name, DETECTOR)
+
+    freq = open_run.freq
+    paths = {
+        "upstream_on": integrate(freq, open_run.density(upstream), window),
+        "detector_off": integrate(freq, open_run.density(detector), window),
+        "amplifier_off": integrate(freq, open_run.density(amplifier)),
+        "frozen_off": integrate(reset_run.freq, reset_run.total),
+        "follower_s": integrate(freq, open_run.density(follower(FOLLOWER_S))),
+        "follower_r": integrate(ref_run.freq, ref_run.density(follower(FOLLOWER_R))),
+        "reference_off": integrate(ref_run.freq, ref_run.density(lambda name: not common(name))),
+        "common": integrate(freq, open_run.density(common)),
+    }
+    paths["cds_on"] = paths["upstream_on"] + paths["follower_s"] + paths["follower_r"]
+    paths["cds_off"] = (paths["frozen_off"] + paths["detector_off"] + paths["amplifier_off"] + paths["follower_s"]
+                        + paths["reference_off"])
+    return paths
+
+
+def leaders(run, window, count):
+    """The devices with the largest share of out_s in the CDS-on estimate, for design work."""
+    shares = {}
+    for name, density in run.devices.items():
+        if is_path(name, FOLLOWER_S):
+            shares[name] = integrate(run.freq, density)
+        elif not is_path(name, BIAS + FOLLOWER_R):
+            shares[name] = integrate(run.freq, density, window)
+    return sorted(shares.items(), key=lambda item: -item[1])[:count]
 
 
 def main(argv):
-    if len(argv) != 3:
-        raise SystemExit("usage: python3 -m measure.noise FOLDER WINDOW_S")
-    folder, window = argv[1], float(argv[2])
+    if len(argv) not in (3, 4) or (len(argv) == 4 and argv[3] != "--devices"):
+        raise SystemExit("usage: python3 -m measure.noise FOLDER WINDOW_S [--devices]")
+    folder, window = Path(argv[1]), float(argv[2])
     for capacitance in RANGES:
-        freq, density, level = read_spectrum(f"{folder}/noise_open_{capacitance}p.txt")
-        frozen_freq, frozen_density, _ = read_spectrum(f"{folder}/noise_reset_{capacitance}p.txt")
-        on = cds_on(freq, density, window)
-        off = cds_off(freq, density, window, frozen_freq, frozen_density)
-        print(f"cds_on_{capacitance}p_uv = {on * 1e6:.3f}")
-        print(f"cds_off_{capacitance}p_uv = {off * 1e6:.3f}")
-        print(f"level_{capacitance}p_v = {level:.4f}")
+        open_run = Breakdown(folder / f"noise_open_{capacitance}p.txt")
+        ref_run = Breakdown(folder / f"noise_ref_{capacitance}p.txt")
+        reset_run = Breakdown(folder / f"noise_reset_{capacitance}p.txt")
+        paths = estimate(open_run, ref_run, reset_run, window)
+        for name, power in paths.items():
+            print(f"{name}_{capacitance}p_uv = {np.sqrt(power) * 1e6:.3f}")
+        print(f"level_{capacitance}p_v = {open_run.level:.4f}")
         if capacitance == 2:
-            print(f"cds_uvrms = {on * 1e6:.3f}")
+            print(f"cds_uvrms = {np.sqrt(paths['cds_on']) * 1e6:.3f}")
+            if len(argv) == 4:
+                for name, power in leaders(open_run, window, 15):
+                    print(f"# {np.sqrt(power) * 1e6:8.2f} uV  {name}", file=sys.stderr)
 
 
 if __name__ == "__main__":
