@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/ctia.toml
 
-.PHONY: all read test plots supply-pair clean
+.PHONY: all read test plots supply-pair crossings clean
 all: rtl
 
 include rtl/rtl.mk
@@ -25,6 +25,10 @@ plots: rtl
 # Power-down with vddd at its lowest and vdda at its highest, at ff and 125 C.
 supply-pair: rtl
 	$(SIGNOFF) sim $(CONFIG) powerdown --corner fast_hot --at vddd=1.62
+
+# Read and powerdown with vdda and vddd at opposite ends, at slow_cold and fast_hot_low, into doc/crossings.rst.
+crossings: rtl
+	$(PYTHON) doc/crossings.py
 
 clean:
 	rm -rf build

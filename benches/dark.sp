@@ -18,6 +18,8 @@ iph iin vref 0
 
 .control
 set num_threads=1
+* Gear, because trapezoidal steps leave a charge error on the bootstrapped sample gate.
+option method=gear
 save v(out_r) v(out_s) v(eor)
 tran 20n 108u 0 50n
 

@@ -31,6 +31,8 @@ cadc_r out_r 0 5p
 
 .control
 set num_threads=1
+* Gear, because trapezoidal steps leave a charge error on the bootstrapped sample gate.
+option method=gear
 save v(hold_s) v(vo) v(samp_s)
 let settle_worst = 0
 let pedestal_low = 1

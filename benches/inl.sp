@@ -18,6 +18,8 @@ iph iin vref pwl(0 0 142u 0n 142.1u 2n 272u 2n 272.1u 4n 402u 4n 402.1u 6n 532u 
 
 .control
 set num_threads=1
+* Gear, because trapezoidal steps leave a charge error on the bootstrapped sample gate.
+option method=gear
 save v(out_r) v(out_s) v(eor)
 tran 20n 922u 0 50n
 

@@ -18,6 +18,8 @@ iph iin vref 24n
 
 .control
 set num_threads=1
+* Gear, because trapezoidal steps leave a charge error on the bootstrapped sample gate.
+option method=gear
 save v(out_r) v(out_s) v(eor) v(xdut.vo) v(xdut.hold_r)
 tran 50n 1066u 0 100n
 

@@ -20,6 +20,8 @@ iph iin vref pwl(0 0 66u 0 66.1u 48n 117u 48n 117.1u 0 168u 0 168.1u 192n)
 
 .control
 set num_threads=1
+* Gear, because trapezoidal steps leave a charge error on the bootstrapped sample gate.
+option method=gear
 save v(out_r) v(out_s) v(eor)
 tran 20n 220u 0 50n
 

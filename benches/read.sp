@@ -17,6 +17,8 @@ iph iin vref pwl(0 12n 125u 12n 125.1u 48n)
 
 .control
 set num_threads=1
+* Gear, because trapezoidal steps leave a charge error on the bootstrapped sample gate.
+option method=gear
 save v(pd) v(iin) v(vdda) v(out_r) v(out_s) v(xdut.hold_r) v(xdut.hold_s) v(rst) v(samp_r) v(samp_s) v(eor) v(xdut.vo)
 tran 20n 272u 0 50n
 

@@ -22,6 +22,8 @@ iph iin vref pwl(0 120n 7u 120n 7.1u 12n)
 
 .control
 set num_threads=1
+* Gear, because trapezoidal steps leave a charge error on the bootstrapped sample gate.
+option method=gear
 save v(pd) v(iin) v(vdda) v(xdut.vo) v(out_r) v(out_s) v(samp_r) v(eor)
 tran 20n 266u 0 50n
 

@@ -34,7 +34,7 @@ XMoff_load ib_out enableb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 a
 XMoff_driver first enable vdda vdda sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1
 
 * WIRE ESTIMATES
-Cwire_inn inn vss 10f    ; wire estimate
-Cwire_first first vss 20f    ; wire estimate
-Cwire_out out vss 80f    ; wire estimate with the Miller bottom plate
+Cw_inn inn vss 10f
+Cw_first first vss 20f
+Cw_out out vss 80f      ; with the Miller bottom plate
 .ends ctia_ota

@@ -1,37 +1,66 @@
 import numpy as np
 import pytest
 
-from measure.noise import cds_off, cds_on, cds_weight, integrate, main
+from measure.noise import Breakdown, estimate, integrate, main, window_weight
 from measure.table import MeasureError
 
-FREQ = np.logspace(0, 9, 9001)
+FREQ = np.logspace(0, 9, 1801)
 WINDOW = 100e-6
 
+UPSTREAM = "onoise.m.xdut.xota.xminp.msky130_fd_pr__nfet_01v8_lvt"
+DETECTOR = "onoise_rdet"
+FOLLOWER_S = "onoise.m.xdut.xsf_s.xmf.msky130_fd_pr__nfet_01v8_lvt"
+MIRROR_S = "onoise.m.xdut.xbias.xmsfs.msky130_fd_pr__pfet_01v8"
+FOLLOWER_R = "onoise.m.xdut.xsf_r.xmf.msky130_fd_pr__nfet_01v8_lvt"
+TRACK = "onoise.m.xdut.xcds.xmtn.msky130_fd_pr__nfet_01v8_lvt"
+COMMON = "onoise.m.xdut.xbias.xmn1.msky130_fd_pr__nfet_01v8"
 
-def test_white_noise_counts_twice():
-    # a flat density below 1 MHz, far above 1/window: each sample carries S*B, the difference twice that
-    density = np.where(FREQ < 1e6, 1e-7, 0.0)
-    assert cds_on(FREQ, density, WINDOW) ** 2 == pytest.approx(2 * 1e-14 * 1e6, rel=0.02)
+
+def white(level, corner):
+    return np.where(FREQ < corner, level, 0.0)
+
+
+def write_run(path, devices, level=0.76, target=0.76, generators=True, total=None):
+    """A wrdata file as the noise testbench writes it, with each device's generators beside its share."""
+    columns = {"frequency": FREQ, "inoise_spectrum": FREQ * 0}
+    for name, density in devices.items():
+        columns[name] = density
+        if generators:
+            columns[name + ".id"] = density / np.sqrt(2)
+            columns[name + ".1overf"] = density / np.sqrt(2)
+    columns["onoise_spectrum"] = total if total is not None else np.sqrt(
+        sum(density ** 2 for density in devices.values()))
+    columns["level"] = FREQ * 0 + level
+    columns["target"] = FREQ * 0 + target
+    names = ["frequency"] + list(columns)
+    rows = np.column_stack([FREQ] + list(columns.values()))
+    path.write_text(" ".join(names) + "\n" + "".join(" ".join(f"{v:.9e}" for v in row) + "\n" for row in rows))
+    return path
+
+
+def test_window_weight_integrates_exactly():
+    top = 12345.6
+    expected = 2 * top - np.sin(2 * np.pi * top * WINDOW) / (np.pi * WINDOW)
+    assert window_weight(0.0, top, WINDOW) == pytest.approx(expected, rel=1e-12)
+    assert window_weight(0.0, 1.0 / WINDOW, WINDOW) == pytest.approx(2.0 / WINDOW, rel=1e-12)
+
+
+def test_white_noise_counts_twice_with_two_samples():
+    density = white(1e-7, 1e6)
+    assert integrate(FREQ, density, WINDOW) == pytest.approx(2 * 1e-14 * 1e6, rel=0.01)
+    assert integrate(FREQ, density) == pytest.approx(1e-14 * 1e6, rel=0.01)
 
 
 def test_integrated_current_noise_grows_with_the_window():
     # vo = (1/C) * integral of white current noise gives a/f^2, whose increment over T has 2 pi^2 a T
     a = 1e-12
-    density = np.sqrt(a) / FREQ
     for window in (50e-6, 100e-6):
-        assert cds_on(FREQ, density, window) ** 2 == pytest.approx(2 * np.pi ** 2 * a * window, rel=0.02)
+        assert integrate(FREQ, np.sqrt(a) / FREQ, window) == pytest.approx(2 * np.pi ** 2 * a * window, rel=0.02)
 
 
-def test_weight_cancels_slow_noise():
-    assert cds_weight([1.0], WINDOW)[0] < 1e-6
-    assert cds_weight([0.5 / WINDOW], WINDOW)[0] == pytest.approx(4.0)
-
-
-def test_cds_off_adds_the_frozen_reset_noise():
-    density = np.where(FREQ < 1e6, 1e-7, 0.0)
-    frozen = np.where(FREQ < 1e5, 2e-7, 0.0)
-    expected = 2 * 1e-14 * 1e6 + 4e-14 * 1e5
-    assert cds_off(FREQ, density, WINDOW, FREQ, frozen) ** 2 == pytest.approx(expected, rel=0.02)
+def test_two_samples_cancel_slow_noise():
+    slow = np.sqrt(1e-10 / FREQ) * (FREQ < 10.0)
+    assert integrate(FREQ, slow, WINDOW) < 1e-4 * integrate(FREQ, slow)
 
 
 def test_unsorted_frequencies_fail():
@@ -39,35 +68,73 @@ def test_unsorted_frequencies_fail():
         integrate([1.0, 3.0, 2.0], [1.0, 1.0, 1.0])
 
 
-def write_spectrum(path, density, level, target):
-    path.write_text("frequency onoise level target\n" + "".join(
-        f"{f:.6e} {d:.6e} {level:.6f} {target:.6f}\n" for f, d in zip(FREQ[::100], density[::100])))
+def paths_of(tmp_path):
+    amplifier, detector = white(1e-7, 1e6), np.sqrt(1e-12) / FREQ
+    follower_s, follower_r, track = white(3e-8, 1e6), white(2e-8, 1e6), white(1e-8, 1e6)
+    mirror, common, frozen = white(1e-8, 1e5), white(5e-8, 1e6), white(2e-7, 1e5)
+    open_run = Breakdown(write_run(tmp_path / "open.txt", {
+        UPSTREAM: amplifier, DETECTOR: detector, FOLLOWER_S: follower_s, MIRROR_S: mirror, COMMON: common}))
+    ref_run = Breakdown(write_run(tmp_path / "ref.txt", {FOLLOWER_R: follower_r, TRACK: track, COMMON: common}))
+    reset_run = Breakdown(write_run(tmp_path / "reset.txt", {}, total=frozen, generators=False))
+    return estimate(open_run, ref_run, reset_run, WINDOW)
 
 
-def test_main_prints_every_range_in_both_modes(tmp_path, capsys):
-    for capacitance in (2, 4, 6, 8):
-        white = np.where(FREQ < 1e6, 1e-7 * 2 / capacitance, 0.0)
-        write_spectrum(tmp_path / f"noise_open_{capacitance}p.txt", white, 1.05, 1.05)
-        write_spectrum(tmp_path / f"noise_reset_{capacitance}p.txt", white, 0.75, 0.75)
-    main(["noise", str(tmp_path), "100e-6"])
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert float(printed["cds_on_2p_uv"]) > float(printed["cds_on_8p_uv"])
-    assert float(printed["cds_off_4p_uv"]) > float(printed["cds_on_4p_uv"])
-    assert printed["cds_uvrms"] == printed["cds_on_2p_uv"]
+def test_each_path_takes_its_own_weighting(tmp_path):
+    paths = paths_of(tmp_path)
+    detector = 2 * np.pi ** 2 * 1e-12 * WINDOW
+    followers = (9e-16 + 1e-16 * 0.1) * 1e6 + 4e-16 * 1e6
+    assert paths["upstream_on"] == pytest.approx(2 * 1e-8 + detector, rel=0.02)
+    assert paths["cds_on"] == pytest.approx(2 * 1e-8 + detector + followers, rel=0.02)
+    off = 4e-14 * 1e5 + detector + 1e-8 + (9e-16 + 1e-17) * 1e6 + (4e-16 + 1e-16) * 1e6
+    assert paths["cds_off"] == pytest.approx(off, rel=0.02)
+    assert paths["common"] == pytest.approx(25e-16 * 1e6, rel=0.01)
+
+
+def test_common_bias_noise_cancels(tmp_path):
+    paths = paths_of(tmp_path)
+    without = paths["cds_on"]
+    assert paths["common"] > 0
+    assert without == pytest.approx(paths["upstream_on"] + paths["follower_s"] + paths["follower_r"])
+
+
+def test_shares_that_miss_the_total_fail(tmp_path):
+    path = write_run(tmp_path / "open.txt", {UPSTREAM: white(1e-7, 1e6)}, total=white(2e-7, 1e6))
+    with pytest.raises(MeasureError, match="differ from the total"):
+        Breakdown(path)
 
 
 def test_level_off_target_fails(tmp_path):
-    white = np.where(FREQ < 1e6, 1e-7, 0.0)
-    for capacitance in (2, 4, 6, 8):
-        write_spectrum(tmp_path / f"noise_open_{capacitance}p.txt", white, 1.07, 1.05)
-        write_spectrum(tmp_path / f"noise_reset_{capacitance}p.txt", white, 0.75, 0.75)
     with pytest.raises(MeasureError, match="servo"):
-        main(["noise", str(tmp_path), "100e-6"])
+        Breakdown(write_run(tmp_path / "open.txt", {UPSTREAM: white(1e-7, 1e6)}, level=1.07, target=1.05))
 
 
-def test_missing_or_garbled_spectrum_fails(tmp_path):
+def write_folder(folder, scale):
+    for capacitance in (2, 4, 6, 8):
+        amplifier = white(scale * 1e-7 * 2 / capacitance, 1e6)
+        write_run(folder / f"noise_open_{capacitance}p.txt", {UPSTREAM: amplifier, FOLLOWER_S: white(3e-8, 1e6)})
+        write_run(folder / f"noise_ref_{capacitance}p.txt", {FOLLOWER_R: white(3e-8, 1e6)})
+        write_run(folder / f"noise_reset_{capacitance}p.txt", {}, total=white(1e-7, 1e5), generators=False)
+
+
+def test_main_prints_every_range_in_both_modes(tmp_path, capsys):
+    write_folder(tmp_path, 1.0)
+    main(["noise", str(tmp_path), "100e-6"])
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    for capacitance in (2, 4, 6, 8):
+        assert f"cds_on_{capacitance}p_uv" in printed and f"cds_off_{capacitance}p_uv" in printed
+    assert float(printed["cds_on_2p_uv"]) > float(printed["cds_on_8p_uv"])
+    assert printed["cds_uvrms"] == printed["cds_on_2p_uv"]
+    assert float(printed["cds_on_2p_uv"]) == pytest.approx(np.sqrt(2 * 1e-14 * 1e6 + 2 * 9e-16 * 1e6) * 1e6, rel=0.02)
+
+
+def test_missing_or_garbled_run_fails(tmp_path):
     with pytest.raises(MeasureError):
         main(["noise", str(tmp_path), "100e-6"])
-    (tmp_path / "noise_open_2p.txt").write_text("frequency onoise level target\n1 x 0.75 0.75\n")
+    write_folder(tmp_path, 1.0)
+    (tmp_path / "noise_ref_4p.txt").write_text("frequency onoise_spectrum level target\n1 x 0.76 0.76\n")
+    with pytest.raises(MeasureError):
+        main(["noise", str(tmp_path), "100e-6"])
+    write_folder(tmp_path, 1.0)
+    (tmp_path / "noise_reset_8p.txt").unlink()
     with pytest.raises(MeasureError):
         main(["noise", str(tmp_path), "100e-6"])

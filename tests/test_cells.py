@@ -1,0 +1,59 @@
+from pathlib import Path
+
+import pytest
+
+CELLS = Path(__file__).resolve().parent.parent / "cells"
+
+# Estimated parasitics are the only lumped elements allowed in a cell: wire loads (Cw_) and the follower's well
+# junction (Cpw). Every device is an instance of a kit device or of another cell.
+ESTIMATES = ("cw_", "cpw")
+
+
+def elements(text):
+    """Element names of a SPICE text, with continuation lines and comments left out."""
+    for line in text.splitlines():
+        line = line.split(";")[0].strip()
+        if not line or line[0] in "*+.":
+            continue
+        yield line.split()[0]
+
+
+def ideal_elements(text):
+    found = []
+    for name in elements(text):
+        lowered = name.lower()
+        if lowered.startswith("x"):
+            continue
+        if lowered.startswith(ESTIMATES):
+            continue
+        found.append(name)
+    return found
+
+
+@pytest.mark.parametrize("path", sorted(CELLS.glob("*.spice")), ids=lambda path: path.name)
+def test_cell_holds_no_source_or_ideal_element(path):
+    assert ideal_elements(path.read_text()) == []
+
+
+def test_cells_are_there():
+    assert len(list(CELLS.glob("*.spice"))) >= 6
+
+
+@pytest.mark.parametrize("line", [
+    "Vloop vo fb dc 0 ac 0",
+    "Iloop vss fb dc 0 ac 0",
+    "Eamp out 0 inp inn 1e5",
+    "Bsrc out 0 v = v(in)",
+    "R1 a b 10k",
+    "C1 a b 1p",
+    "S1 a b c d swmodel",
+    "Mn d g s b nmos W=1 L=1",
+])
+def test_source_and_ideal_elements_are_found(line):
+    text = f".subckt cell a b\nXM1 a b vss vss sky130_fd_pr__nfet_01v8 W=1 L=1\n{line}\n.ends cell\n"
+    assert ideal_elements(text) == [line.split()[0]]
+
+
+def test_estimates_and_comments_pass():
+    text = ".subckt cell a b\n* Vnot a source\nCw_a a vss 10f   ; wire\nCpw a vdda 80f\n+ continued\n.ends cell\n"
+    assert ideal_elements(text) == []
