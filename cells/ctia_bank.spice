@@ -20,10 +20,6 @@ XMrp sum rstb fb vdda sky130_fd_pr__pfet_01v8 W=2 L=0.35 ad=0.58 as=0.58 pd=4.58
 * The dummy has both ends on sum and the opposite phases, so it takes back about half the reset switch's channel charge.
 XMdn sum rstb sum vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1    ; half size
 XMdp sum rst sum vdda sky130_fd_pr__pfet_01v8 W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
-
-* WIRE ESTIMATES
-Cw_sum sum vss 40f     ; summing-node routing in the bank
-Cw_fb fb vss 150f      ; bottom-plate routing and the 4 by 4 array's met3 to substrate
 .ends ctia_bank
 
 * one switched 2 pF unit, parked at vref on both plates when deselected
@@ -46,8 +42,4 @@ XMbp fb selb bot vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 ad=1.16 as=1.16 pd=
 * PARK AT VREF
 XMpt top selb vref vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1   ; only holds a settled node
 XMpb bot selb vref vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1
-
-* WIRE ESTIMATES
-Cw_top top vss 10f
-Cw_bot bot vss 40f      ; bottom plate met3 to substrate
 .ends ctia_bank_unit
