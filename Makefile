@@ -1,9 +1,11 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/ctia.toml
+# The layout scripts need KLayout's klayout.db module, which the design machines' $PYTHON_EXE has.
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all read test plots supply-pair clean
-all: rtl
+.PHONY: all read test plots supply-pair layout layout-devices clean
+all: rtl layout
 
 include rtl/rtl.mk
 
@@ -11,10 +13,21 @@ include rtl/rtl.mk
 read: rtl
 	$(SIGNOFF) sim $(CONFIG) read --corner tt
 
+# LAYOUT
+layout:
+	$(LAYOUT_PYTHON) layout/ctia_core.py build/layout
+
+# DRC and LVS of one of each device that the layout script draws
+layout-devices:
+	$(LAYOUT_PYTHON) tests/layout/devices.py build/layout
+	$(SIGNOFF) run tests/layout/devices.toml --only drc,lvs
+
 # TESTS, AS CI RUNS THEM
-test: rtl
+test: rtl layout
 	$(PYTHON) -m pytest -q tests
 	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run signoff/ctia_core.toml
+	$(MAKE) layout-devices
 	@echo "signoff/pending:"; cat signoff/pending
 
 # DATASHEET PLOTS
