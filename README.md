@@ -76,7 +76,31 @@ The plots in doc/ are made by `make plots` from fresh schematic runs at tt: one 
 density at 125 C (doc/noise_tt_125c.png) and the loop gain (doc/loop_tt.png).
 
 What is not built yet stands in [signoff/pending](signoff/pending): the real-number model, the sequencer bench, the
-sequencer's flow, the drawn core and three of the four planted faults.
+sequencer's flow, the drawn amplifier and three of the four planted faults.
+
+## Drawn bank
+
+The feedback bank is drawn by layout/ctia_core.py, a klayout.db script with its own transistor, tap, MIM and
+res_high_po functions, and signed off on its own by `signoff run signoff/ctia_core.toml`, which ended in SIGNOFF PASS.
+That run found no DRC error in the kit's KLayout deck or in Magic's full rules, matched the schematic in LVS with the 20
+dummies dropped as shorted, and met the bank's ratio row at every corner on the extracted cell. The amplifier is not
+drawn yet, so ctia_core.toml lists it without a layout, and ctia.toml still simulates the bank's schematic, which has
+no wire estimates any more.
+
+The 16 sub-units of 0.5 pF form a 4 by 4 array in which every unit has one sub-unit in each row and each column, with
+its centroid at the centre of the array. A ring of 20 dummies with both plates on vss surrounds them. The top plates
+leave the array southward in met5 and the bottom plates in met2, to met4 and met3 buses over a vss plane, and from
+there to the switches, whose sum side lies west of their fb side. The cell is 104.4 by 141.1 um.
+
+| figure (extracted bank) | tt | slow_cold | fast_hot_low |
+|---|---|---|---|
+| bank_ratio: 8 pF against 2 pF range from sum to fb, distance from 4 (at most 0.3%) | 0.062% | 0.055% | 0.070% |
+| capacitance of the 2 pF range | 2.086 pF | 2.342 pF | 1.844 pF |
+
+Magic counts the met4 top plate over the met3 bottom plate inside each capm as wiring, about 21 fF for each 0.5 pF
+sub-unit, so every unit reads 4.3% high after extraction and the ratio is unaffected. In the extracted netlist sum and
+fb share 85.8 fF, while each switched unit's plates share 85.1 to 85.3 fF, so the coupling from sum to fb outside the
+capacitors is about 0.6 fF. A second extraction with U1's top plates cut from sum gives 1.0 fF for the same coupling.
 
 ## Use
 
@@ -88,7 +112,13 @@ One read at tt, printing its figures:
 
     make read
 
-The tests, as CI runs them (the measurement tests, then the whole sign-off, then the pending list):
+The bank's layout, written to build/layout/ctia_bank.gds (the script needs a Python with KLayout's klayout.db module,
+$PYTHON_EXE on the design machines):
+
+    make layout
+
+The tests, as CI runs them (the measurement tests, both sign-off configurations, DRC and LVS of one of each device that
+the layout script draws, then the pending list):
 
     make test
 
@@ -100,6 +130,8 @@ The tests, as CI runs them (the measurement tests, then the whole sign-off, then
 | rtl/ | the sequencer, its d_cosim wrapper and their make rules |
 | benches/ | the ngspice testbenches, named after the specification's figures |
 | measure/ | Python measurements that a deck cannot make, tested in tests/ |
-| signoff/ | the sign-off configuration, the copy of the locked limits and the pending list |
+| layout/ | the klayout.db script that draws the core's cells |
+| signoff/ | the sign-off configurations, the copy of the locked limits and the pending list |
 | tests/faults/ | planted faults, each a patch that the sign-off applies to a copy |
+| tests/layout/ | a cell with one of each device that the layout script draws, its schematic and its DRC and LVS set-up |
 | doc/ | the design review, the design notes, the datasheet and its plots with their generator |
