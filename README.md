@@ -89,8 +89,9 @@ no wire estimates any more.
 
 The 16 sub-units of 0.5 pF form a 4 by 4 array in which every unit has one sub-unit in each row and each column, with
 its centroid at the centre of the array. A ring of 20 dummies with both plates on vss surrounds them. The top plates
-leave the array southward in met5 and the bottom plates in met2, to met4 and met3 buses over a vss plane, and from
-there to the switches, whose sum side lies west of their fb side. The cell is 104.4 by 141.1 um.
+leave the array southward in met5 to met4 buses, which lie over a vss plane in met3, and the bottom plates in met2 to
+met3 buses below those. The switches sit under the buses, those on sum to the west and those on fb to the east. The
+cell is 104.4 by 141.1 um.
 
 | figure (extracted bank) | tt | slow_cold | fast_hot_low |
 |---|---|---|---|
@@ -98,9 +99,10 @@ there to the switches, whose sum side lies west of their fb side. The cell is 10
 | capacitance of the 2 pF range | 2.086 pF | 2.342 pF | 1.844 pF |
 
 Magic counts the met4 top plate over the met3 bottom plate inside each capm as wiring, about 21 fF for each 0.5 pF
-sub-unit, so every unit reads 4.3% high after extraction and the ratio is unaffected. In the extracted netlist sum and
-fb share 85.8 fF, while each switched unit's plates share 85.1 to 85.3 fF, so the coupling from sum to fb outside the
-capacitors is about 0.6 fF. A second extraction with U1's top plates cut from sum gives 1.0 fF for the same coupling.
+sub-unit, so every unit reads about 4% high after extraction, which leaves the ratio alone. In the extracted netlist
+sum and fb share 85.8 fF, while the plates of each switched unit share 85.1 to 85.3 fF, so the coupling from sum to fb
+outside the capacitors is about 0.6 fF. A check extraction in which U1's top plates are cut from sum gives 1.0 fF for
+the same coupling.
 
 ## Use
 
