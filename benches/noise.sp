@@ -12,7 +12,7 @@ cdet iin vref 1p
 
 * STATIC CONTROLS
 * Each control is vddd times its 0 or 1 setting, through the 1 kOhm pin resistance. The signal hold tracks vo, as it
-* does up to the signal sample, and hold_r tracks vref, which gives it a DC level and the CDS-off path of out_r.
+* does up to the signal sample, and hold_r tracks vref as it does with CDS off.
 vbias_on bias_on 0 1
 vrst_on rst_on 0 0
 vsr_on sr_on 0 0
@@ -85,24 +85,18 @@ foreach range 2 4 6 8
   end
 
 * DARK READ, RESET OPEN, VO HELD JUST ABOVE THE RESET LEVEL
-* Every device's share of the output spectrum is kept, at out_s and at out_r.
+* Every device's share of out_s - out_r is kept. Taken as a difference, the bias noise that both followers share cancels.
   alter vrst_on dc = 0
   alter vservo dc = 1
   alter vtarget dc = 0.76
   op
   let level_v = v(xdut.vo)
   set level_now = "$&level_v"
-  noise v(out_s) vref_src dec 20 1 1g 1
+  noise v(out_s, out_r) vref_src dec 20 1 1g 1
   setplot previous
   let level = onoise_spectrum * 0 + $level_now
   let target = onoise_spectrum * 0 + 0.76
   wrdata noise_open_{$range}p.txt all
-  destroy all
-  noise v(out_r) vref_src dec 20 1 1g 1
-  setplot previous
-  let level = onoise_spectrum * 0 + $level_now
-  let target = onoise_spectrum * 0 + 0.76
-  wrdata noise_ref_{$range}p.txt all
   destroy all
 
 * RESET CLOSED, CHARGE THAT RELEASE WILL FREEZE ON THE SUMMING NODE

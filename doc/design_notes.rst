@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each entry is a failure met while building the first cut, with its cause and the fix that the sources now carry.
+Each entry is a failure met while building the channel, with its cause and the fix that the sources now carry.
 Every figure is from the schematic. The amplifier, bias and follower-width figures come from development decks that
 simulated one block at a time with ``signoff sim`` (the amplifier on ideal bias currents, the bias into NMOS diode
 loads) and are not kept in the tree. The other figures name the project's bench that showed them.
@@ -61,3 +61,47 @@ Sequencer and benches
   tracks vref in the noise bench so that no hold node floats at the operating point.
 - **Supply and ammeter currents were up to 9% off in transients.** Trapezoidal steps left a slow error in the currents
   of voltage sources. The power, powerdown and startup benches use Gear integration.
+
+Five corners
+------------
+
+The figures in this section come from ``signoff sim signoff/ctia.toml BENCH --corner C`` on the schematic, with the
+bench named in each entry, unless the entry names a development deck.
+
+- **The signal hold drooped by 29,450 uV at fast_hot_low (read bench).** The samp_s pmos was LVT, and with its gate at
+  vdda and hold_s 0.19 V below vdda it leaked hold_s into vo once vo was back at the reset level. An SVT pmos stopped the
+  leak, but hold_settle then failed at slow_cold (33% of full scale, holdsettle bench). Between 0.9 and 1.2 V the LVT
+  nmos is held off by body effect and an SVT pmos is not yet on: a development deck at slow_cold gave 24 MOhm and
+  3.4 MOhm at 1.0 V. A longer LVT pmos did not close the gap, since W 2 by L 4 still leaked 21 pA at fast_hot_low
+  against 13 pA for the 60 uV of the row. The sample gate is now a bootstrapped LVT nmos whose gate sits near vo plus
+  vdda while it samples. hold_settle is 0.0003% and hold_injection 0.0013%.
+- **With the leak gone, the CDS output still drooped by 146 uV at fast_hot_low (read bench).** Junction and clamp
+  leakage at 125 C drained hold_r by 59 pA and hold_s by 28 pA. Both hold nodes now carry the same devices (an nmos
+  sample gate, a small track switch or its never-on copy, and an L 4 clamp), so the two leakages cancel in
+  out_s - out_r. The droop is 8 uV there.
+- **The reset pmos leaked fb into sum near the top of the swing, so INL was 11.3% at fast_hot_low.** The pmos is SVT
+  now. Its conduction at 0.75 V never mattered, because the lvt nmos carries the reset there.
+- **hold_settle read 0.0208% at tt after the bootstrap was added.** The tracked level sat 125 uV from the input
+  although the hold RC is 107 ns. With the bootstrap replaced by an ideal gate source, or with a 0.2 ns time step, the
+  error was gone. Trapezoidal steps of 10 to 50 ns leave a charge error on the capacitively driven gate, so every
+  transient bench that samples through it now uses Gear integration.
+
+Noise paths
+-----------
+
+- **The per-path estimate put CDS on at 153.8 uV and CDS off at 291 uV on 2 pF (noise bench, tt, 125 C).** The old
+  figure of 151 uV had weighted the followers as if CDS cancelled them. A 25 kOhm res_high_po in series with each sample
+  gate narrows the band at the sample to 1.6 MHz, which brought CDS on to 130.8 uV. CDS off was dominated by the 1/f
+  noise of the W 8 by L 1 ota loads (156 uV each from 1 Hz). W 16 by L 4 loads brought CDS off to 199 uV.
+- **A larger follower sink kicked the output after the first sample (read bench, slow_cold).** Sink and diode at four
+  times the area cut the follower noise by 5 uV, but the first sample after wake-up, from a hold clamped at ground,
+  threw the sink gate by 11 mV. out_s moved by 226 uV between 2 and 20 us after eor. The sink and its diode are back
+  at W 14 by L 4 and W 1.4 by L 4.
+
+Testbenches
+-----------
+
+- **The startup bench read a bias that never settled** once the level shifters had moved out of the ota. The bench
+  still drove the old enable port. It now wires a level shifter in front of the ota, as ctia_channel does.
+- **The dark bench read the same offset in both CDS modes.** The second read started 7.5 us after the first eor, so the
+  first read was measured while hold_r tracked vref again. The second start now waits until 20 us after the first eor.

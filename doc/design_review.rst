@@ -129,3 +129,73 @@ Second review
      - The settings are latched on the clock edge that accepts the start pulse, a kept one included, and later pulses
        are ignored until it is served.
      - wake bench moves the pins to 8 pF without CDS during wake-up; the sequencer bench is not built yet
+
+Review of the first channel
+---------------------------
+
+The first-cut channel was reviewed on its schematic, with every cell and testbench read and the benches rerun with
+extra probes and at two more corners. The fixes below are in the cells, the benches and the locked corners. The
+figures in the last column come from ``signoff run signoff/ctia.toml`` and ``signoff run signoff/ctia_core.toml`` at
+the five locked corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run
+   * - R12
+     - The noise figure weighted the whole out_s spectrum by the CDS difference, so the followers, which are converted
+       after the holds, were treated as if CDS cancelled them. The CDS-off figure used the same weighting.
+     - binding (noise, method), stretch (dynamic_range)
+     - measure.noise estimates each mode path by path from per-device .noise spectra: upstream of the holds with the
+       mode's weighting, each follower path unweighted from 1 Hz, the bias noise common to both followers left out.
+       A 25 kOhm resistor at each sample sets a 1.6 MHz noise band, and the ota loads are W 16 by L 4 against the
+       1/f noise that CDS off keeps.
+     - noise bench, both modes on every range; tests/test_noise.py gives a known spectrum for each weighting
+   * - R13
+     - The loop probe (two sources) sat in ctia_channel, between two of the IP's analog blocks.
+     - risk
+     - The stability bench wires the blocks itself, with the probe in its own copy of the ota-to-bank wire.
+     - stability bench; tests/test_cells.py fails on any source or ideal element in cells/
+   * - R14
+     - The follower's p-well junction is an ideal 80 fF capacitor, and its leakage is left out.
+     - risk
+     - Not changed here. The kit's junction with Gear integration comes with the model.
+     - not run yet
+   * - R15
+     - pd and rst_n release the sequencer's state straight from the pins, so a release near a clock edge can break
+       recovery.
+     - risk
+     - Not changed here. It comes with the sequencer bench and the flow.
+     - not run yet
+   * - R16
+     - In power-down the photocurrent pulled vo and the summing node below ground, down to -0.49 V at slow_cold.
+     - risk
+     - A weak LVT switch parks vo at vref while the clamp is high, so the photocurrent flows into vref through the
+       closed reset.
+     - read (12 nA) and wake (120 nA) benches, own rows park_low and park_high on each
+   * - R17
+     - Only gain_ratio ran under mismatch.
+     - risk, datasheet
+     - Own rows with fixed-seed samples for the bias start-up at every corner and for the dark CDS output in both
+       modes.
+     - startup_mismatch (30 samples a corner), dark_spread_cds_on and dark_spread_cds_off (10 samples at tt)
+   * - R18
+     - At 1.62 V and 125 C with the low MIM the LVT pmos switches were not off near the top of the swing. The reset
+       pmos leaked fb into sum (INL 11.3%) and the samp_s pmos leaked hold_s into vo after eor (hold_droop 29,450 uV).
+     - binding (inl, function), own row (hold_droop)
+     - The corners fast_hot_low and slow_hot_low are locked. The reset pmos is SVT. The signal sample gate is a
+       bootstrapped LVT nmos, because an SVT pmos left a dead band between 0.9 and 1.2 V at slow_cold. Both hold
+       nodes carry the same devices, so their leakage cancels.
+     - every bench at the five corners; inl, function, hold_droop, hold_settle and hold_injection at fast_hot_low
+       and slow_hot_low
+   * - R19
+     - The dark signal grows with tint at 125 C, mostly from hold_r leakage over the window.
+     - datasheet, risk (overload_read margin)
+     - The hold leakage was cut with R18's fix (long clamps, smaller track switch, equal devices on both holds). The
+       dark signal against tint and temperature comes with the model.
+     - overload bench at fast_hot; the model bench is not built yet

@@ -13,7 +13,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from measure.loop import loop_gain, read_probe  # noqa: E402
-from measure.noise import cds_weight  # noqa: E402
+from measure.noise import Breakdown, estimate, path_densities  # noqa: E402
 from measure.table import read_table  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -70,17 +70,22 @@ def plot_read(path):
 def plot_noise(path):
     simulate("noise", "--at", "temp=125")
     folder = RUNS / "ctia.sim.noise" / "spec" / "noise" / "tt_temp_125.0"
+    open_run = Breakdown(folder / "noise_open_2p.txt")
+    paths = estimate(open_run, Breakdown(folder / "noise_reset_2p.txt"), 100e-6)
+    density = path_densities(open_run)
+    freq = open_run.freq
+    upstream = np.sqrt(density["amplifier"] ** 2 + density["detector"] ** 2)
+    weight = 4.0 * np.sin(np.pi * freq * 100e-6) ** 2
     figure, axis = plt.subplots(figsize=(8, 4.5))
-    for capacitance in (2, 8):
-        names, rows = read_table(folder / f"noise_open_{capacitance}p.txt", columns=4)
-        data = np.asarray(rows)
-        axis.loglog(data[:, 0], data[:, 1], label=f"out_s, reset open, {capacitance} pF")
-        weighted = data[:, 1] * np.sqrt(cds_weight(data[:, 0], 100e-6))
-        axis.loglog(data[:, 0], np.maximum(weighted, 1e-12), label=f"after CDS weighting, {capacitance} pF")
+    axis.loglog(freq, upstream, label="upstream of the holds")
+    axis.loglog(freq, np.maximum(upstream * np.sqrt(weight), 1e-12), label="upstream, weighted by the CDS difference")
+    axis.loglog(freq, density["follower_s"], label="out_s follower path")
+    axis.loglog(freq, density["follower_r"], label="out_r follower path")
     axis.set_ylim(1e-9, 1e-4)
     axis.set_xlabel("frequency (Hz)")
-    axis.set_ylabel("V/sqrt(Hz)")
-    axis.set_title("Output noise density at tt, 125 C (schematic, .noise)")
+    axis.set_ylabel("V/sqrt(Hz) at out_s - out_r")
+    on, off = (np.sqrt(paths[mode]) * 1e6 for mode in ("cds_on", "cds_off"))
+    axis.set_title(f"Noise by path, 2 pF, tt, 125 C (.noise): CDS on {on:.0f} uV, off {off:.0f} uV", fontsize=10)
     axis.legend(fontsize=8)
     axis.grid(alpha=0.3, which="both")
     figure.tight_layout()

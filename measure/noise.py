@@ -10,13 +10,13 @@ LEVEL_TOLERANCE = 0.010  # the servo must hold vo within 10 mV of its target
 TOTAL_TOLERANCE = 0.01  # the device shares must add up to ngspice's total within 1% in power
 
 # PATHS BY DEVICE NAME
-# Each follower, its sink and its own bias mirror output are converted at the same instant as the other output and
-# are independent of it. The rest of the bias is common to both followers and cancels in out_s - out_r. The detector
-# is a current into the summing node, integrated on Cint from reset release. Every other device is upstream of the
-# holds.
+# The open-reset run takes every device's share of out_s - out_r, so the bias noise that both followers share cancels
+# there. Each follower, its sink and its own bias mirror output are converted at the same instant as the other output
+# and are independent of it. The track switch that holds hold_r on vref counts only with CDS off. The detector is a
+# current into the summing node, integrated on Cint from reset release. Every other device is upstream of the holds.
 FOLLOWER_S = (".xsf_s.", ".xbias.xmsfs.")
 FOLLOWER_R = (".xsf_r.", ".xbias.xmsfr.")
-BIAS = (".xbias.",)
+TRACK = (".xcds.xmtn.", ".xcds.xls_tr.", "onoise_rtr")
 DETECTOR = ("onoise_rdet",)
 
 
@@ -84,44 +84,51 @@ class Breakdown:
         return np.sqrt(np.sum(chosen, axis=0))
 
 
-def estimate(open_run, ref_run, reset_run, window):
+def path_densities(run):
+    """Combined density of each path in the open-reset run."""
+    follower = lambda name: is_path(name, FOLLOWER_S + FOLLOWER_R)
+    return {
+        "detector": run.density(lambda name: is_path(name, DETECTOR)),
+        "amplifier": run.density(lambda name: not (follower(name) or is_path(name, TRACK + DETECTOR))),
+        "follower_s": run.density(lambda name: is_path(name, FOLLOWER_S)),
+        "follower_r": run.density(lambda name: is_path(name, FOLLOWER_R)),
+        "track": run.density(lambda name: is_path(name, TRACK)),
+    }
+
+
+def estimate(open_run, reset_run, window):
     """Both CDS modes, path by path, as V^2 of out_s - out_r.
 
-    open_run is out_s with the reset open, ref_run out_r in the same state with hold_r tracking vref, and reset_run the
-    charge that reset release freezes on the summing node (total only).
+    open_run is out_s - out_r with the reset open, the signal hold tracking vo and hold_r tracking vref; reset_run is
+    the charge that reset release freezes on the summing node (total only).
     """
-    if not open_run.devices or not ref_run.devices:
-        raise MeasureError("the open-reset runs carry no device shares")
-    follower = lambda patterns: (lambda name: is_path(name, patterns))
-    common = lambda name: is_path(name, BIAS) and not is_path(name, FOLLOWER_S + FOLLOWER_R)
-    upstream = lambda name: not (is_path(name, FOLLOWER_S + FOLLOWER_R) or common(name))
-    detector = lambda name: upstream(name) and is_path(name, DETECTOR)
-    amplifier = lambda name: upstream(name) and not is_path(name, DETECTOR)
-
+    if not open_run.devices:
+        raise MeasureError(f"{open_run.path}: no device shares")
+    density = path_densities(open_run)
+    upstream = np.sqrt(density["detector"] ** 2 + density["amplifier"] ** 2)
     freq = open_run.freq
     paths = {
-        "upstream_on": integrate(freq, open_run.density(upstream), window),
-        "detector_off": integrate(freq, open_run.density(detector), window),
-        "amplifier_off": integrate(freq, open_run.density(amplifier)),
+        "upstream_on": integrate(freq, upstream, window),
+        "detector_off": integrate(freq, density["detector"], window),
+        "amplifier_off": integrate(freq, density["amplifier"]),
         "frozen_off": integrate(reset_run.freq, reset_run.total),
-        "follower_s": integrate(freq, open_run.density(follower(FOLLOWER_S))),
-        "follower_r": integrate(ref_run.freq, ref_run.density(follower(FOLLOWER_R))),
-        "reference_off": integrate(ref_run.freq, ref_run.density(lambda name: not common(name))),
-        "common": integrate(freq, open_run.density(common)),
+        "follower_s": integrate(freq, density["follower_s"]),
+        "follower_r": integrate(freq, density["follower_r"]),
+        "track_off": integrate(freq, density["track"]),
     }
     paths["cds_on"] = paths["upstream_on"] + paths["follower_s"] + paths["follower_r"]
     paths["cds_off"] = (paths["frozen_off"] + paths["detector_off"] + paths["amplifier_off"] + paths["follower_s"]
-                        + paths["reference_off"])
+                        + paths["follower_r"] + paths["track_off"])
     return paths
 
 
 def leaders(run, window, count):
-    """The devices with the largest share of out_s in the CDS-on estimate, for design work."""
+    """The devices with the largest share in the CDS-on estimate, for design work."""
     shares = {}
     for name, density in run.devices.items():
-        if is_path(name, FOLLOWER_S):
+        if is_path(name, FOLLOWER_S + FOLLOWER_R):
             shares[name] = integrate(run.freq, density)
-        elif not is_path(name, BIAS + FOLLOWER_R):
+        elif not is_path(name, TRACK):
             shares[name] = integrate(run.freq, density, window)
     return sorted(shares.items(), key=lambda item: -item[1])[:count]
 
@@ -132,9 +139,8 @@ def main(argv):
     folder, window = Path(argv[1]), float(argv[2])
     for capacitance in RANGES:
         open_run = Breakdown(folder / f"noise_open_{capacitance}p.txt")
-        ref_run = Breakdown(folder / f"noise_ref_{capacitance}p.txt")
         reset_run = Breakdown(folder / f"noise_reset_{capacitance}p.txt")
-        paths = estimate(open_run, ref_run, reset_run, window)
+        paths = estimate(open_run, reset_run, window)
         for name, power in paths.items():
             print(f"{name}_{capacitance}p_uv = {np.sqrt(power) * 1e6:.3f}")
         print(f"level_{capacitance}p_v = {open_run.level:.4f}")

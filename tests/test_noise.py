@@ -13,7 +13,7 @@ FOLLOWER_S = "onoise.m.xdut.xsf_s.xmf.msky130_fd_pr__nfet_01v8_lvt"
 MIRROR_S = "onoise.m.xdut.xbias.xmsfs.msky130_fd_pr__pfet_01v8"
 FOLLOWER_R = "onoise.m.xdut.xsf_r.xmf.msky130_fd_pr__nfet_01v8_lvt"
 TRACK = "onoise.m.xdut.xcds.xmtn.msky130_fd_pr__nfet_01v8_lvt"
-COMMON = "onoise.m.xdut.xbias.xmn1.msky130_fd_pr__nfet_01v8"
+BIAS = "onoise.m.xdut.xbias.xmn1.msky130_fd_pr__nfet_01v8"
 
 
 def white(level, corner):
@@ -71,30 +71,29 @@ def test_unsorted_frequencies_fail():
 def paths_of(tmp_path):
     amplifier, detector = white(1e-7, 1e6), np.sqrt(1e-12) / FREQ
     follower_s, follower_r, track = white(3e-8, 1e6), white(2e-8, 1e6), white(1e-8, 1e6)
-    mirror, common, frozen = white(1e-8, 1e5), white(5e-8, 1e6), white(2e-7, 1e5)
+    mirror, bias, frozen = white(1e-8, 1e5), white(5e-9, 1e6), white(2e-7, 1e5)
     open_run = Breakdown(write_run(tmp_path / "open.txt", {
-        UPSTREAM: amplifier, DETECTOR: detector, FOLLOWER_S: follower_s, MIRROR_S: mirror, COMMON: common}))
-    ref_run = Breakdown(write_run(tmp_path / "ref.txt", {FOLLOWER_R: follower_r, TRACK: track, COMMON: common}))
+        UPSTREAM: amplifier, DETECTOR: detector, FOLLOWER_S: follower_s, MIRROR_S: mirror, FOLLOWER_R: follower_r,
+        TRACK: track, BIAS: bias}))
     reset_run = Breakdown(write_run(tmp_path / "reset.txt", {}, total=frozen, generators=False))
-    return estimate(open_run, ref_run, reset_run, WINDOW)
+    return estimate(open_run, reset_run, WINDOW)
 
 
 def test_each_path_takes_its_own_weighting(tmp_path):
     paths = paths_of(tmp_path)
     detector = 2 * np.pi ** 2 * 1e-12 * WINDOW
     followers = (9e-16 + 1e-16 * 0.1) * 1e6 + 4e-16 * 1e6
-    assert paths["upstream_on"] == pytest.approx(2 * 1e-8 + detector, rel=0.02)
-    assert paths["cds_on"] == pytest.approx(2 * 1e-8 + detector + followers, rel=0.02)
-    off = 4e-14 * 1e5 + detector + 1e-8 + (9e-16 + 1e-17) * 1e6 + (4e-16 + 1e-16) * 1e6
+    upstream = 1e-8 + 25e-18 * 1e6
+    assert paths["upstream_on"] == pytest.approx(2 * upstream + detector, rel=0.02)
+    assert paths["cds_on"] == pytest.approx(2 * upstream + detector + followers, rel=0.02)
+    off = 4e-14 * 1e5 + detector + upstream + followers + 1e-16 * 1e6
     assert paths["cds_off"] == pytest.approx(off, rel=0.02)
-    assert paths["common"] == pytest.approx(25e-16 * 1e6, rel=0.01)
 
 
-def test_common_bias_noise_cancels(tmp_path):
+def test_track_switch_counts_only_without_cds(tmp_path):
     paths = paths_of(tmp_path)
-    without = paths["cds_on"]
-    assert paths["common"] > 0
-    assert without == pytest.approx(paths["upstream_on"] + paths["follower_s"] + paths["follower_r"])
+    assert paths["track_off"] == pytest.approx(1e-16 * 1e6, rel=0.02)
+    assert paths["cds_on"] == pytest.approx(paths["upstream_on"] + paths["follower_s"] + paths["follower_r"])
 
 
 def test_shares_that_miss_the_total_fail(tmp_path):
@@ -111,8 +110,8 @@ def test_level_off_target_fails(tmp_path):
 def write_folder(folder, scale):
     for capacitance in (2, 4, 6, 8):
         amplifier = white(scale * 1e-7 * 2 / capacitance, 1e6)
-        write_run(folder / f"noise_open_{capacitance}p.txt", {UPSTREAM: amplifier, FOLLOWER_S: white(3e-8, 1e6)})
-        write_run(folder / f"noise_ref_{capacitance}p.txt", {FOLLOWER_R: white(3e-8, 1e6)})
+        write_run(folder / f"noise_open_{capacitance}p.txt",
+                  {UPSTREAM: amplifier, FOLLOWER_S: white(3e-8, 1e6), FOLLOWER_R: white(3e-8, 1e6)})
         write_run(folder / f"noise_reset_{capacitance}p.txt", {}, total=white(1e-7, 1e5), generators=False)
 
 
@@ -131,7 +130,7 @@ def test_missing_or_garbled_run_fails(tmp_path):
     with pytest.raises(MeasureError):
         main(["noise", str(tmp_path), "100e-6"])
     write_folder(tmp_path, 1.0)
-    (tmp_path / "noise_ref_4p.txt").write_text("frequency onoise_spectrum level target\n1 x 0.76 0.76\n")
+    (tmp_path / "noise_open_4p.txt").write_text("frequency onoise_spectrum level target\n1 x 0.76 0.76\n")
     with pytest.raises(MeasureError):
         main(["noise", str(tmp_path), "100e-6"])
     write_folder(tmp_path, 1.0)
