@@ -31,7 +31,7 @@ test: rtl layout
 	@echo "signoff/pending:"; cat signoff/pending
 
 # DATASHEET PLOTS
-plots: rtl
+plots: rtl layout
 	$(PYTHON) doc/plots.py
 
 # RUNS OUTSIDE CI

@@ -15,7 +15,9 @@ HEADER = """Supply crossings
 
 This file is written by ``make crossings`` (doc/crossings.py) and is not edited by hand. The read and powerdown
 testbenches run on the schematic at slow_cold and fast_hot_low, with vdda and vddd at opposite ends of their range.
-These runs are outside CI. Each line below is the row verdict that ``signoff sim`` printed, failures included.
+These runs are outside CI. Each line below is the row verdict that ``signoff sim`` printed, failures included. The
+corner given on the command line replaces each row's own corners, so rows that the specification holds at one corner
+(function_typ at tt, pd_current at fast_hot) are printed here too, against limits that do not apply at these corners.
 """
 
 
@@ -25,7 +27,7 @@ def run(corner, vdda, vddd):
                "--out", out, "-j", "2"]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     rows = [line for line in result.stdout.splitlines() if line.startswith("row ")]
-    if result.returncode != 0 or not rows:
+    if result.returncode not in (0, 1) or not rows:
         sys.exit(f"crossings: {' '.join(command)} exited with {result.returncode} and {len(rows)} rows:\n"
                  f"{result.stdout}{result.stderr}")
     return rows

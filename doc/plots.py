@@ -1,4 +1,4 @@
-"""Writes the datasheet's PNG plots from fresh schematic runs at tt: python3 doc/plots.py."""
+"""Writes the datasheet's PNG plots from fresh runs at tt and the drawn core's picture: python3 doc/plots.py."""
 
 import re
 import subprocess
@@ -114,8 +114,33 @@ def plot_loop(path):
     figure.savefig(path, dpi=90)
 
 
+def plot_layout(path):
+    """Both drawn cells side by side, from the GDS that make layout writes."""
+    import klayout.lay as lay
+
+    images = []
+    for cell in ("ctia_ota", "ctia_bank"):
+        view = lay.LayoutView()
+        view.set_config("background-color", "#ffffff")
+        view.load_layout(str(ROOT / "build" / "layout" / f"{cell}.gds"))
+        view.max_hier()
+        view.zoom_fit()
+        picture = ROOT / "build" / "layout" / f"{cell}.png"
+        view.save_image(str(picture), 480, 640)
+        images.append((cell, plt.imread(picture)))
+    figure, axes = plt.subplots(1, 2, figsize=(9, 6))
+    for axis, (cell, image) in zip(axes, images):
+        axis.imshow(image)
+        axis.set_title(cell)
+        axis.axis("off")
+    figure.suptitle("Drawn core (layout/ctia_core.py)")
+    figure.tight_layout()
+    figure.savefig(path, dpi=80)
+
+
 if __name__ == "__main__":
     out = ROOT / "doc"
     plot_read(out / "read_tt.png")
     plot_noise(out / "noise_tt_125c.png")
     plot_loop(out / "loop_tt.png")
+    plot_layout(out / "layout_core.png")
