@@ -38,6 +38,7 @@ IMPLANT_ENCLOSURE = 0.125
 LVT_ENCLOSURE = 0.18
 ENDCAP = 0.13
 GATE_CONTACT = 0.4  # diffusion edge to the centre of the gate contacts
+SPLIT_CONTACT = 0.8  # the same where two devices share a diffusion, so each gate bar keeps clear of the other's drains
 MODELS = {
     "nfet_01v8": ("n", False),
     "nfet_01v8_lvt": ("n", True),
@@ -119,9 +120,10 @@ class Mos:
 
     strips: list
     gates: list
-    gate_y: float  # centre of the gate contact row
+    gate_y: float  # centre of the gate contact row below
     top: float  # of the diffusion
     right: float
+    upper_y: float  # centre of the gate contact row above
 
 
 def contact_strip(canvas, x, y0, y1):
@@ -141,10 +143,12 @@ def contact_strip(canvas, x, y0, y1):
     canvas.box(MET1, x - 0.115, m0, x + 0.115, m1)
 
 
-def mos(canvas, x, y, model, w, l, nf=1, gap=0.055):
+def mos(canvas, x, y, model, w, l, nf=1, gap=0.055, above=()):
     """A transistor of total width w in nf fingers, diffusion's lower left at (x, y), gates contacted below.
 
-    gap is the space from a diffusion contact to the gate (0.055 at least); a wider one spreads the strips apart."""
+    gap is the space from a diffusion contact to the gate (0.055 at least); a wider one spreads the strips apart.
+    above lists the fingers whose gates are contacted above the diffusion instead, for two devices in one diffusion
+    or a row whose strips leave downward."""
     kind, lvt = MODELS[model]
     finger = snap(w / nf)
     pitch = snap(l + 2 * gap + LICON_SIZE)
@@ -161,18 +165,31 @@ def mos(canvas, x, y, model, w, l, nf=1, gap=0.055):
         contact_strip(canvas, sx, y, top)
 
     # GATES
-    gate_y = y - GATE_CONTACT
+    lower = [k for k in range(nf) if k not in above]
+    upper = [k for k in range(nf) if k in above]
+    reach = SPLIT_CONTACT if lower and upper else GATE_CONTACT
+    gate_y, upper_y = y - reach, top + reach
     gates = [snap((strips[k] + strips[k + 1]) / 2) for k in range(nf)]
-    for gx in gates:
-        canvas.box(POLY, gx - l / 2, gate_y, gx + l / 2, top + ENDCAP)
-        canvas.rect(LICON, gx, gate_y, LICON_SIZE, LICON_SIZE)
-        canvas.rect(MCON, gx, gate_y, 0.17, 0.17)
     half = max(l / 2, 0.135)
-    canvas.box(POLY, gates[0] - half, gate_y - 0.165, gates[-1] + half, gate_y + 0.165)
-    canvas.box(NPC, gates[0] - 0.185, gate_y - 0.185, gates[-1] + 0.185, gate_y + 0.185)
-    canvas.box(LI, gates[0] - 0.115, gate_y - 0.165, gates[-1] + 0.115, gate_y + 0.165)
-    canvas.box(MET1, gates[0] - 0.115, gate_y - 0.225, gates[-1] + 0.115, gate_y + 0.145)
-    return Mos(strips, gates, gate_y, top, right)
+    for fingers, cy, side in ((lower, gate_y, -1), (upper, upper_y, 1)):
+        if not fingers:
+            continue
+        xs = [gates[k] for k in fingers]
+        for gx in xs:
+            if side < 0:
+                canvas.box(POLY, gx - l / 2, gate_y, gx + l / 2, top + ENDCAP)
+            else:
+                canvas.box(POLY, gx - l / 2, y - ENDCAP, gx + l / 2, upper_y)
+            canvas.rect(LICON, gx, cy, LICON_SIZE, LICON_SIZE)
+            canvas.rect(MCON, gx, cy, 0.17, 0.17)
+        # A strap past the other row's gate ends would break the poly spacing, so a split row gets a pad on each gate.
+        pads = [(xs[0], xs[-1])] if len(fingers) == nf else [(gx, gx) for gx in xs]
+        for x0, x1 in pads:
+            canvas.box(POLY, x0 - half, cy - 0.165, x1 + half, cy + 0.165)
+        canvas.box(NPC, xs[0] - 0.185, cy - 0.185, xs[-1] + 0.185, cy + 0.185)
+        canvas.box(LI, xs[0] - 0.115, cy - 0.165, xs[-1] + 0.115, cy + 0.165)
+        canvas.box(MET1, xs[0] - 0.115, cy - 0.185 + 0.04 * side, xs[-1] + 0.115, cy + 0.185 + 0.04 * side)
+    return Mos(strips, gates, gate_y, top, right, upper_y)
 
 
 def tap(canvas, x0, y0, x1, kind):
