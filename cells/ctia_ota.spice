@@ -32,9 +32,4 @@ XCmiller comp out sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 m=4    ; 4 pF for a 4
 XMoff_tail ib_ota enableb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1
 XMoff_load ib_out enableb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1
 XMoff_driver first enable vdda vdda sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1
-
-* WIRE ESTIMATES
-Cw_inn inn vss 10f
-Cw_first first vss 20f
-Cw_out out vss 80f      ; with the Miller bottom plate
 .ends ctia_ota
