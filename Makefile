@@ -17,17 +17,17 @@ read: rtl
 layout:
 	$(LAYOUT_PYTHON) layout/ctia_core.py build/layout
 
-# DRC and LVS of one of each device that the layout script draws
+# DRC and LVS of one of each device that the layout script draws, for a change to a device function. CI leaves it
+# out, because the drawn cells in signoff/ctia_core.toml hold every device under DRC and LVS.
 layout-devices:
-	$(LAYOUT_PYTHON) tests/layout/devices.py build/layout
-	$(SIGNOFF) run tests/layout/devices.toml --only drc,lvs
+	$(LAYOUT_PYTHON) tests/cases/layout_devices/devices.py build/layout
+	$(SIGNOFF) run tests/cases/layout_devices/devices.toml --only drc,lvs
 
 # TESTS, AS CI RUNS THEM
 test: rtl layout
 	$(PYTHON) -m pytest -q tests
 	$(SIGNOFF) run $(CONFIG)
 	$(SIGNOFF) run signoff/ctia_core.toml
-	$(MAKE) layout-devices
 	@echo "signoff/pending:"; cat signoff/pending
 
 # DATASHEET PLOTS

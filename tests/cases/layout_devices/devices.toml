@@ -3,5 +3,5 @@ kit = "sky130"
 
 [library]
 cells = ["ctia_devices"]
-schematic = "tests/layout/{cell}.spice"
+schematic = "tests/cases/layout_devices/{cell}.spice"
 layout = "build/layout/{cell}.gds"
