@@ -14,7 +14,8 @@ HEADER = """Supply crossings
 ================
 
 This file is written by ``make crossings`` (doc/crossings.py) and is not edited by hand. The read and powerdown
-testbenches run on the schematic at slow_cold and fast_hot_low, with vdda and vddd at opposite ends of their range.
+testbenches run at slow_cold and fast_hot_low, with vdda and vddd at opposite ends of their range, on the extracted
+core (ctia_ota and ctia_bank from their layout) and the schematics of the other blocks.
 These runs are outside CI. Each line below is the row verdict that ``signoff sim`` printed, failures included. The
 corner given on the command line replaces each row's own corners, so rows that the specification holds at one corner
 (function_typ at tt, pd_current at fast_hot) are printed here too, against limits that do not apply at these corners.
