@@ -105,3 +105,21 @@ Testbenches
   still drove the old enable port. It now wires a level shifter in front of the ota, as ctia_channel does.
 - **The dark bench read the same offset in both CDS modes.** The second read started 7.5 us after the first eor, so the
   first read was measured while hold_r tracked vref again. The second start now waits until 20 us after the first eor.
+
+Drawn core
+----------
+
+These figures come from ``signoff run signoff/ctia_core.toml`` and ``signoff run signoff/ctia.toml`` on the layout
+that layout/ctia_core.py draws.
+
+- **The extracted bank reads about 4% high.** Magic's sky130 extraction counts the met4 strap over the met3 bottom
+  plate inside each MIM as wiring (84 aF/um2, about 21 fF for each 0.5 pF sub-unit), although the capm plate between
+  them screens it. The full-scale read at tt fell from 0.592 V on the schematic to 0.567 V. The ratio between ranges
+  is untouched, since every unit carries the same error.
+- **The Miller fault was no longer caught once the amplifier was drawn.** Its patch changed the amplifier's schematic,
+  while ctia.toml now simulates the amplifier from its layout, so pm_2p did not move. The patch now makes the same
+  slip in the schematic and in the drawn amplifier (the Miller plate strapped to the vss spine), and pm_2p falls to
+  18 degrees at tt.
+- **A single sum wire beside the fb bus was not enough for the layout fault.** It added about 5 fF from sum to fb,
+  which moves the 8:2 ratio by about 0.2%, inside the 0.3% of bank_ratio. The planted slip follows the whole fb route
+  on met3 and met4, adds 14.4 fF and takes bank_ratio to 0.36% at tt.

@@ -7,7 +7,8 @@ held for the plan as it then stood, and the fix was taken into the first cut of 
 benches. No limit of the specification was eased.
 
 The last column names the run that covers each case. Where that run is not part of the design yet, it says so. The
-figures come from ``signoff run signoff/ctia.toml`` on the schematic, with estimated wire loads and no extracted layout.
+figures come from ``signoff run signoff/ctia.toml`` at the five locked corners, with the amplifier and the bank
+extracted from their layout and the other blocks simulated from their schematics.
 
 First review
 ------------
@@ -27,7 +28,8 @@ First review
      - binding (pm_reset)
      - U2 to U4 are switched on both plates and parked at vref on both plates when deselected. The second stage is sized
        for about 10.5 pF with its own gate counted.
-     - stability bench, pm_reset on the 2 pF range at every corner (schematic now, extracted core later)
+     - stability bench, pm_reset on the 2 pF range at every corner on the extracted core (68.2 degrees at
+       slow_hot_low)
    * - R2
      - With the reset open the integrator has no DC feedback, so .op puts vo at a rail and .ac or .noise linearise a
        dead amplifier.
@@ -42,7 +44,7 @@ First review
      - binding (inl, function, wake_error at slow_cold)
      - Every signal switch is LVT, sized at its worst level at slow_cold. samp_s tracks for two cycles.
      - inl at every corner; the holdsettle bench sweeps 0.75 to 1.43 V in 50 mV steps at every corner (own rows
-       hold_settle, 0.0024% at slow_cold, and hold_injection, 0.0065%)
+       hold_settle, 0.0003% at fast_hot_low, and hold_injection, 0.0013% at slow_cold)
    * - R4
      - With cds_en = 0 both holds sampled vo on one edge, so out_s - out_r was zero for any input. CDS also samples the
        ota's white noise twice, so it does not win on every range.
@@ -66,7 +68,7 @@ First review
        come out dark.
      - risk (no row)
      - hold_r samples through an NMOS-only LVT switch that is reverse-biased in every state.
-     - overload bench, 24 nA for 1023 us at fast_hot (own row overload_read, 0.939 V against at least 0.72 V)
+     - overload bench, 24 nA for 1023 us at fast_hot (own row overload_read, 1.203 V against at least 0.72 V)
    * - R8
      - A single read per range gives 5 times any offset in the ratio, 0.4 to 0.8% from follower mismatch and leakage.
      - stretch (gain_ratio), risk (model_agreement)
@@ -76,7 +78,8 @@ First review
      - With vddd at 1.62 V and vdda at 1.98 V a vdda driver's input PMOS sits near threshold in power-down.
      - risk (pd_current at a supply pair that CI does not run)
      - Every control enters its block through a level shifter.
-     - ``make supply-pair``, the powerdown bench at vdda 1.98 V, vddd 1.62 V, ff, 125 C, outside CI: 0.024 uA
+     - ``make supply-pair``, the powerdown bench at vdda 1.98 V, vddd 1.62 V, ff, 125 C, outside CI (0.024 uA on the
+       first cut), and ``make crossings`` at slow_cold and fast_hot_low, recorded in doc/crossings.rst
    * - R10
      - Budget slips in gm6, the sampled ota noise, the leakage shot noise, the area and the start-up reference point.
      - risk
@@ -86,7 +89,8 @@ First review
      - A fixed coupling from sum to vo adds to every range and moves the 8/2 ratio by -3 Cf / 8 pF.
      - stretch (gain_ratio)
      - Keep it under 2 fF in the layout.
-     - ratio on the extracted core, which comes with the layout
+     - bank_ratio on the extracted bank alone (0.070% at fast_hot_low, 0.6 fF from sum to fb outside the
+       capacitors); gain_ratio on the extracted core (0.069%, worst of 10 samples)
 
 Second review
 -------------
@@ -155,7 +159,8 @@ the five locked corners.
        mode's weighting, each follower path unweighted from 1 Hz, the bias noise common to both followers left out.
        A 25 kOhm resistor at each sample sets a 1.6 MHz noise band, and the ota loads are W 16 by L 4 against the
        1/f noise that CDS off keeps.
-     - noise bench, both modes on every range; tests/test_noise.py gives a known spectrum for each weighting
+     - noise bench, both modes on every range (CDS on 131 uV at tt and 139 uV at fast_hot_low on 2 pF); tests/
+       test_noise.py gives a known spectrum for each weighting
    * - R13
      - The loop probe (two sources) sat in ctia_channel, between two of the IP's analog blocks.
      - risk
@@ -177,13 +182,15 @@ the five locked corners.
      - risk
      - A weak LVT switch parks vo at vref while the clamp is high, so the photocurrent flows into vref through the
        closed reset.
-     - read (12 nA) and wake (120 nA) benches, own rows park_low and park_high on each
+     - read (12 nA) and wake (120 nA) benches, own rows park_low and park_high on each (lowest 0.093 V at slow_cold,
+       highest vdda - 0.22 V)
    * - R17
      - Only gain_ratio ran under mismatch.
      - risk, datasheet
      - Own rows with fixed-seed samples for the bias start-up at every corner and for the dark CDS output in both
        modes.
-     - startup_mismatch (30 samples a corner), dark_spread_cds_on and dark_spread_cds_off (10 samples at tt)
+     - startup_mismatch (30 samples a corner, 1.82 us at worst), dark_spread_cds_on and dark_spread_cds_off (10
+       samples at tt, sigma 2.2 and 2.1 mV)
    * - R18
      - At 1.62 V and 125 C with the low MIM the LVT pmos switches were not off near the top of the swing. The reset
        pmos leaked fb into sum (INL 11.3%) and the samp_s pmos leaked hold_s into vo after eor (hold_droop 29,450 uV).
@@ -191,11 +198,12 @@ the five locked corners.
      - The corners fast_hot_low and slow_hot_low are locked. The reset pmos is SVT. The signal sample gate is a
        bootstrapped LVT nmos, because an SVT pmos left a dead band between 0.9 and 1.2 V at slow_cold. Both hold
        nodes carry the same devices, so their leakage cancels.
-     - every bench at the five corners; inl, function, hold_droop, hold_settle and hold_injection at fast_hot_low
-       and slow_hot_low
+     - every bench at the five corners (inl 0.101% at slow_hot_low, hold_droop 39 uV at slow_cold and 1.1 uV at
+       fast_hot_low)
    * - R19
      - The dark signal grows with tint at 125 C, mostly from hold_r leakage over the window.
      - datasheet, risk (overload_read margin)
      - The hold leakage was cut with R18's fix (long clamps, smaller track switch, equal devices on both holds). The
        dark signal against tint and temperature comes with the model.
-     - overload bench at fast_hot; the model bench is not built yet
+     - overload bench at fast_hot (the reset hold drifts by 9.9 mV in 1 ms with vo at its rail); the model bench is
+       not built yet

@@ -62,7 +62,7 @@ def plot_read(path):
     strobes.set_yticks([3.4, 2.4, 1.4, 0.4], ["rst", "samp_r", "samp_s", "eor"])
     strobes.set_xlabel("time (us)")
     strobes.grid(alpha=0.3)
-    analog.set_title("One read at tt: 12 nA for 100 us on 2 pF with CDS (schematic)")
+    analog.set_title("One read at tt: 12 nA for 100 us on 2 pF with CDS (extracted core)")
     figure.tight_layout()
     figure.savefig(path, dpi=90)
 
@@ -75,7 +75,8 @@ def plot_noise(path):
     density = path_densities(open_run)
     freq = open_run.freq
     upstream = np.sqrt(density["amplifier"] ** 2 + density["detector"] ** 2)
-    weight = 4.0 * np.sin(np.pi * freq * 100e-6) ** 2
+    # Above 1/T the weight's mean of 2 is drawn, since the log grid samples its oscillation at random.
+    weight = np.where(freq < 1e4, 4.0 * np.sin(np.pi * freq * 100e-6) ** 2, 2.0)
     figure, axis = plt.subplots(figsize=(8, 4.5))
     axis.loglog(freq, upstream, label="upstream of the holds")
     axis.loglog(freq, np.maximum(upstream * np.sqrt(weight), 1e-12), label="upstream, weighted by the CDS difference")
@@ -85,7 +86,8 @@ def plot_noise(path):
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("V/sqrt(Hz) at out_s - out_r")
     on, off = (np.sqrt(paths[mode]) * 1e6 for mode in ("cds_on", "cds_off"))
-    axis.set_title(f"Noise by path, 2 pF, tt, 125 C (.noise): CDS on {on:.0f} uV, off {off:.0f} uV", fontsize=10)
+    axis.set_title(f"Noise by path, 2 pF, tt, 125 C (extracted core, .noise): CDS on {on:.0f} uV, off {off:.0f} uV",
+                   fontsize=10)
     axis.legend(fontsize=8)
     axis.grid(alpha=0.3, which="both")
     figure.tight_layout()
@@ -109,7 +111,7 @@ def plot_loop(path):
     phase.set_xlabel("frequency (Hz)")
     for axis in (magnitude, phase):
         axis.grid(alpha=0.3, which="both")
-    magnitude.set_title("Loop gain at the ota-to-bank wire, tt (schematic)")
+    magnitude.set_title("Loop gain at the ota-to-bank wire, tt (extracted core)")
     figure.tight_layout()
     figure.savefig(path, dpi=90)
 
@@ -136,6 +138,9 @@ def plot_layout(path):
     figure.suptitle("Drawn core (layout/ctia_core.py)")
     figure.tight_layout()
     figure.savefig(path, dpi=80)
+    from PIL import Image
+
+    Image.open(path).convert("RGB").quantize(colors=32).save(path, optimize=True)
 
 
 if __name__ == "__main__":

@@ -11,129 +11,182 @@ end-of-read flag, powers the channel down and times its wake-up. The channel run
 ```
  vref ─────────────┬────────────────────────(+)
                    │ detector            ┌──────┐
- iin ──────────────┴───── sum ──────(−)──┤ ota  ├── vo ─┬─ samp_s ── hold_s ── sf ── out_s ─┤ 5 pF ADC
-                      │                  └──────┘       └─ samp_r ─┬ hold_r ── sf ── out_r ─┤ 5 pF ADC
-                      └── bank U1..U4, reset ── fb ─────┘          │
- vref ── track_ref (CDS off) ──────────────────────────────────────┘
+ iin ──────────────┴───── sum ──────(−)──┤ ota  ├── vo ─┬─ samp_s (boot) ─ 25k ─ hold_s ── sf ── out_s ─┤ 5 pF ADC
+                      │                  └──────┘       └─ samp_r ──────── 25k ─ hold_r ── sf ── out_r ─┤ 5 pF ADC
+                      └── bank U1..U4, reset ── fb ─────┘    park to vref     track_ref ┘
  bias: beta multiplier with start-up and enable ─> ota, follower sinks
  sequencer (vddd): bias_en rst samp_r samp_s track_ref sel1..3 clamp eor ─> level shifters at every block
 ```
 
+The amplifier (ctia_ota) and the bank (ctia_bank) form the drawn core. Every other block is a hand-written SPICE
+schematic with junction areas and estimated wire loads.
+
 ## Results
 
-All figures are from the schematic (hand-written SPICE with junction areas and estimated wire loads, no extracted
-layout), made by one `signoff run signoff/ctia.toml` on this tree, which ended in SIGNOFF OPEN. Corners are tt (1.8 V,
-27 C), slow_cold (ss, 1.62 V, -40 C, high R and C) and fast_hot (ff, 1.98 V, 125 C, low R and C). The rows that the
-specification holds on the extracted core (inl and the phase margins) are met on the schematic only, because the core
-is not drawn yet.
+The figures below come from one `signoff run signoff/ctia.toml` on this tree, which ended in SIGNOFF OPEN with only
+the rows of the model, the sequencer bench and the flow failing. In that run ctia_ota and ctia_bank are simulated from
+their extracted layout (Magic, capacitance only) and the other blocks from their schematics, so "extracted core"
+below means exactly that mix. The corners are:
+
+| corner | process | vdda, vddd | temperature | R and C |
+|---|---|---|---|---|
+| tt | tt | 1.8 V | 27 C | typical |
+| slow_cold | ss | 1.62 V | -40 C | high |
+| fast_hot | ff | 1.98 V | 125 C | low |
+| fast_hot_low | ff | 1.62 V | 125 C | low |
+| slow_hot_low | ss | 1.62 V | 125 C | low |
 
 | row | limit | tt | worst corner | status |
 |---|---|---|---|---|
-| function_typ: CDS output, 12 nA, 100 us, 2 pF | 0.55 to 0.61 V | 0.592 V | (tt only) | met, schematic |
-| function: the same read at every corner | 0.47 to 0.72 V | 0.592 V | 0.677 V fast_hot, 0.525 V slow_cold | met, schematic |
-| inl: 0 to 12 nA in 2 nA steps | at most 0.2% | 0.017% | 0.035% slow_cold | met, schematic (extracted core not built) |
-| noise: after CDS, 2 pF, dark, 125 C | at most 300 uV | 151 uV | 158 uV fast_hot | met, schematic, estimated from .noise |
-| pm_2p | at least 50 deg | 83.8 | 83.8 tt | met, schematic (extracted core not built) |
-| pm_4p | at least 50 deg | 81.3 | 81.3 tt | met, schematic (extracted core not built) |
-| pm_6p | at least 50 deg | 80.4 | 80.4 tt | met, schematic (extracted core not built) |
-| pm_8p | at least 50 deg | 80.0 | 80.0 fast_hot | met, schematic (extracted core not built) |
-| pm_reset: reset closed, 2 pF | at least 50 deg | 76.2 | 75.1 slow_cold | met, schematic (extracted core not built) |
-| wake_sample: reset sample after pd release | at most 20 us | 15.5 us | 15.5 us | met, schematic |
-| wake_error: first read against a steady read | at most 0.1% FS | 0.0007% | 0.0011% fast_hot | met, schematic |
-| power: analog supply during reads | at most 250 uW | 170 uW | (tt only) | met, schematic |
-| pd_current: analog supply in power-down | at most 5 uA | (fast_hot only) | 0.024 uA fast_hot | met, schematic |
-| startup: bias within 1%, enable or supply ramp | at most 10 us | 0.90 us | 1.34 us slow_cold | met, schematic |
-| gain_ratio (stretch): 8 pF against 2 pF, 10 mismatch samples | at most 0.3% | 0.035% worst sample | (tt only) | met, schematic |
+| function_typ: CDS output, 12 nA, 100 us, 2 pF | 0.55 to 0.61 V | 0.567 V | (tt only) | met, extracted core |
+| function: the same read at every corner | 0.47 to 0.72 V | 0.567 V | 0.505 V slow_cold, 0.640 V fast_hot | met, extracted core |
+| inl: 0 to 12 nA in 2 nA steps | at most 0.2% | 0.018% | 0.101% slow_hot_low | met, extracted core |
+| noise: after CDS, 2 pF, dark, 125 C | at most 300 uV | 131 uV | 139 uV fast_hot_low | met, extracted core, estimated from .noise |
+| pm_2p | at least 50 deg | 85.0 | 84.5 fast_hot_low | met, extracted core |
+| pm_4p | at least 50 deg | 83.4 | 81.6 slow_hot_low | met, extracted core |
+| pm_6p | at least 50 deg | 82.8 | 80.6 slow_hot_low | met, extracted core |
+| pm_8p | at least 50 deg | 82.7 | 80.4 slow_hot_low | met, extracted core |
+| pm_reset: reset closed, 2 pF | at least 50 deg | 78.7 | 68.2 slow_hot_low | met, extracted core |
+| wake_sample: reset sample after pd release | at most 20 us | 15.5 us | 15.5 us | met, extracted core |
+| wake_error: first read against a steady read | at most 0.1% FS | 0.0011% | 0.0014% fast_hot_low | met, extracted core |
+| power: analog supply during reads | at most 250 uW | 170 uW | (tt only) | met, extracted core |
+| pd_current: analog supply in power-down | at most 5 uA | (fast_hot only) | 0.041 uA fast_hot | met, extracted core |
+| startup: bias within 1%, enable or supply ramp | at most 10 us | 0.90 us | 1.41 us slow_hot_low | met, schematic bias into the extracted ota |
+| gain_ratio (stretch): 8 pF against 2 pF, 10 mismatch samples | at most 0.3% | 0.069% worst sample | (tt only) | met, extracted core |
 | model_agreement | at most 0.5% FS | | | open, the model is not built |
 | dynamic_range (stretch) | at least 72 dB | | | open, the model is not built |
+
+The extracted bank reads about 4% high, which lowers every output by the same amount against the schematic (0.567 V
+against 0.592 V at tt). Magic counts the met4 top-plate strap over the met3 bottom plate inside each MIM as wiring
+(84 aF/um2), where the capm plate in between screens it. The ratio between ranges is untouched.
 
 The project adds rows of its own for cases found in review. Their figures from the same run:
 
 | row | limit | tt | worst corner | status |
 |---|---|---|---|---|
-| pd_vref_current: vref current in power-down after a CDS-off read | at most 0.1 uA | 0.0001 uA | 0.0021 uA fast_hot | met, schematic |
-| wake_vref_current: vref current late in the wake count after it | at most 0.1 uA | 0.000004 uA | 0.0005 uA fast_hot | met, schematic |
-| hold_droop: CDS output change from 2 to 20 us after eor | at most 60 uV | 21 uV | 42 uV slow_cold | met, schematic |
-| hold_settle: signal hold after two track cycles, 0.75 to 1.43 V | at most 0.01% FS | 0.0005% | 0.0024% slow_cold | met, schematic |
-| hold_injection: nonlinearity of the held level, pedestal included | at most 0.03% | 0.0021% | 0.0065% slow_cold | met, schematic |
-| overload_read: 24 nA for 1023 us on 2 pF | at least 0.72 V | (fast_hot only) | 0.939 V fast_hot | met, schematic |
-| read_cds_off_8p: 48 nA, 100 us, 8 pF, CDS off | 0.47 to 0.72 V | 0.593 V | 0.676 V fast_hot | met, schematic |
-| noise_cds_off_2p (stretch) | at most 300 uV | 176 uV | 185 uV fast_hot | met, schematic, estimated from .noise |
-| noise_cds_on_8p (stretch) | at most 300 uV | 139 uV | 142 uV fast_hot | met, schematic, estimated from .noise |
-| noise_cds_off_8p (stretch) | at most 300 uV | 149 uV | 153 uV fast_hot | met, schematic, estimated from .noise |
+| pd_vref_current: vref current in power-down after a CDS-off read | at most 0.1 uA | 0.0003 uA | 0.0020 uA fast_hot_low | met, extracted core |
+| wake_vref_current: vref current late in the wake count after it | at most 0.1 uA | 0.025 uA | 0.033 uA fast_hot | met, extracted core |
+| hold_droop: CDS output change from 2 to 20 us after eor | at most 60 uV | 15 uV | 39 uV slow_cold | met, extracted core |
+| hold_settle: signal hold after two track cycles, 0.75 to 1.43 V | at most 0.01% FS | 0.00002% | 0.0003% fast_hot_low | met, schematic (holds and followers) |
+| hold_injection: nonlinearity of the held level, pedestal included | at most 0.03% | 0.0009% | 0.0013% slow_cold | met, schematic (holds and followers) |
+| overload_read: 24 nA for 1023 us on 2 pF | at least 0.72 V | (fast_hot only) | 1.203 V fast_hot | met, extracted core |
+| read_cds_off_8p: 48 nA, 100 us, 8 pF, CDS off | 0.47 to 0.72 V | 0.568 V | 0.507 V slow_cold, 0.643 V fast_hot | met, extracted core |
+| park_low_read: lowest vo and sum from power-down to the reset sample, 12 nA | at least -0.1 V | 0.263 V | 0.093 V slow_cold | met, extracted core |
+| park_high_read: highest vo and sum above vdda, 12 nA | at most 0.1 V | -0.536 V | -0.222 V slow_cold | met, extracted core |
+| park_low_wake: the same with 120 nA through power-down | at least -0.1 V | 0.266 V | 0.096 V slow_cold | met, extracted core |
+| park_high_wake: the same above vdda, 120 nA | at most 0.1 V | -0.538 V | -0.228 V slow_cold | met, extracted core |
+| startup_mismatch: startup row, 30 samples at every corner | at most 10 us | 0.93 us worst sample | 1.82 us slow_cold | met, schematic bias into the extracted ota |
+| dark_spread_cds_on: dark CDS output, mean and 3 sigma, 10 samples | -30 to 30 mV | -6.6 to 6.4 mV | (tt only) | met, extracted core |
+| dark_spread_cds_off: the same with CDS off | -30 to 30 mV | -4.6 to 8.0 mV | (tt only) | met, extracted core |
+| noise_cds_off_2p (stretch) | at most 300 uV | 198 uV | 215 uV fast_hot | met, extracted core, estimated from .noise |
+| noise_cds_on_8p (stretch) | at most 300 uV | 116 uV | 119 uV fast_hot_low | met, extracted core, estimated from .noise |
+| noise_cds_off_8p (stretch) | at most 300 uV | 125 uV | 130 uV fast_hot_low | met, extracted core, estimated from .noise |
 
-One read at tt (wake-up and a 100 us read, 142 us of transient with the sequencer in d_cosim) takes 10.8 s of CPU, and
-13.1 s at slow_cold. These were taken with `/usr/bin/time ngspice -b` on the deck that `signoff sim signoff/ctia.toml read`
-writes, with the transient cut after the first read. The whole sign-off run took 2 minutes 41 s of wall time and
-12.5 minutes of CPU on 8 cores, most of it in the 1 ms overload read.
+With mismatch, the dark CDS output at tt has a mean of -0.1 mV and a sigma of 2.2 mV with CDS on, and a mean of 1.7 mV
+and a sigma of 2.1 mV with CDS off. Most of the spread is the difference of the two followers' Vgs.
 
-The read, inl, wake, power, powerdown, overload and ratio benches run the sequencer through d_cosim on Icarus, driving
-every switch through the level shifters. The stability and noise benches are small-signal runs, in which no logic can
-act, so their controls come from static sources through the same 1 kOhm pin resistance. The startup and holdsettle
-benches test the bias and the hold pair alone with the blocks that they drive.
+### Noise and the CDS setting
 
-The plots in doc/ are made by `make plots` from fresh schematic runs at tt: one read (doc/read_tt.png), the output noise
-density at 125 C (doc/noise_tt_125c.png) and the loop gain (doc/loop_tt.png).
+The noise is estimated from .noise runs at 125 C, path by path. One run per range takes every device's share of
+out_s - out_r with the reset open, so the bias noise that both followers share cancels. Noise that enters before the
+holds takes the weighting of the mode: with CDS on, the difference of two samples one window apart; with CDS off, the
+charge that reset release freezes on the summing node (from a second run with the reset closed), the detector current
+integrated over the window, and the amplifier noise at the signal sample counted in full from 1 Hz, 1/f included. Each
+follower path counts in full from 1 Hz in both modes. Junction shot noise is not modelled by the kit in ngspice and is
+not in these figures.
+
+| range | CDS on, tt | CDS off, tt | CDS on, worst corner | CDS off, worst corner | recommended |
+|---|---|---|---|---|---|
+| 2 pF | 131 uV | 198 uV | 139 uV | 215 uV | cds_en = 1 |
+| 4 pF | 121 uV | 143 uV | 126 uV | 152 uV | cds_en = 1 |
+| 6 pF | 118 uV | 130 uV | 121 uV | 137 uV | cds_en = 1 |
+| 8 pF | 116 uV | 125 uV | 119 uV | 130 uV | cds_en = 1 |
+
+CDS on is quieter on every range at every corner, so we recommend cds_en = 1 on all four ranges. The gap closes as the
+range grows, from 67 uV on 2 pF to 9 uV on 8 pF at tt. With CDS on the noise on 2 pF at tt is 97 uV upstream of the
+holds (the input pair and the 25 kOhm band resistors lead) and 62 uV from each follower path. With CDS off the
+amplifier's noise at the signal sample (147 uV, most of it the 1/f noise of the pair and the loads) and the frozen
+reset charge (94 uV) dominate.
+
+## Drawn core
+
+layout/ctia_core.py draws ctia_ota and ctia_bank with klayout.db, with its own transistor, tap, MIM and res_high_po
+functions. `signoff run signoff/ctia_core.toml` signs the two cells off on their own: it ended in SIGNOFF PASS on this
+tree, with no DRC error in the kit's KLayout deck or in Magic's full rules, an LVS match for both cells (shorted
+dummies dropped), and the rows below on the extracted cells.
+
+| cell | size | extracted wiring | content |
+|---|---|---|---|
+| ctia_ota | 94.2 by 76.7 um | 627 fF | input pair interdigitated ABBAABBAAB with an LVT dummy at each end, load mirror in common centroid with dummies, four Miller MIM units, sink filter MIM and res_high_po chain |
+| ctia_bank | 104.4 by 141.1 um | 1058 fF | 4 by 4 common-centroid array of 0.5 pF sub-units, four a unit, ringed by 20 dummies, switches under the buses with those on sum to the west and those on fb to the east |
+
+| row (extracted cell alone) | limit | tt | slow_cold | fast_hot_low |
+|---|---|---|---|---|
+| bank_ratio: 8 pF against 2 pF range from sum to fb, distance from 4 | at most 0.3% | 0.062% | 0.055% | 0.070% |
+| ota_pm: unity gain, 10.5 pF on out | at least 50 deg | 70.2 | 77.3 | 64.0 |
+| ota_gain: DC open-loop gain with out at 1.43 V | at least 66 dB | 77.7 | 72.8 | 70.0 |
+
+The summing node keeps clear of vo. The extracted amplifier has no capacitance from inn to out and 0.25 fF from inn to
+first. In the bank, sum and fb share 0.6 fF outside the capacitors (85.8 fF in all, less the 85.1 to 85.3 fF that
+each switched unit's plates share). The layout is pictured in doc/layout_core.png.
+
+One read at tt on the extracted core (wake-up and a 100 us read, 142 us of transient with the sequencer in d_cosim)
+takes 15.9 s of CPU, and 15.8 s at slow_cold. These were taken with `/usr/bin/time ngspice -b` on the deck that
+`signoff sim signoff/ctia.toml read` writes, with the transient cut after the first read. The whole of
+`signoff run signoff/ctia.toml` took 5 minutes 55 s of wall time on 8 cores.
+
+## Testbenches
+
+The read, inl, wake, power, powerdown, overload, ratio and dark benches run the sequencer through d_cosim on Icarus,
+driving every switch through the level shifters, and use Gear integration. The stability and noise benches are
+small-signal runs, in which no logic can act, so their controls come from static sources through the same 1 kOhm pin
+resistance. The stability bench wires the blocks itself, with its loop probe in its own copy of the wire from the ota
+output to the bank. The startup and holdsettle benches test the bias and the hold pair alone with the blocks that they
+drive. core_ota and core_bank test the drawn cells alone.
+
+The plots in doc/ are made by `make plots` from fresh runs at tt: one read (doc/read_tt.png), the noise density by path
+at 125 C (doc/noise_tt_125c.png), the loop gain (doc/loop_tt.png) and the drawn core (doc/layout_core.png).
 
 What is not built yet stands in [signoff/pending](signoff/pending): the real-number model, the sequencer bench, the
-sequencer's flow, the drawn amplifier and three of the four planted faults.
-
-## Drawn bank
-
-The feedback bank is drawn by layout/ctia_core.py, a klayout.db script with its own transistor, tap, MIM and
-res_high_po functions, and signed off on its own by `signoff run signoff/ctia_core.toml`, which ended in SIGNOFF PASS.
-That run found no DRC error in the kit's KLayout deck or in Magic's full rules, matched the schematic in LVS with the 20
-dummies dropped as shorted, and met the bank's ratio row at every corner on the extracted cell. The amplifier is not
-drawn yet, so ctia_core.toml lists it without a layout, and ctia.toml still simulates the bank's schematic, which has
-no wire estimates any more.
-
-The 16 sub-units of 0.5 pF form a 4 by 4 array in which every unit has one sub-unit in each row and each column, with
-its centroid at the centre of the array. A ring of 20 dummies with both plates on vss surrounds them. The top plates
-leave the array southward in met5 to met4 buses, which lie over a vss plane in met3, and the bottom plates in met2 to
-met3 buses below those. The switches sit under the buses, those on sum to the west and those on fb to the east. The
-cell is 104.4 by 141.1 um.
-
-| figure (extracted bank) | tt | slow_cold | fast_hot_low |
-|---|---|---|---|
-| bank_ratio: 8 pF against 2 pF range from sum to fb, distance from 4 (at most 0.3%) | 0.062% | 0.055% | 0.070% |
-| capacitance of the 2 pF range | 2.086 pF | 2.342 pF | 1.844 pF |
-
-Magic counts the met4 top plate over the met3 bottom plate inside each capm as wiring, about 21 fF for each 0.5 pF
-sub-unit, so every unit reads about 4% high after extraction, which leaves the ratio alone. In the extracted netlist
-sum and fb share 85.8 fF, while the plates of each switched unit share 85.1 to 85.3 fF, so the coupling from sum to fb
-outside the capacitors is about 0.6 fF. A check extraction in which U1's top plates are cut from sum gives 1.0 fF for
-the same coupling.
+sequencer's flow, their rows, and the model and logic faults.
 
 ## Use
 
 The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice 45 with
-d_cosim, Icarus Verilog 13, GNU make and Python 3 with numpy (and matplotlib for the plots). Only a run that ends in SIGNOFF PASS is signed off.
-SIGNOFF OPEN means that every failure stands in signoff/pending.
+d_cosim, Icarus Verilog 13, GNU make and Python 3 with numpy, pytest and klayout (and matplotlib for the plots). Only a
+run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in signoff/pending.
 
 One read at tt, printing its figures:
 
     make read
 
-The bank's layout, written to build/layout/ctia_bank.gds (the script needs a Python with KLayout's klayout.db module,
-$PYTHON_EXE on the design machines):
+The drawn core, written to build/layout/ctia_ota.gds and build/layout/ctia_bank.gds:
 
     make layout
 
-The tests, as CI runs them (the measurement tests, both sign-off configurations, DRC and LVS of one of each device that
-the layout script draws, then the pending list):
+The tests, as CI runs them (the measurement and cell tests, both sign-off configurations, then the pending list):
 
     make test
+
+Runs outside CI, with their records in doc/:
+
+| target | what it runs | record |
+|---|---|---|
+| `make crossings` | read and powerdown at slow_cold and fast_hot_low with vdda and vddd at opposite ends | doc/crossings.rst |
+| `make supply-pair` | powerdown at fast_hot with vddd at 1.62 V | doc/design_review.rst, R9 |
+| `make layout-devices` | DRC and LVS of one of each device that the layout script draws | printed |
+| `make plots` | the datasheet plots | doc/*.png |
 
 ## Layout of the tree
 
 | folder | content |
 |---|---|
 | cells/ | one SPICE subcircuit a block: ctia_ls, ctia_bias, ctia_ota, ctia_bank, ctia_cds, ctia_sf, ctia_channel |
+| layout/ | the klayout.db script that draws ctia_ota and ctia_bank |
 | rtl/ | the sequencer, its d_cosim wrapper and their make rules |
 | benches/ | the ngspice testbenches, named after the specification's figures |
 | measure/ | Python measurements that a deck cannot make, tested in tests/ |
-| layout/ | the klayout.db script that draws the core's cells |
-| signoff/ | the sign-off configurations, the copy of the locked limits and the pending list |
+| signoff/ | both sign-off configurations, the copy of the locked limits and the pending list |
 | tests/faults/ | planted faults, each a patch that the sign-off applies to a copy |
-| tests/layout/ | a cell with one of each device that the layout script draws, its schematic and its DRC and LVS set-up |
-| doc/ | the design review, the design notes, the datasheet and its plots with their generator |
+| tests/cases/ | test inputs written here, such as the device test cell of the layout script |
+| doc/ | the design review, the design notes, the datasheet, the supply crossings and the plots with their generators |
