@@ -120,11 +120,11 @@ dummies dropped), and the rows below on the extracted cells.
 | ctia_ota | 94.2 by 76.7 um | 627 fF | input pair interdigitated ABBAABBAAB with an LVT dummy at each end, load mirror in common centroid with dummies, four Miller MIM units, sink filter MIM and res_high_po chain |
 | ctia_bank | 104.4 by 141.1 um | 1058 fF | 4 by 4 common-centroid array of 0.5 pF sub-units, four a unit, ringed by 20 dummies, switches under the buses with those on sum to the west and those on fb to the east |
 
-| row (extracted cell alone) | limit | tt | slow_cold | fast_hot_low |
-|---|---|---|---|---|
-| bank_ratio: 8 pF against 2 pF range from sum to fb, distance from 4 | at most 0.3% | 0.062% | 0.055% | 0.070% |
-| ota_pm: unity gain, 10.5 pF on out | at least 50 deg | 70.2 | 77.3 | 64.0 |
-| ota_gain: DC open-loop gain with out at 1.43 V | at least 66 dB | 77.7 | 72.8 | 70.0 |
+| row (extracted cell alone) | limit | tt | slow_cold | fast_hot | fast_hot_low | slow_hot_low |
+|---|---|---|---|---|---|---|
+| bank_ratio: 8 pF against 2 pF range from sum to fb, distance from 4 | at most 0.3% | 0.062% | 0.055% | 0.070% | 0.070% | 0.070% |
+| ota_pm: unity gain, 10.5 pF on out | at least 50 deg | 70.2 | 77.3 | 64.2 | 64.0 | 63.6 |
+| ota_gain: DC open-loop gain with out at 1.43 V | at least 66 dB | 77.7 | 72.8 | 78.6 | 70.0 | 70.2 |
 
 The summing node keeps clear of vo. The extracted amplifier has no capacitance from inn to out and 0.25 fF from inn to
 first. In the bank, sum and fb share 0.6 fF outside the capacitors (85.8 fF in all, less the 85.1 to 85.3 fF that
