@@ -75,9 +75,9 @@ bench named in each entry, unless the entry names a development deck.
   3.4 MOhm at 1.0 V. A longer LVT pmos did not close the gap, since W 2 by L 4 still leaked 21 pA at fast_hot_low
   against 13 pA for the 60 uV of the row. The sample gate is now a bootstrapped LVT nmos whose gate sits near vo plus
   vdda while it samples. hold_settle is 0.0003% and hold_injection 0.0013%. In an overload at fast_hot the boosted
-  gate reaches 3.48 V with vo at 1.98 V (a development copy of the overload deck). No device then has more than 1.61 V
-  between two of its terminals, other than the gate of the sample nmos and of its input switch to the grounded body,
-  which their inverted channels screen.
+  gate reaches 3.48 V with vo at 1.98 V (a development copy of the overload deck). Every gate-to-channel and
+  drain-to-source voltage stays within vdda then (the cascode's drain-source is 1.61 V), while the n-wells on the boot
+  capacitor's top, the cascode's drain junction and the sample gates see up to 3.48 V against the grounded substrate.
 - **With the leak gone, the CDS output still drooped by 146 uV at fast_hot_low (read bench).** Junction and clamp
   leakage at 125 C drained hold_r by 59 pA and hold_s by 28 pA. Both hold nodes now carry the same devices (an nmos
   sample gate, a small track switch or its never-on copy, and an L 4 clamp), so the two leakages cancel in
