@@ -132,8 +132,8 @@ each switched unit's plates share). The layout is pictured in doc/layout_core.pn
 
 One read at tt on the extracted core (wake-up and a 100 us read, 142 us of transient with the sequencer in d_cosim)
 takes 15.9 s of CPU, and 15.8 s at slow_cold. These were taken with `/usr/bin/time ngspice -b` on the deck that
-`signoff sim signoff/ctia.toml read` writes, with the transient cut after the first read. The whole of
-`signoff run signoff/ctia.toml` took 5 minutes 55 s of wall time on 8 cores.
+`signoff sim signoff/ctia.toml read` writes, with the transient cut after the first read. `.ci/run` on a clean clone
+took 6 minutes 4 s of wall time on 8 cores, 320 s of it in the spec rows of ctia.toml.
 
 ## Testbenches
 
