@@ -44,7 +44,7 @@ def integrate(freq, density, window=None):
 
 
 def is_path(name, patterns):
-    return any(pattern in name or name.startswith(pattern) for pattern in patterns)
+    return any(pattern in name for pattern in patterns)
 
 
 class Breakdown:
@@ -65,11 +65,10 @@ class Breakdown:
         self.level, target = columns["level"][0], columns["target"][0]
         if abs(self.level - target) > LEVEL_TOLERANCE:
             raise MeasureError(f"{path}: vo at {self.level:.4f} V, target {target:.4f} V: the servo did not hold it")
-        shares = [name for name in columns if name.startswith("onoise") and name != "onoise_spectrum"]
+        shares = {name for name in columns if name.startswith("onoise") and name != "onoise_spectrum"}
         # A generator's share is named after its device with a suffix, so only names that extend no other are devices.
-        self.devices = {name: columns[name] for name in shares
-                        if not any(name.startswith(other + ".") or name.startswith(other + "_")
-                                   for other in shares if other != name)}
+        self.devices = {name: columns[name] for name in sorted(shares)
+                        if not any(name[:cut] in shares for cut, mark in enumerate(name) if mark in "._")}
         if self.devices:
             summed = np.sum([density ** 2 for density in self.devices.values()], axis=0)
             error = np.max(np.abs(summed - self.total ** 2) / np.maximum(self.total ** 2, 1e-300))
