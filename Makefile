@@ -4,7 +4,7 @@ CONFIG := signoff/ctia.toml
 # The layout scripts need KLayout's klayout.db module, which the design machines' $PYTHON_EXE has.
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all read test plots supply-pair crossings layout layout-devices clean
+.PHONY: all read test plots crossings layout layout-devices clean
 all: rtl layout
 
 include rtl/rtl.mk
@@ -35,10 +35,6 @@ plots: rtl layout
 	$(PYTHON) doc/plots.py
 
 # RUNS OUTSIDE CI
-# Power-down with vddd at its lowest and vdda at its highest, at ff and 125 C.
-supply-pair: rtl
-	$(SIGNOFF) sim $(CONFIG) powerdown --corner fast_hot --at vddd=1.62
-
 # Read and powerdown with vdda and vddd at opposite ends, at slow_cold and fast_hot_low, into doc/crossings.rst.
 crossings: rtl
 	$(PYTHON) doc/crossings.py

@@ -78,8 +78,8 @@ First review
      - With vddd at 1.62 V and vdda at 1.98 V a vdda driver's input PMOS sits near threshold in power-down.
      - risk (pd_current at a supply pair that CI does not run)
      - Every control enters its block through a level shifter.
-     - ``make supply-pair``, the powerdown bench at vdda 1.98 V, vddd 1.62 V, ff, 125 C, outside CI (0.024 uA on the
-       first cut), and ``make crossings`` at slow_cold and fast_hot_low, recorded in doc/crossings.rst
+     - ``make crossings``, outside CI and recorded in doc/crossings.rst: the powerdown bench at ff, 125 C with vdda at
+       1.98 V and vddd at 1.62 V gives 0.041 uA
    * - R10
      - Budget slips in gm6, the sampled ota noise, the leakage shot noise, the area and the start-up reference point.
      - risk

@@ -173,7 +173,6 @@ Runs outside CI, with their records in doc/:
 | target | what it runs | record |
 |---|---|---|
 | `make crossings` | read and powerdown at slow_cold and fast_hot_low with vdda and vddd at opposite ends | doc/crossings.rst |
-| `make supply-pair` | powerdown at fast_hot with vddd at 1.62 V | doc/design_review.rst, R9 |
 | `make layout-devices` | DRC and LVS of one of each device that the layout script draws | printed |
 | `make plots` | the datasheet plots | doc/*.png |
 
