@@ -38,7 +38,7 @@ module ctia_model (
   integer seed = 1;
   logic   noise_on = 1'b1;
 
-  function automatic void set_parameter(input string name, input real value);
+  function automatic void set_parameter(input logic [8*16-1:0] name, input real value);
     case (name)
       "vref":         vref         = value;
       "c_int_2p":     c_int[0]     = value;
@@ -65,14 +65,15 @@ module ctia_model (
       "sigma_off_4p": sigma_off[1] = value;
       "sigma_off_6p": sigma_off[2] = value;
       "sigma_off_8p": sigma_off[3] = value;
-      default: $fatal(1, "ctia_model: unknown parameter %s", name);
+      default: $fatal(1, "ctia_model: unknown parameter %0s", name);
     endcase
   endfunction
 
   initial begin : load
-    string  path, name;
-    integer file, count, noise_flag;
-    real    value;
+    string            path;
+    logic [8*16-1:0]  name;   // Icarus reads %s into a vector, not into a string
+    integer           file, count, noise_flag;
+    real              value;
 
     if ($value$plusargs("ctia_seed=%d", seed)) ;
     if ($value$plusargs("ctia_noise=%d", noise_flag)) noise_on = (noise_flag != 0);
@@ -116,6 +117,7 @@ module ctia_model (
   // vo = vref + (q_off + noise + integral of (iph + i_dark) dt) / c_int between reset release and the next reset,
   // clipped to the swing. The charge is brought up to date at every event that can change its rate or be sampled.
   real    charge;          // integrated charge since release, C
+  real    rate;            // iph + i_dark since the last update, A
   realtime last;           // time of the last update, ns
   logic   integrating;
 
@@ -127,13 +129,16 @@ module ctia_model (
     return v;
   endfunction
 
+  // The charge since the last update runs at the rate that held until now, and the new rate is taken after it.
   task automatic advance();
-    if (integrating) charge += (iph + i_dark[code]) * ($realtime - last) * 1.0e-9;
+    if (integrating) charge += rate * ($realtime - last) * 1.0e-9;
     last = $realtime;
+    rate = iph + i_dark[code];
   endtask
 
   initial begin
     charge      = 0.0;
+    rate        = 0.0;
     last        = 0.0;
     integrating = 1'b0;
     vo          = vref;
