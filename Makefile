@@ -4,7 +4,7 @@ CONFIG := signoff/ctia.toml
 # The layout scripts need KLayout's klayout.db module, which the design machines' $PYTHON_EXE has.
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all read test plots crossings layout layout-devices clean
+.PHONY: all read test plots crossings layout layout-devices model-records clean
 all: rtl layout
 
 include rtl/rtl.mk
@@ -41,3 +41,9 @@ crossings: rtl
 
 clean:
 	rm -rf build
+
+# MODEL RECORDS
+# The model bench at every corner, the model's fine linearity, noise histogram and dark signal, and one transistor
+# dark read at tint 1023 at fast_hot, into doc/model_records.rst. About 15 minutes on 3 cores.
+model-records: rtl layout
+	$(PYTHON) doc/model_records.py

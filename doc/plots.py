@@ -143,9 +143,121 @@ def plot_layout(path):
     Image.open(path).convert("RGB").quantize(colors=32).save(path, optimize=True)
 
 
+def plot_transfer(path):
+    """Transistor sweep and model of the model bench at tt, with the INL of the transistor reads."""
+    simulate("model")
+    folder = RUNS / "ctia.sim.model" / "spec" / "model" / "tt"
+    names, rows = read_table(folder / "model_points.txt", columns=3)
+    data = np.asarray(rows)
+    current, model_output, output = data[:, 0] * 1e9, data[:, 1], data[:, 2]
+    line = output[0] + (output[-1] - output[0]) * (current - current[0]) / (current[-1] - current[0])
+    figure, (transfer, error) = plt.subplots(2, 1, sharex=True, figsize=(7, 5), gridspec_kw={"height_ratios": [2, 1]})
+    transfer.plot(current, output, "o", label="transistors (extracted core)")
+    transfer.plot(current, model_output, "-", label="model")
+    transfer.set_ylabel("out_s - out_r (V)")
+    transfer.legend(fontsize=8)
+    transfer.grid(alpha=0.3)
+    error.plot(current, (output - line) / (output[-1] - output[0]) * 100, "o-", label="INL, transistors")
+    error.plot(current, (model_output - output) / 0.6 * 100, "s--", label="model - transistors, % of 0.6 V")
+    error.set_ylabel("% ")
+    error.set_xlabel("photocurrent (nA), 100 us on 2 pF, CDS on")
+    error.legend(fontsize=8)
+    error.grid(alpha=0.3)
+    transfer.set_title("Transfer at tt (model bench)", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(path, dpi=80)
+
+
+def plot_noise_modes(path):
+    """Both CDS modes on every range at tt, 125 C, from the noise bench's per-path estimate."""
+    simulate("noise", "--at", "temp=125")
+    folder = RUNS / "ctia.sim.noise" / "spec" / "noise" / "tt_temp_125.0"
+    ranges = (2, 4, 6, 8)
+    on, off = [], []
+    for capacitance in ranges:
+        paths = estimate(Breakdown(folder / f"noise_open_{capacitance}p.txt"),
+                         Breakdown(folder / f"noise_reset_{capacitance}p.txt"), 100e-6)
+        on.append(np.sqrt(paths["cds_on"]) * 1e6)
+        off.append(np.sqrt(paths["cds_off"]) * 1e6)
+    figure, axis = plt.subplots(figsize=(6, 3.5))
+    x = np.arange(len(ranges))
+    axis.bar(x - 0.2, on, 0.4, label="CDS on")
+    axis.bar(x + 0.2, off, 0.4, label="CDS off")
+    axis.set_xticks(x, [f"{capacitance} pF" for capacitance in ranges])
+    axis.set_ylabel("uV rms at out_s - out_r")
+    axis.set_title("Noise by range and mode, tt, 125 C, tint 100 (extracted core, .noise)", fontsize=9)
+    axis.legend(fontsize=8)
+    axis.grid(alpha=0.3, axis="y")
+    figure.tight_layout()
+    figure.savefig(path, dpi=80)
+
+
+def plot_wake(path):
+    """The wake bench's deck at tt up to the first read's reset sample, with the analog supply current."""
+    simulate("wake")
+    folder = RUNS / "ctia.sim.wake" / "spec" / "wake" / "tt"
+    deck = (folder / "run.sp").read_text()
+    signals = "v(pd) v(xdut.vo) v(iin) v(samp_r) v(out_r) i(vdda)"
+    deck = deck.replace("save v(pd)", "save i(vdda) v(pd)", 1)
+    deck, count = re.subn(r"^tran 20n 266u 0 50n$",
+                          "tran 20n 30u 0 50n\nset wr_singlescale\nset wr_vecnames\n"
+                          f"wrdata plot_wake.txt {signals}\nquit", deck, flags=re.M)
+    if count != 1:
+        raise SystemExit("plots: the wake deck has no transient line to cut")
+    (folder / "plot_wake.sp").write_text(deck)
+    subprocess.run(["ngspice", "-b", "plot_wake.sp"], cwd=folder, check=True, stdout=subprocess.DEVNULL)
+    names, rows = read_table(folder / "plot_wake.txt")
+    data = np.asarray(rows)
+    time = data[:, 0] * 1e6
+    column = {name: index for index, name in enumerate(names)}
+    figure, (analog, supply) = plt.subplots(2, 1, sharex=True, figsize=(7, 5), gridspec_kw={"height_ratios": [2, 1]})
+    for name, label in (("v(pd)", "pd"), ("v(xdut.vo)", "vo"), ("v(iin)", "summing node"), ("v(samp_r)", "samp_r"),
+                        ("v(out_r)", "out_r")):
+        analog.plot(time, data[:, column[name]], label=label)
+    analog.set_ylabel("V")
+    analog.legend(fontsize=8, ncol=3)
+    analog.grid(alpha=0.3)
+    supply.plot(time, -data[:, column["i(vdda)"]] * 1e6)
+    supply.set_ylabel("vdda current (uA)")
+    supply.set_xlabel("time (us)")
+    supply.grid(alpha=0.3)
+    analog.set_title("Wake-up at tt, start at the release, 120 nA then 12 nA (extracted core)", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(path, dpi=80)
+
+
+def plot_timing(path):
+    """Sequencer pins in Icarus: wake-up with a start at the release, a CDS-on read, then a CDS-off read (tint 6)."""
+    work = ROOT / "build" / "timing"
+    work.mkdir(parents=True, exist_ok=True)
+    subprocess.run(["iverilog", "-g2012", "-s", "timing_tb", "-o", str(work / "timing.vvp"),
+                    str(ROOT / "rtl" / "ctia_seq.sv"), str(ROOT / "doc" / "timing_tb.sv")], check=True)
+    result = subprocess.run(["vvp", "-n", str(work / "timing.vvp")], capture_output=True, text=True, check=True)
+    lines = [line.split() for line in result.stdout.splitlines() if line and line[0].isdigit()]
+    header = "clk pd start bias_en clamp rst samp_r samp_s track_ref eor".split()
+    times = np.array([float(fields[0]) for fields in lines]) / 1e6  # %t prints ps
+    figure, axis = plt.subplots(figsize=(9, 4))
+    for index, name in enumerate(header):
+        levels = np.array([int(fields[index + 1]) for fields in lines])
+        base = (len(header) - 1 - index) * 1.5
+        axis.step(times, base + levels, where="post", linewidth=1)
+        axis.text(times[0] - 0.4, base + 0.3, name, ha="right", fontsize=8)
+    axis.set_yticks([])
+    axis.set_xlabel("time (us), clk 1 MHz")
+    axis.set_xlim(times[0] - 0.2, times[-1])
+    axis.grid(alpha=0.3, axis="x")
+    axis.set_title("Wake-up from pd with a start at the release, a read with CDS on, one with CDS off, tint 6", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(path, dpi=80)
+
+
 if __name__ == "__main__":
     out = ROOT / "doc"
     plot_read(out / "read_tt.png")
     plot_noise(out / "noise_tt_125c.png")
     plot_loop(out / "loop_tt.png")
     plot_layout(out / "layout_core.png")
+    plot_transfer(out / "transfer_tt.png")
+    plot_noise_modes(out / "noise_modes_tt_125c.png")
+    plot_wake(out / "wake_tt.png")
+    plot_timing(out / "timing.png")

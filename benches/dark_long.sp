@@ -1,0 +1,33 @@
+dark_long: one dark read at the longest tint, 2 pF range, CDS on
+.model ctia_seq_vvp d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/ctia_seq_cosim.vvp"]
+.include $ROOT/benches/seq_io.inc
+.include $ROOT/benches/read_fixture.inc
+.param tint = 1023
+
+* PINS
+vrstn rstn_s 0 {vddd}
+vpd pd_s 0 pwl(0 {vddd} 2u {vddd} 2.002u 0)
+vstart start_s 0 pwl(0 0 16u 0 16.002u {vddd} 17u {vddd} 17.002u 0)
+vcds cds_s 0 {vddd}
+vrange1 range1_s 0 0
+vrange0 range0_s 0 0
+
+* PHOTOCURRENT
+iph iin vref 0
+
+.control
+set num_threads=1
+* Gear, because trapezoidal steps leave a charge error on the bootstrapped sample gate.
+option method=gear
+save v(out_r) v(out_s) v(eor) v(xdut.vo)
+tran 50n 1068u 0 100n
+
+meas tran t_eor when v(eor)=0.8 rise=1
+let t_valid = t_eor + 20u
+meas tran out_s_v find v(out_s) at=$&t_valid
+meas tran out_r_v find v(out_r) at=$&t_valid
+meas tran vo_end find v(xdut.vo) at=$&t_eor
+let dark_long_v = out_s_v - out_r_v
+print dark_long_v
+.endc
+.end
