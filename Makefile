@@ -4,7 +4,7 @@ CONFIG := signoff/ctia.toml
 # The layout scripts need KLayout's klayout.db module, which the design machines' $PYTHON_EXE has.
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all read test plots crossings layout layout-devices clean
+.PHONY: all read test plots crossings follower-junction layout layout-devices clean
 all: rtl layout
 
 include rtl/rtl.mk
@@ -38,6 +38,13 @@ plots: rtl layout
 # Read and powerdown with vdda and vddd at opposite ends, at slow_cold and fast_hot_low, into doc/crossings.rst.
 crossings: rtl
 	$(PYTHON) doc/crossings.py
+
+# The follower with the kit's p-well to deep n-well junction beside one with its estimate, into build/sf_junction.
+JUNCTION_CORNERS := tt slow_cold fast_hot
+follower-junction:
+	@status=0; for corner in $(JUNCTION_CORNERS); do \
+		tests/cases/sf_junction/run.sh $$corner build/sf_junction/$$corner || status=1; \
+	done; exit $$status
 
 clean:
 	rm -rf build

@@ -1,0 +1,75 @@
+follower with the kit's p-well to deep n-well junction against the 80 fF estimate, trapezoidal and Gear
+* run.sh writes the corner's kit.inc into the run folder, which is the working directory.
+.include kit.inc
+.include ../../../cells/ctia_ls.spice
+.include ../../../cells/ctia_sf.spice
+
+* SUPPLIES AND CONTROLS
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+vclamp clamp 0 pwl(0 {vddd} 2u {vddd} 2.002u 0)
+
+* A 1 MHz clock on its own load sets a time-step break at every edge, as in the read testbenches.
+vclk clk 0 pulse(0 {vddd} 0.5u 2n 2n 498n 1u)
+rclk clk 0 10k
+
+* HOLD NODE DRIVE
+* Reset level at 5 us, a ramp to 1.35 V, back to the reset level and a full-scale step, each followed by a hold.
+vhold hold_s 0 pwl(0 0 5u 0 5.002u 0.75 20u 0.75 60u 1.35 80u 1.35 80.002u 0.75 90u 0.75 90.002u 1.43 100u 1.43)
+
+* FOLLOWER WITH THE ESTIMATE
+rband_e hold_s in_e 26k     ; sample switch and band resistor
+chold_e in_e 0 4p           ; both hold units
+ibias_e vdda ib_e 1u
+xsf_e vdda vddd 0 in_e out_e ib_e clamp ctia_sf
+cadc_e out_e 0 5p
+
+* FOLLOWER WITH THE KIT'S JUNCTION
+* The junction is added beside the cell's own 80 fF estimate, which stays and is small against the 5.1 pF on out.
+rband_k hold_s in_k 26k
+chold_k in_k 0 4p
+ibias_k vdda ib_k 1u
+xsf_k vdda vddd 0 in_k out_k ib_k clamp ctia_sf
+xpw_k out_k vdda sky130_fd_pr__model__parasitic__diode_pw2dn area=100 perim=40   ; p-well of 10 by 10 um
+cadc_k out_k 0 5p
+
+.control
+set num_threads=1
+save v(out_e) v(out_k)
+
+* TRAPEZOIDAL
+* Each hold window starts at least 5 us after its step.
+tran 20n 100u 0 50n
+let deviation = abs(v(out_k) - v(out_e))
+meas tran trap_reset max deviation from=10u to=20u
+meas tran trap_top max deviation from=65u to=80u
+meas tran trap_step max deviation from=95u to=100u
+meas tran trap_estimate_pp pp v(out_e) from=10u to=20u
+meas tran trap_junction_pp pp v(out_k) from=10u to=20u
+let trap_end_us = 1e6 * time[length(time) - 1]
+let trap_reset_mv = 1e3 * trap_reset
+let trap_top_mv = 1e3 * trap_top
+let trap_step_mv = 1e3 * trap_step
+let trap_estimate_pp_mv = 1e3 * trap_estimate_pp
+let trap_junction_pp_mv = 1e3 * trap_junction_pp
+print trap_end_us trap_reset_mv trap_top_mv trap_step_mv trap_estimate_pp_mv trap_junction_pp_mv
+
+* GEAR
+reset
+option method=gear
+tran 20n 100u 0 50n
+let deviation = abs(v(out_k) - v(out_e))
+meas tran gear_reset max deviation from=10u to=20u
+meas tran gear_top max deviation from=65u to=80u
+meas tran gear_step max deviation from=95u to=100u
+meas tran gear_estimate_pp pp v(out_e) from=10u to=20u
+meas tran gear_junction_pp pp v(out_k) from=10u to=20u
+let gear_end_us = 1e6 * time[length(time) - 1]
+let gear_reset_mv = 1e3 * gear_reset
+let gear_top_mv = 1e3 * gear_top
+let gear_step_mv = 1e3 * gear_step
+let gear_estimate_pp_mv = 1e3 * gear_estimate_pp
+let gear_junction_pp_mv = 1e3 * gear_junction_pp
+print gear_end_us gear_reset_mv gear_top_mv gear_step_mv gear_estimate_pp_mv gear_junction_pp_mv
+.endc
+.end
