@@ -47,10 +47,42 @@ Switches and followers
   and pulled hold_r down through the follower's gate capacitance. The pull-down is gone, so the gate follows the bias
   from the pd release and has settled before the wake count ends. The sink draws nothing in power-down, because the
   bias is off and the clamp holds its drain at ground.
-- **The follower outputs jumped by 8 to 20 mV at every clock edge (read bench, tt).** The kit's pw2nd diode model, which stood for the
-  p-well to deep n-well junction, leaves a charge error at every time-step break, and the error grew with the time step.
-  The junction is now an 80 fF capacitance estimate. Its leakage (1.5 nA at fast_hot) is left out of the power-down
-  current.
+- **With the kit's p-well to deep n-well junction on out, the hold droop was 18,525 uV at tt (read bench).** The
+  kit's pw2dn diode has a series resistance of 900e-12 divided by its area in um2, which is 9 pOhm for the 100 um2 well.
+  One rounding step of the node voltage across it is worth about 10 uA, so every solution leaves a current error of
+  that order on out. Gear integration is no cure. The ``follower-junction`` target runs the follower beside a copy with
+  the kit's junction added on out, and in hold windows after a step the two outputs part by up to 39 mV with
+  trapezoidal steps and 48 mV with Gear (see the table). With the junction in the cell, the wake bench's first read
+  was 0.85% of full scale off at tt, and the droop was 1,574 to 7,454 uV at the other four corners. A development copy
+  of the kit's model without the series resistance matched the estimate within 0.5 uV in the same windows. The
+  junction therefore stays an 80 fF capacitance, above the kit's 26 to 48 fF over the corners and the output range.
+  Its leakage (94 pA at fast_hot) is left out, so the power-down current reads 0.2 nA low for the two followers. The
+  deep n-well diode carries the same kind of resistance, but sits between vss and vdda, which every testbench drives
+  from ideal sources.
+
+  .. list-table:: Largest difference between the outputs in the hold windows, mV
+     :header-rows: 1
+
+     * - Corner
+       - Trapezoidal, reset level
+       - Trapezoidal, 1.35 and 1.43 V
+       - Gear, reset level
+       - Gear, 1.35 and 1.43 V
+     * - tt
+       - 6.6
+       - 38.9
+       - 7.0
+       - 33.7
+     * - slow_cold
+       - 6.0
+       - 27.9
+       - 4.6
+       - 27.6
+     * - fast_hot
+       - 9.9
+       - 22.8
+       - 12.5
+       - 48.0
 
 Sequencer and benches
 ---------------------
