@@ -4,7 +4,7 @@ CONFIG := signoff/ctia.toml
 # The layout scripts need KLayout's klayout.db module, which the design machines' $PYTHON_EXE has.
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all read test plots crossings layout layout-devices model-records clean
+.PHONY: all read test plots crossings follower-junction layout layout-devices model-records datasheet-rows clean
 all: rtl layout
 
 include rtl/rtl.mk
@@ -39,11 +39,22 @@ plots: rtl layout
 crossings: rtl
 	$(PYTHON) doc/crossings.py
 
-clean:
-	rm -rf build
+# The follower with the kit's p-well to deep n-well junction beside one with its estimate, into build/sf_junction.
+JUNCTION_CORNERS := tt slow_cold fast_hot
+follower-junction:
+	@status=0; for corner in $(JUNCTION_CORNERS); do \
+		tests/cases/sf_junction/run.sh $$corner build/sf_junction/$$corner || status=1; \
+	done; exit $$status
 
 # MODEL RECORDS
 # The model bench at every corner, the model's fine linearity, noise histogram and dark signal, and one transistor
 # dark read at tint 1023 at fast_hot, into doc/model_records.rst. About 15 minutes on 3 cores.
 model-records: rtl layout
 	$(PYTHON) doc/model_records.py
+
+# The datasheet's table of rows, from the last whole runs of make test.
+datasheet-rows:
+	$(PYTHON) doc/datasheet_rows.py
+
+clean:
+	rm -rf build
