@@ -35,6 +35,8 @@ module ctia_model (
   real sigma_on[4]  = '{0.0, 0.0, 0.0, 0.0};  // output noise by range, CDS on, V rms
   real sigma_off[4] = '{0.0, 0.0, 0.0, 0.0};  // output noise by range, CDS off, V rms
 
+  localparam int Parameters = 25;  // names that a parameter file must give, each once
+
   integer seed = 1;
   logic   noise_on = 1'b1;
 
@@ -72,7 +74,7 @@ module ctia_model (
   initial begin : load
     string            path;
     logic [8*16-1:0]  name;   // Icarus reads %s into a vector, not into a string
-    integer           file, count, noise_flag;
+    integer           file, count, noise_flag, found;
     real              value;
 
     if ($value$plusargs("ctia_seed=%d", seed)) ;
@@ -80,12 +82,18 @@ module ctia_model (
     if ($value$plusargs("ctia_params=%s", path)) begin
       file = $fopen(path, "r");
       if (file == 0) $fatal(1, "ctia_model: can't open %s", path);
+      found = 0;
       while (!$feof(file)) begin
         count = $fscanf(file, "%s %f\n", name, value);
-        if (count == 2) set_parameter(name, value);
-        else if (count > 0) $fatal(1, "ctia_model: unreadable line in %s", path);
+        if (count == 2) begin
+          set_parameter(name, value);
+          found++;
+        end else if (count > 0) begin
+          $fatal(1, "ctia_model: unreadable line in %s", path);
+        end
       end
       $fclose(file);
+      if (found != Parameters) $fatal(1, "ctia_model: %0d of %0d parameters in %s", found, Parameters, path);
     end
   end
 

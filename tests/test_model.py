@@ -125,3 +125,9 @@ def test_seeded_noise_has_its_sigma_in_each_mode(tmp_path):
     spread = lambda reads: math.sqrt(sum(output ** 2 for _, output in reads) / len(reads))
     assert spread(on) == pytest.approx(1e-3, rel=0.1)
     assert spread(off) == pytest.approx(2e-3, rel=0.1)
+
+
+def test_parameter_file_missing_a_name_fails(tmp_path):
+    partial = {name: value for name, value in IDEAL.items() if name != "droop_s"}
+    with pytest.raises(MeasureError):
+        model.run_model(tmp_path, partial, *model.sweep_arguments([0.0]))
