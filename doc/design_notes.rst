@@ -158,3 +158,23 @@ that layout/ctia_core.py draws.
 - **A single sum wire beside the fb bus was not enough for the layout fault.** It added about 5 fF from sum to fb,
   which moves the 8:2 ratio by about 0.2%, inside the 0.3% of bank_ratio. The planted slip follows the whole fb route
   on met3 and met4, adds 14.4 fF and takes bank_ratio to 0.36% at tt.
+
+Model
+-----
+
+The figures in this section come from ``signoff sim signoff/ctia.toml model --corner C`` on the extracted core.
+
+- **The model ran on its typical defaults, 15.6% of full scale from the transistors at tt.** Icarus does not read
+  ``%s`` into a string variable. The parameter names came in empty, every compare failed with a VVP error at run time,
+  and the model kept its built-in values. The names are now read into a vector, and the model stops with ``$fatal``
+  unless the file gives every one of its 25 parameters exactly once.
+- **A photocurrent step in mid-integration would have been counted from the last update.** The charge was brought up
+  to date at the new rate. The rate that held since the last update is now kept and used, and the new one is taken
+  after it. The model bench changes the current only between reads, so its figures did not move.
+- **Both holds fall by 0.5 V/s at tt and 0.48 V/s at slow_cold, and by 9.5 V/s at fast_hot (model_hold bench).** The
+  fall is the same on both holds, so it cancels after eor, but hold_r falls alone from the reset sample to the signal
+  sample. At fast_hot that is 0.95 mV over a 100 us read (0.16% of full scale), so the model carries both fall rates.
+  The fall of hold_r did not change with vo ramping to 1.35 V beside it.
+- **The summing node's leakage flows into it and grows on the smaller ranges.** The bank gives -1.8 pA on 2 pF at tt
+  and -48 pA at fast_hot (model_bank bench), mostly from the reset pmos drain junction to its n-well at vdda. The model
+  takes it by range, so its dark read at fast_hot falls with tint while the holds' fall lifts it.
