@@ -175,6 +175,7 @@ The figures in this section come from ``signoff sim signoff/ctia.toml model --co
   fall is the same on both holds, so it cancels after eor, but hold_r falls alone from the reset sample to the signal
   sample. At fast_hot that is 0.95 mV over a 100 us read (0.16% of full scale), so the model carries both fall rates.
   The fall of hold_r did not change with vo ramping to 1.35 V beside it.
-- **The summing node's leakage flows into it and grows on the smaller ranges.** The bank gives -1.8 pA on 2 pF at tt
-  and -48 pA at fast_hot (model_bank bench), mostly from the reset pmos drain junction to its n-well at vdda. The model
-  takes it by range, so its dark read at fast_hot falls with tint while the holds' fall lifts it.
+- **The summing node's leakage flows into it and is largest on the 2 pF range.** The bank gives -1.8 pA on 2 pF at tt
+  and -48 pA at fast_hot, and +10 pA on 8 pF at fast_hot (model_bank bench, sum and fb held at 0.75 V). Which device
+  carries it was not broken down. The model takes it by range, so its dark read at fast_hot falls with tint while the
+  fall of hold_r lifts it.
