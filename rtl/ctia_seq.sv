@@ -43,7 +43,10 @@ module ctia_seq (
   assign active_n = rst_n & ~pd;
   assign bias_en  = active_n;
 
-  // RELEASE SYNCHRONISER
+  // RESET SYNCHRONISER
+  // pd and rst_n reset the sequencer at once, but only the synchroniser and
+  // pending see their release. The other flops leave reset on awake, two edges
+  // later, so a release at any phase of clk meets their recovery.
   logic [1:0] sync;
   logic       awake;
 
@@ -57,10 +60,10 @@ module ctia_seq (
   state_t     state, state_next;
   logic [9:0] count, count_next;
   logic       pending, pending_next;
-  logic       cds_q;
-  logic [9:0] tint_q;
-  logic [2:0] sel_q;
   logic       accept, serve;
+  logic       cds_q;
+  logic [1:0] range_q;
+  logic [9:0] tint_q;
 
   // A start is accepted in WAKE or IDLE unless one is already pending, and
   // the power-down reset is all that drops it. serve moves the pending or
@@ -75,13 +78,11 @@ module ctia_seq (
 
     case (state)
       WAKE:
-        if (awake) begin
-          if (count == 10'(WakeCycles - 1)) begin
-            state_next = IDLE;
-            count_next = '0;
-          end else begin
-            count_next = count + 10'd1;
-          end
+        if (count == 10'(WakeCycles - 1)) begin
+          state_next = IDLE;
+          count_next = '0;
+        end else begin
+          count_next = count + 10'd1;
         end
 
       IDLE:
@@ -122,43 +123,59 @@ module ctia_seq (
     endcase
   end
 
-  // pending and the read settings leave reset straight from the pins, not
-  // through the synchroniser, so a start in the release cycle is kept. A start
-  // on the first edge after release therefore needs pd and rst_n to meet
-  // recovery to clk.
-  always_ff @(posedge clk or negedge active_n)
-    if (!active_n) begin
-      state   <= WAKE;
-      count   <= '0;
-      pending <= 1'b0;
+  always_ff @(posedge clk or negedge awake)
+    if (!awake) begin
+      state <= WAKE;
+      count <= '0;
     end else begin
-      state   <= state_next;
-      count   <= count_next;
-      pending <= pending_next;
+      state <= state_next;
+      count <= count_next;
     end
 
-  // READ SETTINGS
-  // Reset values leave hold_r tracking vref while idle until a CDS read is taken.
+  // pending is the one flop released straight from the pins, so a start on the
+  // first edge after the release is kept. A release inside its recovery window
+  // leaves it either set or clear after a cycle to resolve, and the settings
+  // below are whole in both cases.
   always_ff @(posedge clk or negedge active_n)
-    if (!active_n) begin
-      cds_q  <= 1'b0;
-      tint_q <= TintMin;
-      sel_q  <= 3'b000;
-    end else if (accept) begin
-      cds_q  <= cds_en;
-      tint_q <= (tint < TintMin) ? TintMin : tint;
-      sel_q  <= {range == 2'd3, range[1], range != 2'd0};
+    if (!active_n) pending <= 1'b0;
+    else           pending <= pending_next;
+
+  // READ SETTINGS
+  // No reset, so no release can catch them half loaded. They load with every
+  // accepted start, in power-down as well, and are read only for a start that
+  // pending or IDLE has taken.
+  always_ff @(posedge clk)
+    if (accept) begin
+      cds_q   <= cds_en;
+      range_q <= range;
+      tint_q  <= (tint < TintMin) ? TintMin : tint;
+    end
+
+  // READ MODE
+  // A start takes its mode from the pins on the edge that accepts it, as the
+  // settings load on that same edge, and from the settings while it is
+  // pending, so track_ref leaves vref as soon as a CDS read is due.
+  logic       cds_read, cds_use;
+  logic [1:0] range_start;
+  logic [2:0] sel_q;
+
+  assign cds_use     = accept ? cds_en : (pending ? cds_q : cds_read);
+  assign range_start = accept ? range : range_q;
+
+  // Reset values leave hold_r tracking vref while idle until a CDS read is taken.
+  always_ff @(posedge clk or negedge awake)
+    if (!awake) begin
+      cds_read <= 1'b0;
+      sel_q    <= 3'b000;
+    end else if (serve) begin
+      cds_read <= cds_use;
+      sel_q    <= {range_start == 2'd3, range_start[1], range_start != 2'd0};
     end
 
   // REGISTERED OUTPUTS
-  // Every strobe is a flop that the power-down clears or sets directly, so
-  // the switch controls never glitch on a state decode. On the edge that
-  // accepts a start the mode is taken from the pin, as cds_q is loaded on
-  // that same edge.
-  logic cds_use;
+  // Every strobe is a flop that the power-down clears or sets through awake,
+  // so the switch controls never glitch on a state decode.
   logic clamp_next, rst_next, samp_r_next, samp_s_next, track_next, eor_next;
-
-  assign cds_use = accept ? cds_en : cds_q;
 
   always_comb begin
     clamp_next  = (state_next == WAKE);
@@ -187,8 +204,8 @@ module ctia_seq (
     track_next = ~cds_use & ~clamp_next;
   end
 
-  always_ff @(posedge clk or negedge active_n)
-    if (!active_n) begin
+  always_ff @(posedge clk or negedge awake)
+    if (!awake) begin
       clamp     <= 1'b1;
       rst       <= 1'b1;
       samp_r    <= 1'b0;
