@@ -11,3 +11,10 @@ $(RTL_BUILD)/ctia_seq_cosim.vvp: $(RTL_SOURCES) | $(RTL_BUILD)
 
 $(RTL_BUILD):
 	mkdir -p $@
+
+# SEQUENCER BENCH AND RESET TEST
+SEQUENCER_BUILD ?= build/sequencer
+
+.PHONY: sequencer
+sequencer:
+	$(or $(PYTHON),python3) tests/sequencer/run.py $(SEQUENCER_BUILD)
