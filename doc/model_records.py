@@ -142,6 +142,15 @@ def main():
     model_long = dark["fast_hot"][-1]
 
     text = [HEADER]
+    text.append("Parameters\n----------\n\n"
+                "The model's parameters as the model bench took them from its block runs at each corner: integration "
+                "capacitance and summing-node leakage by range (model_bank), follower gain (model_follower), fall "
+                "rates of the holds (model_hold), noise by range and mode at tint 100 (noise, per-path .noise "
+                "estimate), and the offsets that reproduce two short dark reads (model_offset).\n\n")
+    names = list(parameters_of("tt"))
+    text.append(table(("parameter", *CORNERS), [(name, *[f"{parameters_of(corner)[name]:.4g}" for corner in CORNERS])
+                                                  for name in names]))
+    text.append("\n")
     text.append("Fine linearity\n--------------\n\n"
                 f"Each range is swept in {FINE_POINTS} reads from dark to full scale (6 nA per pF for 100 us), CDS on, "
                 "with the model's seeded noise. INL is the endpoint fit in % of the span, and is the model's noise "
