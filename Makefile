@@ -8,6 +8,7 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 all: rtl layout
 
 include rtl/rtl.mk
+include flow/flow.mk
 
 # MAIN JOB
 read: rtl
