@@ -1,8 +1,8 @@
 """Writes doc/model_records.rst and its plots from model bench runs at every corner: make model-records."""
 
-import math
 import subprocess
 import sys
+import textwrap
 from pathlib import Path
 
 import matplotlib
@@ -32,6 +32,7 @@ at every corner (``signoff sim doc/records.toml model``), on the extracted core 
 layout) and the schematics of the other blocks, and each corner's parameters drive the real-number model in Icarus
 for the records below. The transistor dark read is ``signoff sim doc/records.toml dark_long --corner fast_hot``.
 These runs are outside CI.
+
 """
 
 
@@ -52,6 +53,10 @@ def parameters_of(corner):
         name, value = line.split()
         found[name] = float(value)
     return found
+
+
+def paragraph(text):
+    return textwrap.fill(text, 120) + "\n\n"
 
 
 def table(header, rows):
@@ -142,33 +147,34 @@ def main():
     model_long = dark["fast_hot"][-1]
 
     text = [HEADER]
-    text.append("Parameters\n----------\n\n"
-                "The model's parameters as the model bench took them from its block runs at each corner: integration "
+    text.append("Parameters\n----------\n\n")
+    text.append(paragraph("The model's parameters as the model bench took them from its block runs at each corner: integration "
                 "capacitance and summing-node leakage by range (model_bank), follower gain (model_follower), fall "
                 "rates of the holds (model_hold), noise by range and mode at tint 100 (noise, per-path .noise "
-                "estimate), and the offsets that reproduce two short dark reads (model_offset).\n\n")
+                "estimate), and the offsets that reproduce two short dark reads (model_offset)."))
     names = list(parameters_of("tt"))
     text.append(table(("parameter", *CORNERS), [(name, *[f"{parameters_of(corner)[name]:.4g}" for corner in CORNERS])
                                                   for name in names]))
     text.append("\n")
-    text.append("Fine linearity\n--------------\n\n"
-                f"Each range is swept in {FINE_POINTS} reads from dark to full scale (6 nA per pF for 100 us), CDS on, "
+    text.append("Fine linearity\n--------------\n\n")
+    text.append(paragraph(f"Each range is swept in {FINE_POINTS} reads from dark to full scale (6 nA per pF for 100 us), CDS on, "
                 "with the model's seeded noise. INL is the endpoint fit in % of the span, and is the model's noise "
-                "alone, because the model integrates linearly up to its swing limits.\n\n")
+                "alone, because the model integrates linearly up to its swing limits."))
     text.append(table(("corner", "range", "span (V)", "INL (%)"), linearity))
-    text.append("\nNoise histogram\n---------------\n\n"
-                f"{HISTOGRAM_READS} dark reads in each mode on the 2 pF range at tint 100, tt, from the model's seeded "
-                "draws (doc/model_noise.png). The target is the per-path .noise estimate at that corner.\n\n")
+    text.append("\nNoise histogram\n---------------\n\n")
+    text.append(paragraph(f"{HISTOGRAM_READS} dark reads in each mode on the 2 pF range at tint 100, tt, from the model's seeded "
+                "draws (doc/model_noise.png). The target is the per-path .noise estimate at that corner."))
     text.append(table(("mode", "target (uV rms)", "drawn (uV rms)", "mean (mV)"), noise_rows))
-    text.append("\nDark signal\n-----------\n\n"
-                "Dark CDS output of the model on the 2 pF range, CDS on, against tint (doc/dark_signal.png), with "
+    text.append("\nDark signal\n-----------\n\n")
+    text.append(paragraph("Dark CDS output of the model on the 2 pF range, CDS on, against tint (doc/dark_signal.png), with "
                 "the model's leakage out of the summing node by range and the fall rate of hold_r. A negative leakage "
-                "flows into the summing node. The temperature of each corner is the specification's corner table.\n\n")
+                "flows into the summing node. The temperature of each corner is the specification's corner table."))
     text.append(table(("corner", *[f"tint {t} (mV)" for t in TINTS], *[f"{c} pF (pA)" for c in model.RANGES],
                        "hold_r (V/s)"), dark_rows))
-    text.append(f"\nThe transistor dark read at tint 1023 at fast_hot (2 pF, CDS on, dark_long bench) gives "
-                f"{measured * 1e3:.3f} mV, against {model_long * 1e3:.3f} mV from the model at that corner, a "
-                f"difference of {abs(measured - model_long) / model.FULL_SCALE * 100:.3f}% of full scale.\n")
+    text.append("\n" + paragraph(
+        f"The transistor dark read at tint 1023 at fast_hot (2 pF, CDS on, dark_long bench) gives "
+        f"{measured * 1e3:.3f} mV, against {model_long * 1e3:.3f} mV from the model at that corner, a "
+        f"difference of {abs(measured - model_long) / model.FULL_SCALE * 100:.3f}% of full scale.").rstrip() + "\n")
     (ROOT / "doc" / "model_records.rst").write_text("".join(text))
 
 
