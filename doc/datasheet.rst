@@ -1,13 +1,84 @@
 CTIA readout channel: datasheet
 ===============================
 
-The channel integrates a photodiode current on a switched MIM capacitor around a two-stage Miller amplifier, samples
-the output at the start and at the end of the integration, and brings both samples out through source followers to the
-ADC of the microcontroller. The ADC takes out_s - out_r in both CDS modes. The figures below are made by
-``signoff run signoff/ctia.toml`` at its five corners unless a line names another run. In that run the amplifier and
-the bank are simulated from their extracted layout and the other blocks from their schematics, with estimated wire
-loads. The extracted bank reads about 4% high, because Magic counts the met4 strap over each MIM's bottom plate as
-wiring, so the outputs are about 4% lower than on the schematic.
+The channel is a photodiode readout macro for a low-power microcontroller, in SKY130 with 1.8 V devices. A two-stage
+Miller amplifier integrates the photocurrent on a switched MIM bank of 2, 4, 6 or 8 pF. A CDS pair samples the
+amplifier output after reset release and at the end of the integration, and two source followers bring both samples
+out to the ADC of the microcontroller, which converts out_s - out_r. A sequencer on the digital supply turns a start
+pulse into the reset, both sample strobes and an end-of-read flag, powers the channel down and times its wake-up.
+CDS is chosen per read by a pin.
+
+Every figure below names the run that made it and its source:
+
+- **extracted core**: ``signoff run signoff/ctia.toml``, with the amplifier and the bank simulated from their
+  extracted layout (Magic, capacitance only) and every other block from its schematic with junction areas and
+  estimated wire loads;
+- **extracted block**: ``signoff run signoff/ctia_core.toml``, one drawn cell alone;
+- **model**: the real-number model, with parameters that the model bench takes from block runs at each corner;
+- **logic**: the sequencer in Icarus, or its routed netlist from the OpenROAD flow.
+
+Noise is an estimate from .noise runs, because ngspice has no periodic noise analysis and its devices are silent in a
+transient. The extracted bank reads about 4% high, because Magic counts the met4 strap over each MIM's bottom plate as
+wiring, so the outputs are about 4% lower than on the schematic. All figures are untrimmed.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Condition
+   * - vdda, vddd
+     - 1.62 to 1.98 V each, independent of each other
+   * - temperature
+     - -40 to 125 C
+   * - vref
+     - 0.75 V from the system, reference and reset level
+   * - clk
+     - 1 MHz, 2 ns edges
+   * - detector
+     - up to 1 GOhm in parallel with 1 pF, anode at vref, cathode at iin
+   * - photocurrent
+     - 0 to 6 nA per pF of range for a 100 us integration (full scale 0.6 V at the amplifier output)
+   * - ADC input
+     - 5 pF on each of out_r and out_s
+
+The corners of every run are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - vdda, vddd
+     - Temperature
+     - R and C
+   * - tt
+     - tt
+     - 1.8 V
+     - 27 C
+     - typical
+   * - slow_cold
+     - ss
+     - 1.62 V
+     - -40 C
+     - high
+   * - fast_hot
+     - ff
+     - 1.98 V
+     - 125 C
+     - low
+   * - fast_hot_low
+     - ff
+     - 1.62 V
+     - 125 C
+     - low
+   * - slow_hot_low
+     - ss
+     - 1.62 V
+     - 125 C
+     - low
 
 Pins
 ----
@@ -17,150 +88,289 @@ Pins
 
    * - Pin
      - Direction
+     - Domain
      - Description
    * - vdda, vss
      - supply
-     - analog supply, 1.62 to 1.98 V, and common ground
+     -
+     - analog supply and common ground
    * - vddd
      - supply
-     - sequencer and level-shifter input supply, 1.62 to 1.98 V, independent of vdda
+     -
+     - sequencer and level-shifter input supply
    * - vref
      - in
-     - 0.75 V reference and reset level, from the system
+     - analog, vdda
+     - 0.75 V reference and reset level
    * - iin
      - in
-     - summing node, detector cathode (anode at vref)
+     - analog, vdda
+     - summing node, detector cathode
    * - out_r, out_s
      - out
-     - reset and signal outputs for a 5 pF ADC input each, held at ground in power-down
+     - analog, vdda
+     - reset and signal outputs, one 5 pF ADC input each, held at ground in power-down
    * - clk
      - in
+     - vddd
      - 1 MHz
    * - rst_n
      - in
-     - sequencer reset, asserted asynchronously, and the channel is powered down while it is low
+     - vddd, asynchronous
+     - sequencer reset. The channel is powered down while it is low.
    * - pd
      - in
-     - power-down, asynchronous
+     - vddd, asynchronous
+     - power-down
    * - start
      - in
+     - vddd, synchronous to clk
      - one-cycle pulse that starts a read
    * - cds_en
      - in
+     - vddd, synchronous to clk
      - 1 takes a reset sample after reset release, 0 lets hold_r track vref
    * - range[1:0]
      - in
-     - 2, 4, 6 or 8 pF
+     - vddd, synchronous to clk
+     - 0 to 3 select 2, 4, 6 or 8 pF
    * - tint[9:0]
      - in
-     - integration time in clock cycles, 4 to 1023
+     - vddd, synchronous to clk
+     - integration time in clock cycles, 4 to 1023 (values under 4 read as 4)
    * - eor
      - out
-     - end of read, outputs valid, low again at the next start, pd or rst_n
+     - vddd, synchronous to clk
+     - end of read, both outputs valid. It falls again at the next accepted start, pd or rst_n.
+
+Every control that the sequencer drives enters its analog block through a level shifter, so vdda and vddd may sit
+anywhere in their range independently.
 
 Operation
 ---------
 
-A start pulse is accepted on a rising clock edge. range, cds_en and tint are latched on that edge, also for a start
-that arrives during wake-up and is kept until the channel is ready. Later start pulses are ignored until the read is
-served. The integration window from the reset sample (or the reset release, with CDS off) to the signal sample is tint
-cycles, and eor rises one cycle after the signal sample.
+A read
+~~~~~~
 
-The outputs must be converted within 20 us of eor. The held samples float on 4 pF, and the CDS output moved by at most
-39 uV between 2 and 20 us after eor (15 uV at tt, 1.1 uV at fast_hot_low). Most of it is the tail of the step that the
-first signal sample after wake-up couples onto the follower's filtered sink gate. Both hold nodes carry the same
-devices, so their leakage at 125 C drains them alike and cancels in out_s - out_r. A conversion later than 20 us after
-eor is not covered by these figures. In an overload at fast_hot, with vo at its rail for about 1 ms, the reset hold
-drifted by 9.9 mV (overload bench), and the CDS output stayed at 1.203 V, above every full-scale read.
+A start is accepted on a rising clock edge, and range, cds_en and tint are latched on that edge. Later starts are
+ignored until the read is over. The reset stays closed for two cycles (three with CDS off), hold_r tracks vo for one
+more cycle after release, and its falling edge is the reset sample. The signal hold tracks for the last two cycles.
+The window from the reset sample to the signal sample is tint cycles with CDS on, and with CDS off the window from
+reset release to the signal sample is tint cycles. One idle cycle follows every sample edge before the reset closes
+again, and eor rises with the reset. A read therefore takes tint + 4 cycles from the accepting edge to eor with CDS on.
 
-After pd or rst_n is released the bias starts at once, the release passes a two-flop synchroniser and a wake count of
-10 cycles, and then a kept start is served. The reset sample of a start given at the release edge fell 15.5 us after
-the release at every corner, and that read differed from the next one by at most 0.0014% of full scale. While the
-clamp is high, in power-down and during the wake count, a weak switch parks vo at vref, so the photocurrent flows into
-vref through the closed reset. From power-down to the reset sample, vo and the summing node stayed between 0.093 V and
-vdda - 0.22 V at every corner with 12 nA, and with 120 nA through power-down. The wake count adds at most 0.033 uA to
-the vref current, the ota's offset across the park switch.
+.. image:: timing.png
+
+The outputs must be converted after eor, within 20 us of it, and before the next start is accepted, since the next
+read moves hold_r from its accepting edge on. The CDS output moved by at most 39 uV between 2 and 20 us after eor (hold_droop,
+extracted core, slow_cold). Both hold nodes carry the same devices, so their leakage at 125 C drains them alike and
+cancels in out_s - out_r after eor.
 
 .. image:: read_tt.png
+
+Power-down and wake-up
+~~~~~~~~~~~~~~~~~~~~~~
+
+pd and rst_n act at once on assertion, with no clock: the bias stops, the reset closes, both strobes and eor fall and
+the clamp holds out_r and out_s at ground. While the clamp is high a weak switch parks vo at vref, so the photocurrent
+flows into vref through the closed reset and no node leaves the supply range. On release the bias starts at once, the
+release passes a two-flop synchroniser, and a wake count of 10 cycles lets the amplifier settle with the reset
+closed. A start given during the synchroniser or the wake count is kept with its settings and served when the count
+ends, and only pd or rst_n drops it.
+
+The reset sample of a start given at the release edge fell 15.5 us after the release at every corner (wake_sample,
+extracted core), and that read differed from the next steady read by at most 0.0014% of full scale (wake_error,
+fast_hot_low). In the sequencer bench the latest reset sample over every release phase and start position was
+16.0 us after the release.
+
+.. image:: wake_tt.png
+
+Input timing
+~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Requirement
+   * - start, cds_en, range, tint
+     - synchronous to the rising edge of clk. They may change from 0 to 300 ns after an edge and must then be stable
+       until the next edge. cds_en, range and tint matter only on the edge that accepts a start.
+   * - pd, rst_n
+     - asynchronous. Assertion acts at once. A release may come at any phase of clk: only the synchroniser and the
+       flop that keeps a pending start see it, and every other flop leaves reset two edges later. A start on the
+       first edge after the release is kept when the release meets that flop's recovery, and otherwise gives either
+       one whole read with its settings or none.
+   * - eor and the strobes
+     - registered, 0.65 to 3.17 ns after the rising edge of clk (flow, fast and slow corners)
+
+The flow times pd and rst_n like the synchronous inputs (0 to 300 ns after the edge), so the recovery and removal of
+the synchroniser and of the pending flop are checked: their worst slacks are 695.8 ns and 0.29 ns.
 
 Transfer
 --------
 
-Full scale is 0.6 V at the integrator output, 12 nA for 100 us on 2 pF. The followers have a gain of 0.986 at tt, so
-the CDS output of that read is 0.567 V at tt, 0.505 V at slow_cold (high MIM corner) and 0.640 V at fast_hot (low MIM
-corner). These figures are untrimmed. The INL over 0 to 12 nA in 2 nA steps is at most 0.101% of span (slow_hot_low),
-where the followers' gain drops near the bottom of their range. The signal sample gate is a bootstrapped LVT nmos
-followed by a 25 kOhm res_high_po. The hold settles to 0.0003% of span in its two track cycles, and its pedestal adds
-a nonlinearity of at most 0.0013%.
+The CDS output of a read is
 
-With mismatch (10 samples at tt) the dark CDS output has a mean of -0.1 mV and a sigma of 2.2 mV with CDS on, and a
-mean of 1.7 mV and a sigma of 2.1 mV with CDS off.
+    out_s - out_r = sf_gain * ((Iph + Idark) * T / Cint + droop_r * t_r - droop_s * t_s) + offset
+
+where T is the window of tint cycles, Cint the selected range, sf_gain the follower gain, Idark the leakage out of the
+summing node, droop_r and droop_s the fall rates of the holds, t_r and t_s the times from each sample to the
+conversion, and offset the pedestal of the two samples. With CDS off, hold_r holds vref and the charge that reset
+release leaves on the bank adds q_off / Cint inside the bracket. The model carries exactly these terms, and
+doc/model_records.rst lists their values at every corner.
+
+Full scale is 12 nA for 100 us on 2 pF. Its CDS output was 0.567 V at tt, 0.505 V at slow_cold (high MIM) and 0.640 V
+at fast_hot (low MIM) (function and function_typ, extracted core). The INL over 0 to 12 nA in 2 nA steps was at most
+0.101% of span (inl, extracted core, slow_hot_low). The model agreed with the transistor sweep within 0.05% of full
+scale at every corner (model_agreement).
+
+.. image:: transfer_tt.png
+
+Offset and dark signal
+~~~~~~~~~~~~~~~~~~~~~~
+
+With mismatch (10 samples at tt, tint 20) the dark CDS output had a mean of -0.1 mV and a sigma of 2.2 mV with CDS
+on, and a mean of 1.7 mV and a sigma of 2.1 mV with CDS off (dark_spread_cds_on and dark_spread_cds_off, extracted
+core). Most of the spread is the difference of the two followers' Vgs.
+
+The dark signal grows with tint at 125 C. At fast_hot the summing node takes in 48 pA on the 2 pF range, which lowers
+vo, while hold_r falls at 9.5 V/s from the reset sample on, which raises the CDS output. The first wins. The table
+gives the model's dark CDS output on 2 pF with CDS on (``make model-records``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - tint 4
+     - tint 64
+     - tint 256
+     - tint 1023
+   * - tt, 27 C
+     - 0.01 mV
+     - -0.01 mV
+     - -0.07 mV
+     - -0.30 mV
+   * - slow_cold, -40 C
+     - -0.01 mV
+     - 0.00 mV
+     - 0.03 mV
+     - 0.16 mV
+   * - fast_hot, 125 C
+     - -0.05 mV
+     - -1.03 mV
+     - -4.17 mV
+     - -16.7 mV
+   * - fast_hot_low, 125 C
+     - -0.03 mV
+     - -0.94 mV
+     - -3.85 mV
+     - -15.5 mV
+   * - slow_hot_low, 125 C
+     - -0.07 mV
+     - -1.03 mV
+     - -4.13 mV
+     - -16.5 mV
+
+One transistor dark read at tint 1023 at fast_hot (dark_long bench, extracted core) gave -15.1 mV, 0.27% of full
+scale from the model. A full-scale read with tint = 1023 at 125 C therefore needs the dark level subtracted, which a
+dark read with the same tint and range gives.
+
+.. image:: dark_signal.png
 
 Noise and the CDS setting
 -------------------------
 
-The noise below is estimated from .noise runs at 125 C, path by path, from every device's share of out_s - out_r with
-the reset open. Noise that enters before the holds takes the weighting of the mode. With CDS on it is the difference
-of two samples one window apart. With CDS off it is the charge that reset release freezes on the summing node, the
-detector current over the window, and the amplifier noise at the signal sample from 1 Hz, 1/f included. Each follower
-path counts in full from 1 Hz in both modes, and the bias noise that both followers share cancels. Junction shot noise
-is not modelled by the kit in ngspice and is not included.
+The noise is estimated from .noise runs at 125 C, path by path (noise bench, extracted core). One run per range takes
+every device's share of out_s - out_r with the reset open, so the bias noise that both followers share cancels. Noise
+that enters before the holds takes the weighting of the mode. With CDS on it is the difference of two samples one
+window apart. With CDS off it is the charge that reset release freezes on the summing node, the detector current over
+the window, and the amplifier noise at the signal sample from 1 Hz, 1/f included. Each follower path counts in full
+from 1 Hz in both modes. Junction shot noise is not modelled by the kit in ngspice and is not included.
 
 .. list-table::
    :header-rows: 1
 
    * - Range
-     - CDS on, tt (uV rms)
-     - CDS off, tt (uV rms)
+     - CDS on, tt
+     - CDS off, tt
      - CDS on, worst corner
      - CDS off, worst corner
+     - Recommended
    * - 2 pF
-     - 131
-     - 198
-     - 139
-     - 215
+     - 131 uV
+     - 198 uV
+     - 139 uV
+     - 215 uV
+     - cds_en = 1
    * - 4 pF
-     - 121
-     - 143
-     - 126
-     - 152
+     - 121 uV
+     - 143 uV
+     - 126 uV
+     - 152 uV
+     - cds_en = 1
    * - 6 pF
-     - 118
-     - 130
-     - 121
-     - 137
+     - 118 uV
+     - 130 uV
+     - 121 uV
+     - 137 uV
+     - cds_en = 1
    * - 8 pF
-     - 116
-     - 125
-     - 119
-     - 130
+     - 116 uV
+     - 125 uV
+     - 119 uV
+     - 130 uV
+     - cds_en = 1
 
 CDS on is the quieter setting on every range and corner, so we recommend cds_en = 1 on all four ranges. The margin
 shrinks from 67 uV on 2 pF to 9 uV on 8 pF at tt, because the frozen reset charge falls with the range while the
-amplifier's 1/f noise, which only CDS removes, does not.
+amplifier's 1/f noise, which only CDS removes, does not. The dynamic range on 2 pF with CDS on, full scale over the
+model's noise at the corner's own temperature, is at least 73.3 dB (dynamic_range, model, fast_hot_low).
 
-.. image:: noise_tt_125c.png
+.. image:: noise_modes_tt_125c.png
 
 Stability
 ---------
 
-The loop is measured at the wire from the ota output to the bank, with both holds tracking vo, on the extracted core.
-The phase margin is at least 80.4 degrees on every range at 0.75, 1.05 and 1.43 V, and 68.2 degrees with the reset
-closed (slow_hot_low).
+The loop is measured at the wire from the amplifier output to the bank, with both holds tracking vo. The phase margin
+was at least 80.4 degrees on every range at 0.75, 1.05 and 1.43 V, and 68.2 degrees with the reset closed
+(pm_2p to pm_8p and pm_reset, extracted core, slow_hot_low).
 
 .. image:: loop_tt.png
 
 Power
 -----
 
-The analog supply draws 170 uW at tt during back-to-back reads, and 0.041 uA in power-down at 1.98 V, ff, 125 C. In
-power-down entered after a CDS-off read, the channel draws at most 0.0020 uA from vref. The read and powerdown
-testbenches also pass with vdda and vddd at opposite ends of their range at slow_cold and fast_hot_low
-(doc/crossings.rst, ``make crossings``).
+The analog supply draws 170 uW at tt during back-to-back reads (power, extracted core), and 0.041 uA in power-down at
+1.98 V, ff, 125 C (pd_current). The follower's p-well junction leakage, about 0.1 nA a follower at fast_hot, is not in
+the power-down figure, because the junction stands in the schematic as its capacitance. The bias starts within
+1.41 us of the release (startup, slow_hot_low), and within 1.82 us in 30 mismatch samples at every corner.
+
+Sequencer
+---------
+
+The sequencer is synthesisable SystemVerilog (rtl/ctia_seq.sv). Its self-checking bench runs it with the model in
+Icarus through every start position around the release, releases at every 50 ns of the clock period, power-down and
+reset during a read and during the wake count, every range, both CDS modes and tint from 0 to 1023. It found no
+failure and no unknown output after reset (sequencer_bench and sequencer_reset). Through the stock OpenROAD flow on
+sky130hd it routes with no violation in 261 cells and 40 flops on a die of 89.5 by 89.5 um. Its worst setup and hold
+slacks are positive at the slow and the fast corner with a 5% derate on cell and net delays (flow rows below). Each
+corner is timed at both temperature ends of its Liberty (ss at 1.60 V, ff at 1.95 V), on the flow's one extraction
+of typical RC.
+
+Table of rows
+-------------
+
+Each row of the specification and of the project, with its least, typical and greatest figure over the corners and
+mismatch samples. The typical figure is the one at tt, or the mean over the samples where a row runs on mismatch
+alone.
+
+.. include:: datasheet_rows.rst
 
 Layout
 ------
 
-The amplifier and the bank are drawn by layout/ctia_core.py and signed off in ``signoff run signoff/ctia_core.toml``.
+The amplifier and the bank are drawn by layout/ctia_core.py and signed off in ``signoff run signoff/ctia_core.toml``
+(extracted block rows in the table above). ctia_ota is 94.2 by 76.7 um and ctia_bank 104.4 by 141.1 um.
 
 .. image:: layout_core.png

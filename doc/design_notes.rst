@@ -93,6 +93,16 @@ Sequencer and benches
   tracks vref in the noise bench so that no hold node floats at the operating point.
 - **Supply and ammeter currents were up to 9% off in transients.** Trapezoidal steps left a slow error in the currents
   of voltage sources. The power, powerdown and startup benches use Gear integration.
+- **With the release synchronised, track_ref stayed high for one cycle ahead of a pending CDS read (wake bench,
+  tt).** The idle mode came from the last read's register, which the reset had cleared, so hold_r still tracked vref
+  on the edge that served the kept start, and wake_error rose from 0.00108% to 0.00155% of full scale. The mode now
+  follows the pending start's latched cds_en, and the wake and read figures at tt are the same as before the change.
+- **A release at any phase passed the sequencer bench with the old release as well.** Icarus has no recovery window,
+  so the bench can only show that each release phase gives one whole read or none. The recovery of the flops that see
+  pd and rst_n is shown by the flow, which times both pins against clk.
+- **At 1.60 V the ss cells were slower at -40 C than at 100 C (flow bench).** Setup slack was 393.68 ns against
+  394.19 ns and clock-to-output 3.14 ns against 2.72 ns on the first layout, so a slow corner at 100 C alone was not
+  the worst. The flow repairs and times each process corner at both temperature ends of its Liberty.
 
 Five corners
 ------------

@@ -177,11 +177,16 @@ the five locked corners.
        read, wake, powerdown and noise benches rerun with the junction in a copy of ctia_sf (wake_error 0.85% and
        hold_droop up to 18,525 uV with it); design notes, Switches and followers
    * - R15
-     - pd and rst_n release the sequencer's state straight from the pins, so a release near a clock edge can break
-       recovery.
+     - pd and rst_n released the sequencer's state straight from the pins, so a release near a clock edge could break
+       recovery, and a start held across it could be taken with its settings half loaded.
      - risk
-     - Not changed here. It comes with the sequencer bench and the flow.
-     - not run yet
+     - Only the two-flop synchroniser and the pending-start flop see the release. Every other flop leaves reset on
+       the synchroniser's output, two edges later. The read settings have no reset and load with every accepted
+       start, so they are whole whatever the pending flop resolves to. The flow also times pd and rst_n as inputs
+       at 0 to 300 ns after the clock edge, so the recovery and removal of the two flops that see them are checked.
+     - sequencer bench (starts at -1 to +3 cycles from each release, releases every 50 ns of the clock period, a
+       start held across the release); flow bench (recovery and removal inside the setup and hold slacks at slow
+       and fast corners); the datasheet's input timing
    * - R16
      - In power-down the photocurrent pulled vo and the summing node below ground, down to -0.49 V at slow_cold.
      - risk
@@ -209,6 +214,9 @@ the five locked corners.
      - The dark signal grows with tint at 125 C, mostly from hold_r leakage over the window.
      - datasheet, risk (overload_read margin)
      - The hold leakage was cut with R18's fix (long clamps, smaller track switch, equal devices on both holds). The
-       dark signal against tint and temperature comes with the model.
-     - overload bench at fast_hot (the reset hold drifts by 9.9 mV in 1 ms with vo at its rail); the model bench is
-       not built yet
+       model carries the summing-node leakage by range and the fall rate of each hold at each corner, from block
+       runs. At fast_hot the 48 pA that flows into the summing node on 2 pF outweighs hold_r's fall, and the dark
+       CDS output at tint 1023 is -16.7 mV in the model against -15.1 mV in one transistor read. The datasheet gives
+       the dark signal against tint and temperature.
+     - model bench at every corner in CI; ``make model-records`` (dark signal against tint at the five corners, and
+       the dark_long bench at tint 1023 at fast_hot, recorded in doc/model_records.rst); overload bench at fast_hot

@@ -27,21 +27,25 @@ def simulate(bench, *extra):
                    stdout=subprocess.DEVNULL)
 
 
-def read_waveforms():
-    """Reruns the deck of the read bench up to the first read's end, writing the waveforms."""
-    simulate("read")
-    folder = RUNS / "ctia.sim.read" / "spec" / "read" / "tt"
+def waveforms(bench, transient, stop, signals):
+    """Reruns the deck that signoff sim wrote for a bench at tt, cut at stop, writing the signals."""
+    simulate(bench)
+    folder = RUNS / f"ctia.sim.{bench}" / "spec" / bench / "tt"
     deck = (folder / "run.sp").read_text()
-    deck = deck.replace("save v(pd)", "save v(xdut.vo) v(pd)", 1)
-    deck, count = re.subn(r"^tran 20n 272u 0 50n$",
-                          "tran 20n 142u 0 50n\nset wr_singlescale\nset wr_vecnames\n"
-                          f"wrdata plot_read.txt {READ_SIGNALS}\nquit", deck, flags=re.M)
+    deck = re.sub(r"^save ", f"save {signals} ", deck, count=1, flags=re.M)
+    deck, count = re.subn(rf"^{re.escape(transient)}$",
+                          f"tran 20n {stop} 0 50n\nset wr_singlescale\nset wr_vecnames\n"
+                          f"wrdata plot_{bench}.txt {signals}\nquit", deck, flags=re.M)
     if count != 1:
-        raise SystemExit("plots: the read deck has no transient line to cut")
-    (folder / "plot_read.sp").write_text(deck)
-    subprocess.run(["ngspice", "-b", "plot_read.sp"], cwd=folder, check=True, stdout=subprocess.DEVNULL)
-    names, rows = read_table(folder / "plot_read.txt")
+        raise SystemExit(f"plots: the {bench} deck has no line '{transient}' to cut")
+    (folder / f"plot_{bench}.sp").write_text(deck)
+    subprocess.run(["ngspice", "-b", f"plot_{bench}.sp"], cwd=folder, check=True, stdout=subprocess.DEVNULL)
+    names, rows = read_table(folder / f"plot_{bench}.txt")
     return names, np.asarray(rows)
+
+
+def read_waveforms():
+    return waveforms("read", "tran 20n 272u 0 50n", "142u", READ_SIGNALS)
 
 
 def plot_read(path):
@@ -194,20 +198,7 @@ def plot_noise_modes(path):
 
 def plot_wake(path):
     """The wake bench's deck at tt up to the first read's reset sample, with the analog supply current."""
-    simulate("wake")
-    folder = RUNS / "ctia.sim.wake" / "spec" / "wake" / "tt"
-    deck = (folder / "run.sp").read_text()
-    signals = "v(pd) v(xdut.vo) v(iin) v(samp_r) v(out_r) i(vdda)"
-    deck = deck.replace("save v(pd)", "save i(vdda) v(pd)", 1)
-    deck, count = re.subn(r"^tran 20n 266u 0 50n$",
-                          "tran 20n 30u 0 50n\nset wr_singlescale\nset wr_vecnames\n"
-                          f"wrdata plot_wake.txt {signals}\nquit", deck, flags=re.M)
-    if count != 1:
-        raise SystemExit("plots: the wake deck has no transient line to cut")
-    (folder / "plot_wake.sp").write_text(deck)
-    subprocess.run(["ngspice", "-b", "plot_wake.sp"], cwd=folder, check=True, stdout=subprocess.DEVNULL)
-    names, rows = read_table(folder / "plot_wake.txt")
-    data = np.asarray(rows)
+    names, data = waveforms("wake", "tran 20n 266u 0 50n", "30u", "v(pd) v(xdut.vo) v(iin) v(samp_r) v(out_r) i(vdda)")
     time = data[:, 0] * 1e6
     column = {name: index for index, name in enumerate(names)}
     figure, (analog, supply) = plt.subplots(2, 1, sharex=True, figsize=(7, 5), gridspec_kw={"height_ratios": [2, 1]})
