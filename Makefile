@@ -11,7 +11,7 @@ include rtl/rtl.mk
 include flow/flow.mk
 
 # MAIN JOB
-read: rtl
+read: rtl layout
 	$(SIGNOFF) sim $(CONFIG) read --corner tt
 
 # LAYOUT

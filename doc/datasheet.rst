@@ -202,10 +202,11 @@ Input timing
        first edge after the release is kept when the release meets that flop's recovery, and otherwise gives either
        one whole read with its settings or none.
    * - eor and the strobes
-     - registered, 0.65 to 3.17 ns after the rising edge of clk (flow, fast and slow corners)
+     - registered, 0.66 to 3.16 ns after the rising edge of clk (flow bench, fast and slow corners)
 
 The flow times pd and rst_n like the synchronous inputs (0 to 300 ns after the edge), so the recovery and removal of
-the synchroniser and of the pending flop are checked: their worst slacks are 695.8 ns and 0.29 ns.
+the synchroniser and of the pending flop are checked. Their worst slacks were 695.9 ns (recovery, slow corner) and
+0.40 ns (removal, fast corner).
 
 Transfer
 --------
@@ -222,8 +223,8 @@ doc/model_records.rst lists their values at every corner.
 
 Full scale is 12 nA for 100 us on 2 pF. Its CDS output was 0.567 V at tt, 0.505 V at slow_cold (high MIM) and 0.640 V
 at fast_hot (low MIM) (function and function_typ, extracted core). The INL over 0 to 12 nA in 2 nA steps was at most
-0.101% of span (inl, extracted core, slow_hot_low). The model agreed with the transistor sweep within 0.05% of full
-scale at every corner (model_agreement).
+0.101% of span (inl, extracted core, slow_hot_low). The model agreed with the transistor sweep within 0.074% of full
+scale at every corner (model_agreement, model against extracted core, slow_hot_low).
 
 .. image:: transfer_tt.png
 
@@ -325,7 +326,8 @@ from 1 Hz in both modes. Junction shot noise is not modelled by the kit in ngspi
 CDS on is the quieter setting on every range and corner, so we recommend cds_en = 1 on all four ranges. The margin
 shrinks from 67 uV on 2 pF to 9 uV on 8 pF at tt, because the frozen reset charge falls with the range while the
 amplifier's 1/f noise, which only CDS removes, does not. The dynamic range on 2 pF with CDS on, full scale over the
-model's noise at the corner's own temperature, is at least 73.3 dB (dynamic_range, model, fast_hot_low).
+model's noise at the corner's own temperature, is 74.0 dB at tt and at least 73.3 dB (dynamic_range, model,
+fast_hot_low).
 
 .. image:: noise_modes_tt_125c.png
 
@@ -353,7 +355,7 @@ The sequencer is synthesisable SystemVerilog (rtl/ctia_seq.sv). Its self-checkin
 Icarus through every start position around the release, releases at every 50 ns of the clock period, power-down and
 reset during a read and during the wake count, every range, both CDS modes and tint from 0 to 1023. It found no
 failure and no unknown output after reset (sequencer_bench and sequencer_reset). Through the stock OpenROAD flow on
-sky130hd it routes with no violation in 261 cells and 40 flops on a die of 89.5 by 89.5 um. Its worst setup and hold
+sky130hd it routes with no violation in 263 cells, 43 of them flops, on a die of 90.6 by 90.6 um (flow bench). Its worst setup and hold
 slacks are positive at the slow and the fast corner with a 5% derate on cell and net delays (flow rows below). Each
 corner is timed at both temperature ends of its Liberty (ss at 1.60 V, ff at 1.95 V), on the flow's one extraction
 of typical RC.

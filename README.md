@@ -23,10 +23,12 @@ schematic with junction areas and estimated wire loads.
 
 ## Results
 
-The figures below come from one `signoff run signoff/ctia.toml` on this tree, which ended in SIGNOFF OPEN with only
-the rows of the model, the sequencer bench and the flow failing. In that run ctia_ota and ctia_bank are simulated from
-their extracted layout (Magic, capacitance only) and the other blocks from their schematics, so "extracted core"
-below means exactly that mix. The corners are:
+The figures below come from `.ci/run` on a clean clone of this tree, in which `signoff run signoff/ctia.toml` and
+`signoff run signoff/ctia_core.toml` both ended in SIGNOFF PASS. In ctia.toml the amplifier (ctia_ota) and the bank
+(ctia_bank) are simulated from their extracted layout (Magic, capacitance only) and the other blocks from their
+schematics, so "extracted core" below means exactly that mix. "Model" means the real-number model with the parameters
+that the model bench took from block runs at that corner, "logic" the sequencer in Icarus and "flow" its routed
+netlist. The corners are:
 
 | corner | process | vdda, vddd | temperature | R and C |
 |---|---|---|---|---|
@@ -36,25 +38,30 @@ below means exactly that mix. The corners are:
 | fast_hot_low | ff | 1.62 V | 125 C | low |
 | slow_hot_low | ss | 1.62 V | 125 C | low |
 
-| row | limit | tt | worst corner | status |
+| row | limit | tt | worst corner | source |
 |---|---|---|---|---|
-| function_typ: CDS output, 12 nA, 100 us, 2 pF | 0.55 to 0.61 V | 0.567 V | (tt only) | met, extracted core |
-| function: the same read at every corner | 0.47 to 0.72 V | 0.567 V | 0.505 V slow_cold, 0.640 V fast_hot | met, extracted core |
-| inl: 0 to 12 nA in 2 nA steps | at most 0.2% | 0.018% | 0.101% slow_hot_low | met, extracted core |
-| noise: after CDS, 2 pF, dark, 125 C | at most 300 uV | 131 uV | 139 uV fast_hot_low | met, extracted core, estimated from .noise |
-| pm_2p | at least 50 deg | 85.0 | 84.5 fast_hot_low | met, extracted core |
-| pm_4p | at least 50 deg | 83.4 | 81.6 slow_hot_low | met, extracted core |
-| pm_6p | at least 50 deg | 82.8 | 80.6 slow_hot_low | met, extracted core |
-| pm_8p | at least 50 deg | 82.7 | 80.4 slow_hot_low | met, extracted core |
-| pm_reset: reset closed, 2 pF | at least 50 deg | 78.7 | 68.2 slow_hot_low | met, extracted core |
-| wake_sample: reset sample after pd release | at most 20 us | 15.5 us | 15.5 us | met, extracted core |
-| wake_error: first read against a steady read | at most 0.1% FS | 0.0011% | 0.0014% fast_hot_low | met, extracted core |
-| power: analog supply during reads | at most 250 uW | 170 uW | (tt only) | met, extracted core |
-| pd_current: analog supply in power-down | at most 5 uA | (fast_hot only) | 0.041 uA fast_hot | met, extracted core |
-| startup: bias within 1%, enable or supply ramp | at most 10 us | 0.90 us | 1.41 us slow_hot_low | met, schematic bias into the extracted ota |
-| gain_ratio (stretch): 8 pF against 2 pF, 10 mismatch samples | at most 0.3% | 0.069% worst sample | (tt only) | met, extracted core |
-| model_agreement | at most 0.5% FS | | | open, the model is not built |
-| dynamic_range (stretch) | at least 72 dB | | | open, the model is not built |
+| function_typ: CDS output, 12 nA, 100 us, 2 pF | 0.55 to 0.61 V | 0.567 V | (tt only) | extracted core |
+| function: the same read at every corner | 0.47 to 0.72 V | 0.567 V | 0.505 V slow_cold, 0.640 V fast_hot | extracted core |
+| inl: 0 to 12 nA in 2 nA steps | at most 0.2% | 0.018% | 0.101% slow_hot_low | extracted core |
+| noise: after CDS, 2 pF, dark, 125 C | at most 300 uV | 131 uV | 139 uV fast_hot_low | extracted core, estimated from .noise |
+| pm_2p | at least 50 deg | 85.0 | 84.5 fast_hot_low | extracted core |
+| pm_4p | at least 50 deg | 83.4 | 81.6 slow_hot_low | extracted core |
+| pm_6p | at least 50 deg | 82.8 | 80.6 slow_hot_low | extracted core |
+| pm_8p | at least 50 deg | 82.7 | 80.4 slow_hot_low | extracted core |
+| pm_reset: reset closed, 2 pF | at least 50 deg | 78.7 | 68.2 slow_hot_low | extracted core |
+| wake_sample: reset sample after pd release | at most 20 us | 15.5 us | 15.5 us | extracted core |
+| wake_error: first read against a steady read | at most 0.1% FS | 0.0011% | 0.0014% fast_hot_low | extracted core |
+| power: analog supply during reads | at most 250 uW | 170 uW | (tt only) | extracted core |
+| pd_current: analog supply in power-down | at most 5 uA | (fast_hot only) | 0.041 uA fast_hot | extracted core |
+| model_agreement: model against transistors, 0 to 12 nA | at most 0.5% FS | 0.018% | 0.074% slow_hot_low | model against extracted core |
+| startup: bias within 1%, enable or supply ramp | at most 10 us | 0.90 us | 1.41 us slow_hot_low | schematic bias into the extracted ota |
+| dynamic_range (stretch): full scale over the model's noise, 2 pF, CDS on | at least 72 dB | 74.0 dB | 73.3 dB fast_hot_low | model |
+| gain_ratio (stretch): 8 pF against 2 pF, 10 mismatch samples | at most 0.3% | 0.069% worst sample | (tt only) | extracted core |
+| sequencer_bench: failed checks | 0 | 0 | (one run) | logic |
+| sequencer_reset: outputs unknown after reset | 0 | 0 | (one run) | logic |
+| flow_violations: routing, antenna, electrical and constraint | 0 | 0 | (one run) | flow |
+| setup_slack_slow, hold_slack_slow (5% derate) | at least 0 ns | 394.7 ns, 0.588 ns | (one run) | flow |
+| setup_slack_fast, hold_slack_fast (5% derate) | at least 0 ns | 397.5 ns, 0.112 ns | (one run) | flow |
 
 The extracted bank reads about 4% high, which lowers every output by the same amount against the schematic (0.567 V
 against 0.592 V at tt). Magic counts the met4 top-plate strap over the met3 bottom plate inside each MIM as wiring
@@ -62,28 +69,55 @@ against 0.592 V at tt). Magic counts the met4 top-plate strap over the met3 bott
 
 The project adds rows of its own for cases found in review. Their figures from the same run:
 
-| row | limit | tt | worst corner | status |
+| row | limit | tt | worst corner | source |
 |---|---|---|---|---|
-| pd_vref_current: vref current in power-down after a CDS-off read | at most 0.1 uA | 0.0003 uA | 0.0020 uA fast_hot_low | met, extracted core |
-| wake_vref_current: vref current late in the wake count after it | at most 0.1 uA | 0.025 uA | 0.033 uA fast_hot | met, extracted core |
-| hold_droop: CDS output change from 2 to 20 us after eor | at most 60 uV | 15 uV | 39 uV slow_cold | met, extracted core |
-| hold_settle: signal hold after two track cycles, 0.75 to 1.43 V | at most 0.01% FS | 0.00002% | 0.0003% fast_hot_low | met, schematic (holds and followers) |
-| hold_injection: nonlinearity of the held level, pedestal included | at most 0.03% | 0.0009% | 0.0013% slow_cold | met, schematic (holds and followers) |
-| overload_read: 24 nA for 1023 us on 2 pF | at least 0.72 V | (fast_hot only) | 1.203 V fast_hot | met, extracted core |
-| read_cds_off_8p: 48 nA, 100 us, 8 pF, CDS off | 0.47 to 0.72 V | 0.568 V | 0.507 V slow_cold, 0.643 V fast_hot | met, extracted core |
-| park_low_read: lowest vo and sum from power-down to the reset sample, 12 nA | at least -0.1 V | 0.263 V | 0.093 V slow_cold | met, extracted core |
-| park_high_read: highest vo and sum above vdda, 12 nA | at most 0.1 V | -0.536 V | -0.222 V slow_cold | met, extracted core |
-| park_low_wake: the same with 120 nA through power-down | at least -0.1 V | 0.266 V | 0.096 V slow_cold | met, extracted core |
-| park_high_wake: the same above vdda, 120 nA | at most 0.1 V | -0.538 V | -0.228 V slow_cold | met, extracted core |
-| startup_mismatch: startup row, 30 samples at every corner | at most 10 us | 0.93 us worst sample | 1.82 us slow_cold | met, schematic bias into the extracted ota |
-| dark_spread_cds_on: dark CDS output, mean and 3 sigma, 10 samples | -30 to 30 mV | -6.6 to 6.4 mV | (tt only) | met, extracted core |
-| dark_spread_cds_off: the same with CDS off | -30 to 30 mV | -4.6 to 8.0 mV | (tt only) | met, extracted core |
-| noise_cds_off_2p (stretch) | at most 300 uV | 198 uV | 215 uV fast_hot | met, extracted core, estimated from .noise |
-| noise_cds_on_8p (stretch) | at most 300 uV | 116 uV | 119 uV fast_hot_low | met, extracted core, estimated from .noise |
-| noise_cds_off_8p (stretch) | at most 300 uV | 125 uV | 130 uV fast_hot_low | met, extracted core, estimated from .noise |
+| pd_vref_current: vref current in power-down after a CDS-off read | at most 0.1 uA | 0.0003 uA | 0.0020 uA fast_hot_low | extracted core |
+| wake_vref_current: vref current late in the wake count after it | at most 0.1 uA | 0.025 uA | 0.033 uA fast_hot | extracted core |
+| hold_droop: CDS output change from 2 to 20 us after eor | at most 60 uV | 15 uV | 39 uV slow_cold | extracted core |
+| hold_settle: signal hold after two track cycles, 0.75 to 1.43 V | at most 0.01% FS | 0.00002% | 0.0003% fast_hot | schematic (holds and followers) |
+| hold_injection: nonlinearity of the held level, pedestal included | at most 0.03% | 0.0009% | 0.0013% slow_cold | schematic (holds and followers) |
+| overload_read: 24 nA for 1023 us on 2 pF | at least 0.72 V | (fast_hot only) | 1.203 V fast_hot | extracted core |
+| read_cds_off_8p: 48 nA, 100 us, 8 pF, CDS off | 0.47 to 0.72 V | 0.568 V | 0.507 V slow_cold, 0.643 V fast_hot | extracted core |
+| park_low_read: lowest vo and sum from power-down to the reset sample, 12 nA | at least -0.1 V | 0.263 V | 0.093 V slow_cold | extracted core |
+| park_high_read: highest vo and sum above vdda, 12 nA | at most 0.1 V | -0.536 V | -0.222 V slow_cold | extracted core |
+| park_low_wake: the same with 120 nA through power-down | at least -0.1 V | 0.266 V | 0.096 V slow_cold | extracted core |
+| park_high_wake: the same above vdda, 120 nA | at most 0.1 V | -0.538 V | -0.228 V slow_cold | extracted core |
+| startup_mismatch: startup row, 30 samples at every corner | at most 10 us | 0.93 us worst sample | 1.82 us slow_cold | schematic bias into the extracted ota |
+| dark_spread_cds_on: dark CDS output, mean and 3 sigma, 10 samples | -30 to 30 mV | -6.6 to 6.4 mV | (tt only) | extracted core |
+| dark_spread_cds_off: the same with CDS off | -30 to 30 mV | -4.6 to 8.0 mV | (tt only) | extracted core |
+| noise_cds_off_2p (stretch) | at most 300 uV | 198 uV | 215 uV fast_hot | extracted core, estimated from .noise |
+| noise_cds_on_8p (stretch) | at most 300 uV | 116 uV | 119 uV fast_hot_low | extracted core, estimated from .noise |
+| noise_cds_off_8p (stretch) | at most 300 uV | 125 uV | 130 uV fast_hot_low | extracted core, estimated from .noise |
 
 With mismatch, the dark CDS output at tt has a mean of -0.1 mV and a sigma of 2.2 mV with CDS on, and a mean of 1.7 mV
 and a sigma of 2.1 mV with CDS off. Most of the spread is the difference of the two followers' Vgs.
+
+Four planted faults ran in the same CI run, each on a copy of the tree, and each was caught by its row: the Miller
+capacitor returned to vss instead of the output, in the schematic and the drawn amplifier (pm_2p), the follower's body
+on ground, which moves the model's follower gain (function_typ), the reset decoded in the gap cycle after the signal
+sample (sequencer_bench), and a sum strap drawn beside fb in the bank (bank_ratio, in ctia_core.toml).
+
+### The model
+
+model/ctia_model.sv is a real-number SystemVerilog model of the channel, driven by the sequencer's strobes in Icarus.
+Its CDS output is the follower gain times the charge over the integration capacitance, with the summing-node leakage
+by range, the fall rate of each hold, the sample pedestal, the charge left by reset release with CDS off, and seeded
+noise draws that give each range's noise in each mode. The model bench (`python3 -m measure.model`) takes every
+parameter from block runs at the corner that it runs: the bank's capacitance and leakage by range, the follower's
+transfer, the holds' fall, the per-path noise estimate, and two short dark reads for the offsets. It then compares the
+model with a transistor sweep of 0 to 12 nA on 2 pF. `make model-records` keeps what is too long for CI in
+doc/model_records.rst: the parameters at every corner, a fine linearity sweep on every range, a noise histogram of 2000
+reads, and the dark signal against tint and temperature with one transistor dark read at tint 1023 at fast_hot.
+
+### The sequencer
+
+rtl/ctia_seq.sv runs on vddd. Only its two-flop synchroniser and the flop that keeps a pending start see the release
+of pd and rst_n, and the read settings have no reset, so a release at any phase of clk gives one whole read or none.
+Its self-checking bench (tests/sequencer/) runs it with the model in Icarus. The flow script (flow/run.py) takes it
+through the stock OpenROAD flow on sky130hd and times the routed netlist at ss, 1.60 V and ff, 1.95 V, each at -40
+and 100 C, with a 5% derate and pd and rst_n timed as inputs, so the recovery and removal of the flops that see them
+are checked. It routes in 263 cells on a die of 90.6 by 90.6 um in about two minutes. Both corners use the flow's one
+extraction, at typical RC.
 
 ### Noise and the CDS setting
 
@@ -133,7 +167,8 @@ each switched unit's plates share). The layout is pictured in doc/layout_core.pn
 One read at tt on the extracted core (wake-up and a 100 us read, 142 us of transient with the sequencer in d_cosim)
 takes 15.9 s of CPU, and 15.8 s at slow_cold. These were taken with `/usr/bin/time ngspice -b` on the deck that
 `signoff sim signoff/ctia.toml read` writes, with the transient cut after the first read. `.ci/run` on a clean clone
-took 6 minutes 4 s of wall time on 8 cores, 320 s of it in the spec rows of ctia.toml.
+with an empty HOME took 539 s of wall time on 8 cores, 448 s of it in the spec rows of ctia.toml and 57 s in its
+faults.
 
 ## Testbenches
 
@@ -142,39 +177,47 @@ driving every switch through the level shifters, and use Gear integration. The s
 small-signal runs, in which no logic can act, so their controls come from static sources through the same 1 kOhm pin
 resistance. The stability bench wires the blocks itself, with its loop probe in its own copy of the wire from the ota
 output to the bank. The startup and holdsettle benches test the bias and the hold pair alone with the blocks that they
-drive. core_ota and core_bank test the drawn cells alone.
+drive. core_ota and core_bank test the drawn cells alone. The model bench runs model_bank, model_follower, model_hold,
+model_offset, noise and inl through the corner's header and cells, and the model in Icarus. The sequencer and flow
+benches are command benches with no analog corner.
 
-The plots in doc/ are made by `make plots` from fresh runs at tt: one read (doc/read_tt.png), the noise density by path
-at 125 C (doc/noise_tt_125c.png), the loop gain (doc/loop_tt.png) and the drawn core (doc/layout_core.png).
+The plots in doc/ are made by `make plots` from fresh runs at tt: one read (doc/read_tt.png), the transfer with its
+INL and the model (doc/transfer_tt.png), the noise density by path at 125 C (doc/noise_tt_125c.png), the noise of
+both modes on every range (doc/noise_modes_tt_125c.png), the wake-up (doc/wake_tt.png), the sequencer's timing
+(doc/timing.png), the loop gain (doc/loop_tt.png) and the drawn core (doc/layout_core.png). doc/datasheet.rst is the
+datasheet, with the table of every row (doc/datasheet_rows.rst, written by `make datasheet-rows` after `make test`).
 
-What is not built yet stands in [signoff/pending](signoff/pending): the real-number model, the sequencer bench, the
-sequencer's flow, their rows, and the model and logic faults.
+[signoff/pending](signoff/pending) is empty: nothing of the specification is left unbuilt or unmet.
 
 ## Use
 
 The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice 45 with
-d_cosim, Icarus Verilog 13, GNU make and Python 3 with numpy, pytest and klayout (and matplotlib for the plots). Only a
-run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in signoff/pending.
+d_cosim, Icarus Verilog 13, GNU make, Python 3 with numpy, pytest, matplotlib and klayout, and for the sequencer's
+flow Yosys, OpenROAD and OpenROAD-flow-scripts at $FLOW_HOME with the kit at $PDK_ROOT. Only a run that ends in
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in signoff/pending.
 
-One read at tt, printing its figures:
+One read at tt on the extracted core, printing its figures:
 
     make read
 
-The drawn core, written to build/layout/ctia_ota.gds and build/layout/ctia_bank.gds:
-
-    make layout
-
-The tests, as CI runs them (the measurement and cell tests, both sign-off configurations, then the pending list):
+The tests, as CI runs them (the measurement, model, flow-script and cell tests, both sign-off configurations, then
+the pending list):
 
     make test
 
-Runs outside CI, with their records in doc/:
+Other targets, outside CI, with their records:
 
 | target | what it runs | record |
 |---|---|---|
+| `make layout` | the drawn core into build/layout | build/layout/*.gds |
+| `make sequencer` | the sequencer bench and reset test | printed |
+| `make flow` | the sequencer through the OpenROAD flow into build/flow | printed |
 | `make crossings` | read and powerdown at slow_cold and fast_hot_low with vdda and vddd at opposite ends | doc/crossings.rst |
+| `make model-records` | the model bench at every corner, then the model's long records and one transistor dark read | doc/model_records.rst |
+| `make follower-junction` | the follower with the kit's p-well junction beside its estimate | printed |
 | `make layout-devices` | DRC and LVS of one of each device that the layout script draws | printed |
 | `make plots` | the datasheet plots | doc/*.png |
+| `make datasheet-rows` | the datasheet's table of rows from the last `make test` | doc/datasheet_rows.rst |
 
 ## Layout of the tree
 
@@ -183,9 +226,12 @@ Runs outside CI, with their records in doc/:
 | cells/ | one SPICE subcircuit a block: ctia_ls, ctia_bias, ctia_ota, ctia_bank, ctia_cds, ctia_sf, ctia_channel |
 | layout/ | the klayout.db script that draws ctia_ota and ctia_bank |
 | rtl/ | the sequencer, its d_cosim wrapper and their make rules |
+| model/ | the real-number model and its sweep testbench |
+| flow/ | the sequencer's OpenROAD flow settings, constraints and script |
 | benches/ | the ngspice testbenches, named after the specification's figures |
 | measure/ | Python measurements that a deck cannot make, tested in tests/ |
 | signoff/ | both sign-off configurations, the copy of the locked limits and the pending list |
 | tests/faults/ | planted faults, each a patch that the sign-off applies to a copy |
-| tests/cases/ | test inputs written here, such as the device test cell of the layout script |
-| doc/ | the design review, the design notes, the datasheet, the supply crossings and the plots with their generators |
+| tests/sequencer/ | the self-checking sequencer bench and its runner |
+| tests/cases/ | test inputs written here, such as the device test cell of the layout script and the follower junction deck |
+| doc/ | the design review, the design notes, the datasheet, the supply crossings, the model records and the plots with their generators |
