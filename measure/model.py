@@ -22,7 +22,11 @@ SPICE_ERROR = re.compile(r"^\s*error\b|simulation interrupted|doanalyses: |too m
 
 # NGSPICE RUNS
 def compose(deck_text, header, netlist):
-    """A bench deck with the corner's header and the cells put in after its title line."""
+    """A bench deck with the corner's header and the cells put in after its title line.
+
+    $ROOT is written out here for the d_cosim model line, whose arguments ngspice does not expand; the includes of
+    included files are expanded from the environment that run_deck gives ngspice.
+    """
     lines = deck_text.replace("$ROOT", str(ROOT)).splitlines()
     if not lines or not lines[0].strip():
         raise MeasureError("a deck needs its title line")
@@ -69,12 +73,18 @@ def write_parameters(path, parameters):
     path.write_text("".join(f"{name} {value:.9e}\n" for name, value in parameters.items()))
 
 
+COMPILED = set()  # folders whose model was compiled by this process
+
+
 def run_model(folder, parameters, *plusargs):
     """Reads of the model in Icarus, as (current, CDS output) pairs."""
     vvp = folder / "ctia_model_tb.vvp"
-    if not vvp.is_file():
+
+    # Compiled once a process, never taken from an earlier one, so that a kept folder can't run old sources.
+    if folder not in COMPILED:
         subprocess.run(["iverilog", "-g2012", "-s", "ctia_model_tb", "-o", str(vvp)]
                        + [str(ROOT / source) for source in MODEL_SOURCES], check=True)
+        COMPILED.add(folder)
     write_parameters(folder / "ctia_params.txt", parameters)
     result = subprocess.run(["vvp", "-n", str(vvp), f"+ctia_params={folder / 'ctia_params.txt'}"] + list(plusargs),
                             capture_output=True, text=True)

@@ -23,7 +23,7 @@ module ctia_model (
   // from block simulations at its corner.
   real vref      = 0.75;
   real c_int[4]  = '{2.0e-12, 4.0e-12, 6.0e-12, 8.0e-12};  // integration capacitance by range code, F
-  real i_dark[4] = '{0.0, 0.0, 0.0, 0.0};                  // leakage into the summing node, A
+  real i_dark[4] = '{0.0, 0.0, 0.0, 0.0};                  // leakage out of the summing node, as iph, A
   real sf_gain   = 0.95;      // follower small-signal gain
   real sf_level  = 0.60;      // hold level at which a follower output reads 0 V
   real v_off_on  = 0.0;       // CDS output of a read with no charge, CDS on, V
@@ -98,7 +98,7 @@ module ctia_model (
   end
 
   // RANGE
-  // sel1 adds the 4 pF unit, sel2 the 6 pF one and sel3 the 8 pF one, so the range code is their count.
+  // Each select adds one 2 pF unit to the first, so the range code is their count.
   int unsigned code;
 
   assign code = $isunknown({sel1, sel2, sel3}) ? 0 : sel1 + sel2 + sel3;
@@ -207,8 +207,8 @@ module ctia_model (
     held_r = $realtime;
   end
 
-  function automatic real held(input real sampled, input realtime since, input real rate);
-    return sampled - rate * ($realtime - since) * 1.0e-9;
+  function automatic real held(input real sampled, input realtime since, input real fall);
+    return sampled - fall * ($realtime - since) * 1.0e-9;
   endfunction
 
   // FOLLOWERS

@@ -131,3 +131,9 @@ def test_parameter_file_missing_a_name_fails(tmp_path):
     partial = {name: value for name, value in IDEAL.items() if name != "droop_s"}
     with pytest.raises(MeasureError):
         model.run_model(tmp_path, partial, *model.sweep_arguments([0.0]))
+
+
+def test_model_left_in_a_kept_folder_is_compiled_again(tmp_path):
+    (tmp_path / "ctia_model_tb.vvp").write_text("left from an earlier run\n")
+    reads = model.run_model(tmp_path, IDEAL, *model.sweep_arguments([12e-9]))
+    assert reads[0][1] == pytest.approx(0.6, abs=1e-6)
