@@ -19,7 +19,8 @@ Every figure below names the run that made it and its source:
 
 Noise is an estimate from .noise runs, because ngspice has no periodic noise analysis and its devices are silent in a
 transient. The extracted bank reads about 4% high, because Magic counts the met4 strap over each MIM's bottom plate as
-wiring, so the outputs are about 4% lower than on the schematic. All figures are untrimmed.
+wiring, so the outputs are about 4% lower than on the schematic (read bench at tt: 0.567 V on the extracted core against
+0.592 V with every block from its schematic). All figures are untrimmed.
 
 Operating conditions
 --------------------
@@ -161,10 +162,10 @@ again, and eor rises with the reset. A read therefore takes tint + 4 cycles from
 
 .. image:: timing.png
 
-The outputs must be converted after eor, within 20 us of it, and before the next start is accepted, since the next
-read moves hold_r from its accepting edge on. The CDS output moved by at most 39 uV between 2 and 20 us after eor (hold_droop,
-extracted core, slow_cold). Both hold nodes carry the same devices, so their leakage at 125 C drains them alike and
-cancels in out_s - out_r after eor.
+The outputs must be converted after eor, within 20 us of it, and before the next start is accepted, since the next read
+moves hold_r from its accepting edge on. The CDS output moved by at most 39 uV between 2 and 20 us after eor
+(hold_droop, extracted core, slow_cold). Both hold nodes carry the same devices, so their leakage at 125 C drains them
+alike and cancels in out_s - out_r after eor.
 
 .. image:: read_tt.png
 
@@ -180,8 +181,8 @@ ends, and only pd or rst_n drops it.
 
 The reset sample of a start given at the release edge fell 15.5 us after the release at every corner (wake_sample,
 extracted core), and that read differed from the next steady read by at most 0.0014% of full scale (wake_error,
-fast_hot_low). In the sequencer bench the latest reset sample over every release phase and start position was
-16.0 us after the release.
+fast_hot_low). In the sequencer bench (logic, ``make sequencer``) the latest reset sample over every release phase and
+start position was 16.0 us after the release.
 
 .. image:: wake_tt.png
 
@@ -204,9 +205,9 @@ Input timing
    * - eor and the strobes
      - registered, 0.66 to 3.16 ns after the rising edge of clk (flow bench, fast and slow corners)
 
-The flow times pd and rst_n like the synchronous inputs (0 to 300 ns after the edge), so the recovery and removal of
-the synchroniser and of the pending flop are checked. Their worst slacks were 695.9 ns (recovery, slow corner) and
-0.40 ns (removal, fast corner).
+The flow times pd and rst_n like the synchronous inputs (0 to 300 ns after the edge), so the recovery and removal of the
+synchroniser and of the pending flop are checked. Their worst slacks were 695.9 ns (recovery, slow corner) and 0.40 ns
+(removal, fast corner), from the flow bench on the routed netlist in the CI run.
 
 Transfer
 --------
@@ -235,9 +236,10 @@ With mismatch (10 samples at tt, tint 20) the dark CDS output had a mean of -0.1
 on, and a mean of 1.7 mV and a sigma of 2.1 mV with CDS off (dark_spread_cds_on and dark_spread_cds_off, extracted
 core). Most of the spread is the difference of the two followers' Vgs.
 
-The dark signal grows with tint at 125 C. At fast_hot the summing node takes in 48 pA on the 2 pF range, which lowers
-vo, while hold_r falls at 9.5 V/s from the reset sample on, which raises the CDS output. The first wins. The table
-gives the model's dark CDS output on 2 pF with CDS on (``make model-records``).
+The dark signal grows with tint at 125 C. At fast_hot the summing node takes in 48 pA on the 2 pF range (model_bank,
+extracted bank), which lowers vo, while hold_r falls at 9.5 V/s from the reset sample on (model_hold, schematic), which
+raises the CDS output. The first wins. The table gives the model's dark CDS output on 2 pF with CDS on, with the
+parameters of each corner (model, ``make model-records``).
 
 .. list-table::
    :header-rows: 1
@@ -273,9 +275,9 @@ gives the model's dark CDS output on 2 pF with CDS on (``make model-records``).
      - -4.13 mV
      - -16.5 mV
 
-One transistor dark read at tint 1023 at fast_hot (dark_long bench, extracted core) gave -15.1 mV, 0.27% of full
-scale from the model. A full-scale read with tint = 1023 at 125 C therefore needs the dark level subtracted, which a
-dark read with the same tint and range gives.
+One transistor dark read at tint 1023 at fast_hot (dark_long bench in ``make model-records``, extracted core) gave -15.1
+mV, 0.27% of full scale from the model. A full-scale read with tint = 1023 at 125 C therefore needs the dark level
+subtracted, which a dark read with the same tint and range gives.
 
 .. image:: dark_signal.png
 
@@ -344,21 +346,23 @@ Power
 -----
 
 The analog supply draws 170 uW at tt during back-to-back reads (power, extracted core), and 0.041 uA in power-down at
-1.98 V, ff, 125 C (pd_current). The follower's p-well junction leakage, about 0.1 nA a follower at fast_hot, is not in
-the power-down figure, because the junction stands in the schematic as its capacitance. The bias starts within
-1.41 us of the release (startup, slow_hot_low), and within 1.82 us in 30 mismatch samples at every corner.
+1.98 V, ff, 125 C (pd_current, extracted core). The follower's p-well junction leakage is not in the power-down figure,
+because the junction stands in the schematic as its capacitance. With the kit's junction in a copy of ctia_sf the
+powerdown bench read 0.19 nA more for both followers (schematic). The bias starts within 1.41 us of the release
+(startup, slow_hot_low), and within 1.82 us in 30 mismatch samples at every corner (startup_mismatch), both with the
+schematic bias driving the extracted amplifier.
 
 Sequencer
 ---------
 
-The sequencer is synthesisable SystemVerilog (rtl/ctia_seq.sv). Its self-checking bench runs it with the model in
-Icarus through every start position around the release, releases at every 50 ns of the clock period, power-down and
-reset during a read and during the wake count, every range, both CDS modes and tint from 0 to 1023. It found no
-failure and no unknown output after reset (sequencer_bench and sequencer_reset). Through the stock OpenROAD flow on
-sky130hd it routes with no violation in 263 cells, 43 of them flops, on a die of 90.6 by 90.6 um (flow bench). Its worst setup and hold
-slacks are positive at the slow and the fast corner with a 5% derate on cell and net delays (flow rows below). Each
-corner is timed at both temperature ends of its Liberty (ss at 1.60 V, ff at 1.95 V), on the flow's one extraction
-of typical RC.
+The sequencer is synthesisable SystemVerilog (rtl/ctia_seq.sv). Its self-checking bench runs it with the model in Icarus
+through every start position around the release, releases at every 50 ns of the clock period, power-down and reset
+during a read and during the wake count, every range, both CDS modes and tint from 0 to 1023. It found no failure and no
+unknown output after reset (sequencer_bench and sequencer_reset, logic, CI run). Through the stock OpenROAD flow on
+sky130hd it routes with no violation in 263 cells, 43 of them flops, on a die of 90.6 by 90.6 um (flow bench). Its worst
+setup and hold slacks are positive at the slow and the fast corner with a 5% derate on cell and net delays (flow rows
+below). Each corner is timed at both temperature ends of its Liberty (ss at 1.60 V, ff at 1.95 V), on the flow's one
+extraction of typical RC.
 
 Table of rows
 -------------
@@ -373,6 +377,7 @@ Layout
 ------
 
 The amplifier and the bank are drawn by layout/ctia_core.py and signed off in ``signoff run signoff/ctia_core.toml``
-(extracted block rows in the table above). ctia_ota is 94.2 by 76.7 um and ctia_bank 104.4 by 141.1 um.
+(extracted block rows in the table above). ctia_ota is 94.2 by 76.7 um and ctia_bank 104.4 by 141.1 um, as drawn by
+``make layout``.
 
 .. image:: layout_core.png

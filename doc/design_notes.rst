@@ -189,3 +189,9 @@ The figures in this section come from ``signoff sim signoff/ctia.toml model --co
   and -48 pA at fast_hot, and +10 pA on 8 pF at fast_hot (model_bank bench, sum and fb held at 0.75 V). Which device
   carries it was not broken down. The model takes it by range, so its dark read at fast_hot falls with tint while the
   fall of hold_r lifts it.
+- **The model records could run a model built from older sources.** The model bench compiled the model only when its
+  folder held no build, and ``make model-records`` keeps its folder between runs, so a second run after a sequencer
+  change reused the first build. The model is now compiled once in every process that runs it, and a test leaves a
+  stale build in the folder to check that it is replaced. The records were made again after the fix.
+- **make read failed on a clean clone.** The read bench simulates the drawn core from build/layout, which the target
+  did not build. It now depends on the layout target, as make test does.

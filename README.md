@@ -63,9 +63,10 @@ netlist. The corners are:
 | setup_slack_slow, hold_slack_slow (5% derate) | at least 0 ns | 394.7 ns, 0.588 ns | (one run) | flow |
 | setup_slack_fast, hold_slack_fast (5% derate) | at least 0 ns | 397.5 ns, 0.112 ns | (one run) | flow |
 
-The extracted bank reads about 4% high, which lowers every output by the same amount against the schematic (0.567 V
-against 0.592 V at tt). Magic counts the met4 top-plate strap over the met3 bottom plate inside each MIM as wiring
-(84 aF/um2), where the capm plate in between screens it. The ratio between ranges is untouched.
+The extracted bank reads about 4% high, which lowers every output by the same amount against the schematic (read bench
+at tt: 0.567 V on the extracted core against 0.592 V with every block from its schematic). Magic counts the met4 top-
+plate strap over the met3 bottom plate inside each MIM as wiring (84 aF/um2), where the capm plate in between screens
+it. The ratio between ranges is untouched.
 
 The project adds rows of its own for cases found in review. Their figures from the same run:
 
@@ -89,8 +90,9 @@ The project adds rows of its own for cases found in review. Their figures from t
 | noise_cds_on_8p (stretch) | at most 300 uV | 116 uV | 119 uV fast_hot_low | extracted core, estimated from .noise |
 | noise_cds_off_8p (stretch) | at most 300 uV | 125 uV | 130 uV fast_hot_low | extracted core, estimated from .noise |
 
-With mismatch, the dark CDS output at tt has a mean of -0.1 mV and a sigma of 2.2 mV with CDS on, and a mean of 1.7 mV
-and a sigma of 2.1 mV with CDS off. Most of the spread is the difference of the two followers' Vgs.
+With mismatch (dark bench, 10 samples at tt, extracted core), the dark CDS output has a mean of -0.1 mV and a sigma of
+2.2 mV with CDS on, and a mean of 1.7 mV and a sigma of 2.1 mV with CDS off. Most of the spread is the difference of the
+two followers' Vgs.
 
 Four planted faults ran in the same CI run, each on a copy of the tree, and each was caught by its row: the Miller
 capacitor returned to vss instead of the output, in the schematic and the drawn amplifier (pm_2p), the follower's body
@@ -111,13 +113,13 @@ reads, and the dark signal against tint and temperature with one transistor dark
 
 ### The sequencer
 
-rtl/ctia_seq.sv runs on vddd. Only its two-flop synchroniser and the flop that keeps a pending start see the release
-of pd and rst_n, and the read settings have no reset, so a release at any phase of clk gives one whole read or none.
-Its self-checking bench (tests/sequencer/) runs it with the model in Icarus. The flow script (flow/run.py) takes it
-through the stock OpenROAD flow on sky130hd and times the routed netlist at ss, 1.60 V and ff, 1.95 V, each at -40
-and 100 C, with a 5% derate and pd and rst_n timed as inputs, so the recovery and removal of the flops that see them
-are checked. It routes in 263 cells on a die of 90.6 by 90.6 um in about two minutes. Both corners use the flow's one
-extraction, at typical RC.
+rtl/ctia_seq.sv runs on vddd. Only its two-flop synchroniser and the flop that keeps a pending start see the release of
+pd and rst_n, and the read settings have no reset, so a release at any phase of clk gives one whole read or none. Its
+self-checking bench (tests/sequencer/) runs it with the model in Icarus. The flow script (flow/run.py) takes it through
+the stock OpenROAD flow on sky130hd and times the routed netlist at ss, 1.60 V and ff, 1.95 V, each at -40 and 100 C,
+with a 5% derate and pd and rst_n timed as inputs, so the recovery and removal of the flops that see them are checked.
+In the flow bench of the CI run it routed in 263 cells on a die of 90.6 by 90.6 um in about two minutes. Both corners
+use the flow's one extraction, at typical RC.
 
 ### Noise and the CDS setting
 
@@ -137,10 +139,10 @@ not in these figures.
 | 8 pF | 116 uV | 125 uV | 119 uV | 130 uV | cds_en = 1 |
 
 CDS on is quieter on every range at every corner, so we recommend cds_en = 1 on all four ranges. The gap closes as the
-range grows, from 67 uV on 2 pF to 9 uV on 8 pF at tt. With CDS on the noise on 2 pF at tt is 97 uV upstream of the
-holds (the input pair and the 25 kOhm band resistors lead) and 62 uV from each follower path. With CDS off the
-amplifier's noise at the signal sample (147 uV, most of it the 1/f noise of the pair and the loads) and the frozen
-reset charge (94 uV) dominate.
+range grows, from 67 uV on 2 pF to 9 uV on 8 pF at tt. In the noise bench's per-path estimate (extracted core, tt, 125
+C), with CDS on the noise on 2 pF is 97 uV upstream of the holds (the input pair and the 25 kOhm band resistors lead)
+and 62 uV from each follower path. With CDS off the amplifier's noise at the signal sample (147 uV, most of it the 1/f
+noise of the pair and the loads) and the frozen reset charge (94 uV) dominate.
 
 ## Drawn core
 
@@ -160,9 +162,10 @@ dummies dropped), and the rows below on the extracted cells.
 | ota_pm: unity gain, 10.5 pF on out | at least 50 deg | 70.2 | 77.3 | 64.2 | 64.0 | 63.6 |
 | ota_gain: DC open-loop gain with out at 1.43 V | at least 66 dB | 77.7 | 72.8 | 78.6 | 70.0 | 70.2 |
 
-The summing node keeps clear of vo. The extracted amplifier has no capacitance from inn to out and 0.25 fF from inn to
-first. In the bank, sum and fb share 0.6 fF outside the capacitors (85.8 fF in all, less the 85.1 to 85.3 fF that
-each switched unit's plates share). The layout is pictured in doc/layout_core.png.
+The summing node keeps clear of vo. In the extraction of `signoff run signoff/ctia_core.toml`, the amplifier has no
+capacitance from inn to out and 0.25 fF from inn to first. In the bank, sum and fb share 0.6 fF outside the capacitors
+(85.8 fF in all, less the 85.1 to 85.3 fF that each switched unit's plates share). The layout is pictured in
+doc/layout_core.png.
 
 One read at tt on the extracted core (wake-up and a 100 us read, 142 us of transient with the sequencer in d_cosim)
 takes 15.9 s of CPU, and 15.8 s at slow_cold. These were taken with `/usr/bin/time ngspice -b` on the deck that
