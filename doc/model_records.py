@@ -134,41 +134,44 @@ def main():
 
     work = OUT / "icarus"
     work.mkdir(parents=True, exist_ok=True)
+    every = {corner: parameters_of(corner) for corner in CORNERS}
     linearity, dark, dark_rows = [], {}, []
-    for corner in CORNERS:
-        parameters = parameters_of(corner)
+    for corner, parameters in every.items():
         linearity += fine_linearity(corner, parameters, work)
         dark[corner] = dark_signal(corner, parameters, work)
         dark_rows.append((corner, *[f"{output * 1e3:.3f}" for output in dark[corner]],
                           *[f"{parameters[f'i_dark_{c}p'] * 1e12:.2f}" for c in model.RANGES],
                           f"{parameters['droop_r']:.2f}"))
-    noise_rows = noise_histogram(parameters_of("tt"), work, ROOT / "doc" / "model_noise.png")
+    noise_rows = noise_histogram(every["tt"], work, ROOT / "doc" / "model_noise.png")
     plot_dark(dark, ROOT / "doc" / "dark_signal.png")
     model_long = dark["fast_hot"][-1]
 
     text = [HEADER]
     text.append("Parameters\n----------\n\n")
-    text.append(paragraph("The model's parameters as the model bench took them from its block runs at each corner: integration "
-                "capacitance and summing-node leakage by range (model_bank), follower gain (model_follower), fall "
-                "rates of the holds (model_hold), noise by range and mode at tint 100 (noise, per-path .noise "
-                "estimate), and the offsets that reproduce two short dark reads (model_offset)."))
-    names = list(parameters_of("tt"))
-    text.append(table(("parameter", *CORNERS), [(name, *[f"{parameters_of(corner)[name]:.4g}" for corner in CORNERS])
-                                                  for name in names]))
+    text.append(paragraph(
+        "The model's parameters as the model bench took them from its block runs at each corner: integration "
+        "capacitance and summing-node leakage by range (model_bank), follower gain (model_follower), fall rates of "
+        "the holds (model_hold), noise by range and mode at tint 100 (noise, per-path .noise estimate), and the "
+        "offsets that reproduce two short dark reads (model_offset)."))
+    text.append(table(("parameter", *CORNERS),
+                      [(name, *[f"{every[corner][name]:.4g}" for corner in CORNERS]) for name in every["tt"]]))
     text.append("\n")
     text.append("Fine linearity\n--------------\n\n")
-    text.append(paragraph(f"Each range is swept in {FINE_POINTS} reads from dark to full scale (6 nA per pF for 100 us), CDS on, "
-                "with the model's seeded noise. INL is the endpoint fit in % of the span, and is the model's noise "
-                "alone, because the model integrates linearly up to its swing limits."))
+    text.append(paragraph(
+        f"Each range is swept in {FINE_POINTS} reads from dark to full scale (6 nA per pF for 100 us), CDS on, with "
+        "the model's seeded noise. INL is the endpoint fit in % of the span, and is the model's noise alone, because "
+        "the model integrates linearly up to its swing limits."))
     text.append(table(("corner", "range", "span (V)", "INL (%)"), linearity))
     text.append("\nNoise histogram\n---------------\n\n")
-    text.append(paragraph(f"{HISTOGRAM_READS} dark reads in each mode on the 2 pF range at tint 100, tt, from the model's seeded "
-                "draws (doc/model_noise.png). The target is the per-path .noise estimate at that corner."))
+    text.append(paragraph(
+        f"{HISTOGRAM_READS} dark reads in each mode on the 2 pF range at tint 100, tt, from the model's seeded draws "
+        "(doc/model_noise.png). The target is the per-path .noise estimate at that corner."))
     text.append(table(("mode", "target (uV rms)", "drawn (uV rms)", "mean (mV)"), noise_rows))
     text.append("\nDark signal\n-----------\n\n")
-    text.append(paragraph("Dark CDS output of the model on the 2 pF range, CDS on, against tint (doc/dark_signal.png), with "
-                "the model's leakage out of the summing node by range and the fall rate of hold_r. A negative leakage "
-                "flows into the summing node. The temperature of each corner is the specification's corner table."))
+    text.append(paragraph(
+        "Dark CDS output of the model on the 2 pF range, CDS on, against tint (doc/dark_signal.png), with the model's "
+        "leakage out of the summing node by range and the fall rate of hold_r. A negative leakage flows into the "
+        "summing node. The temperature of each corner is the specification's corner table."))
     text.append(table(("corner", *[f"tint {t} (mV)" for t in TINTS], *[f"{c} pF (pA)" for c in model.RANGES],
                        "hold_r (V/s)"), dark_rows))
     text.append("\n" + paragraph(

@@ -237,7 +237,8 @@ def plot_timing(path):
     axis.set_xlabel("time (us), clk 1 MHz")
     axis.set_xlim(times[0] - 0.2, times[-1])
     axis.grid(alpha=0.3, axis="x")
-    axis.set_title("Wake-up from pd with a start at the release, a read with CDS on, one with CDS off, tint 6", fontsize=9)
+    axis.set_title("Wake-up from pd with a start at the release, a read with CDS on, one with CDS off, tint 6",
+                   fontsize=9)
     figure.tight_layout()
     figure.savefig(path, dpi=80)
 

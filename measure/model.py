@@ -59,8 +59,8 @@ def run_deck(deck, folder, header, netlist):
     work = folder / name
     work.mkdir(parents=True, exist_ok=True)
     (work / "run.sp").write_text(compose((ROOT / deck).read_text(), header, netlist))
-    result = subprocess.run(["ngspice", "-b", "-o", "run.log", "run.sp"], cwd=work, env=dict(os.environ, ROOT=str(ROOT)),
-                            stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
+    result = subprocess.run(["ngspice", "-b", "-o", "run.log", "run.sp"], cwd=work,
+                            env=dict(os.environ, ROOT=str(ROOT)), stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
     log = (work / "run.log").read_text(errors="replace") if (work / "run.log").is_file() else ""
     errors = [line for line in log.splitlines() if SPICE_ERROR.search(line)]
     if result.returncode != 0 or errors:
