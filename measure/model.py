@@ -17,6 +17,7 @@ SWEEP = [2e-9 * step for step in range(7)]
 MODEL_SOURCES = ("model/ctia_model.sv", "model/ctia_model_tb.sv", "rtl/ctia_seq.sv")
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+COSIM = re.compile(r'(?im)^(\.model(?=.*ivlng).*sim_args\s*=\s*\[\s*")([^"]+)')
 SPICE_ERROR = re.compile(r"^\s*error\b|simulation interrupted|doanalyses: |too many iterations", re.IGNORECASE)
 
 
@@ -31,6 +32,26 @@ def compose(deck_text, header, netlist):
     if not lines or not lines[0].strip():
         raise MeasureError("a deck needs its title line")
     return "\n".join([lines[0], f".include {header}", f".include {netlist}"] + lines[1:]) + "\n"
+
+
+def link_cosim(deck_text, work):
+    """The deck with each Icarus image that d_cosim loads linked into the run folder under a lower-case name.
+
+    ngspice lowers the case of a path in sim_args, and Icarus then finds no file and can hang, as it did in a clone
+    under a folder with capitals.
+    """
+    def link(match):
+        target = Path(match.group(2))
+        if not target.is_file():
+            raise MeasureError(f"d_cosim image {target} is missing")
+        place = work / f"cosim{link.count}.vvp"
+        link.count += 1
+        place.unlink(missing_ok=True)
+        place.symlink_to(target)
+        return f"{match.group(1)}./{place.name}"
+
+    link.count = 0
+    return COSIM.sub(link, deck_text)
 
 
 def figures(text):
@@ -58,7 +79,7 @@ def run_deck(deck, folder, header, netlist):
     name = Path(deck).stem
     work = folder / name
     work.mkdir(parents=True, exist_ok=True)
-    (work / "run.sp").write_text(compose((ROOT / deck).read_text(), header, netlist))
+    (work / "run.sp").write_text(link_cosim(compose((ROOT / deck).read_text(), header, netlist), work))
     result = subprocess.run(["ngspice", "-b", "-o", "run.log", "run.sp"], cwd=work,
                             env=dict(os.environ, ROOT=str(ROOT)), stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
     log = (work / "run.log").read_text(errors="replace") if (work / "run.log").is_file() else ""

@@ -137,3 +137,21 @@ def test_model_left_in_a_kept_folder_is_compiled_again(tmp_path):
     (tmp_path / "ctia_model_tb.vvp").write_text("left from an earlier run\n")
     reads = model.run_model(tmp_path, IDEAL, *model.sweep_arguments([12e-9]))
     assert reads[0][1] == pytest.approx(0.6, abs=1e-6)
+
+
+def test_cosim_image_is_linked_under_a_lower_case_name(tmp_path):
+    image = tmp_path / "Build" / "Seq.vvp"
+    image.parent.mkdir()
+    image.write_text("image\n")
+    work = tmp_path / "run"
+    work.mkdir()
+    deck = f'title\n.model seq d_cosim simulation="ivlng" sim_args=["{image}"]\n.end\n'
+    linked = model.link_cosim(deck, work)
+    assert 'sim_args=["./cosim0.vvp"]' in linked
+    assert (work / "cosim0.vvp").resolve() == image.resolve()
+
+
+def test_missing_cosim_image_fails(tmp_path):
+    deck = f'title\n.model seq d_cosim simulation="ivlng" sim_args=["{tmp_path}/none.vvp"]\n.end\n'
+    with pytest.raises(MeasureError):
+        model.link_cosim(deck, tmp_path)
