@@ -195,7 +195,8 @@ The figures in this section come from ``signoff sim signoff/ctia.toml model --co
   stale build in the folder to check that it is replaced. The records were made again after the fix.
 - **make read failed on a clean clone.** The read bench simulates the drawn core from build/layout, which the target
   did not build. It now depends on the layout target, as make test does.
-- **The model bench hung at two corners in a clone under /tmp/tmp.VCXEceFkLe.** ngspice lowers the case of a path
-  in d_cosim's sim_args, so Icarus found no image, and two of the three d_cosim runs at those corners waited forever
-  on their first step. The model bench now links the image into each run folder under a lower-case name, as the
-  sign-off does for its own decks, and fails if the image is missing.
+- **The model bench failed at every corner in a clone under /tmp/tmp.VCXEceFkLe, and hung at two.** ngspice lowers
+  the case of a path in d_cosim's sim_args, so Icarus found no image. At three corners the read never ended and the
+  bench stopped on ngspice's errors, and at slow_cold and slow_hot_low a d_cosim run waited forever on its first step.
+  The model bench now links the image into each run folder under a lower-case name, as the sign-off does for its own
+  decks, and fails if the image is missing.
