@@ -170,7 +170,7 @@ doc/layout_core.png.
 One read at tt on the extracted core (wake-up and a 100 us read, 142 us of transient with the sequencer in d_cosim)
 takes 15.9 s of CPU, and 15.8 s at slow_cold. These were taken with `/usr/bin/time ngspice -b` on the deck that
 `signoff sim signoff/ctia.toml read` writes, with the transient cut after the first read. `.ci/run` on a clean clone
-with an empty HOME took 539 s of wall time on 8 cores, 448 s of it in the spec rows of ctia.toml and 57 s in its
+with an empty HOME took 533 s of wall time on 8 cores, 448 s of it in the spec rows of ctia.toml and 49 s in its
 faults.
 
 ## Testbenches
