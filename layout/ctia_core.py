@@ -283,7 +283,8 @@ TOP_OFFSET = [3.03, 6.23, 9.43, 12.63]  # met5 of each unit's top plate, from th
 BOTTOM_OFFSET = [14.5, 7.83, 4.63, 1.1]  # met2 of each unit's bottom plate
 
 # Rows of met3 tracks over the switches, north to south, and gate tracks in met2 below them.
-TRACKS = ["fb", "bot1", "bot2", "bot3", "vref", "top1", "top2", "top3", "sum"]
+TRACKS = ["fb", "mid1", "mid2", "mid3", "bot1", "bot2", "bot3", "vref", "top1", "top2", "top3", "sum"]
+TRACK_PITCH, LOW_TRACK = 0.8, 6.4  # the lowest track clears the tap row
 CONTROLS = ["rst", "rstb", "sel1", "sel1b", "sel2", "sel2b", "sel3", "sel3b"]
 TOP_BUSES = ["sum", "top1", "top2", "top3"]  # met4 under the array, north to south
 BOTTOM_BUSES = ["fb", "bot1", "bot2", "bot3"]  # met3 under those, north to south
@@ -298,15 +299,19 @@ def switches():
     west += [(nmos, 0.42, 0.15, "sum", "rstb", "sum"), (nmos, 0.84, 0.15, "sum", "rst", "fb")]
     well = [(pmos, 2, 0.35, f"top{s}", f"sel{s}b", "sum") for s in units]
     well += [("pfet_01v8", 1, 0.35, "sum", "rst", "sum"), ("pfet_01v8", 2, 0.35, "sum", "rstb", "fb")]
-    well += [(pmos, 4, 0.35, "fb", f"sel{s}b", f"bot{s}") for s in units]
-    east = [(nmos, 1, 0.15, "fb", f"sel{s}", f"bot{s}") for s in units]
+    well += [(pmos, 4, 0.35, "fb", f"sel{s}b", f"mid{s}") for s in units]
+    well += [(pmos, 4, 0.35, f"mid{s}", f"sel{s}b", f"bot{s}") for s in units]
+    east = [(nmos, 1, 0.15, "fb", f"sel{s}", f"mid{s}") for s in units]
+    east += [(nmos, 1, 0.15, f"mid{s}", f"sel{s}", f"bot{s}") for s in units]
+    east += [("nfet_01v8", 0.42, 4, f"mid{s}", f"sel{s}b", "vss") for s in units]
     east += [(nmos, 0.42, 0.15, f"bot{s}", f"sel{s}b", "vref") for s in units]
     return [("p", west), ("n", well), ("p", east)]
 
 
 def bank(layout):
     canvas = Canvas(layout, "ctia_bank")
-    track_y = {net: 12.8 - 0.8 * row for row, net in enumerate(TRACKS)}
+    high_track = LOW_TRACK + TRACK_PITCH * (len(TRACKS) - 1)
+    track_y = {net: high_track - TRACK_PITCH * row for row, net in enumerate(TRACKS)}
     control_y = {net: -1.3 - 0.7 * row for row, net in enumerate(CONTROLS)}
     tap_y = 5.0
 
@@ -325,6 +330,9 @@ def bank(layout):
                 if reset and net == "sum":
                     wx, wtop = previous
                     canvas.box(MET1, wx, wtop + 0.19, sx, wtop + 0.51)
+                    continue
+                if net == "vss":
+                    canvas.box(MET1, sx - 0.115, device.top, sx + 0.115, tap_y + 0.3)
                     continue
                 via(canvas, sx, device.top + 0.35, 1, 2)
                 canvas.box(MET2, sx - 0.15, device.top + 0.35, sx + 0.15, track_y[net])
@@ -352,12 +360,12 @@ def bank(layout):
     # ARRAY
     pitch_x, pitch_y = SUB_UNIT + GAP_X, SUB_UNIT + GAP_Y
     width = 6 * SUB_UNIT + 5 * GAP_X
-    x0, y0 = snap(row_end / 2 - width / 2), 28.6
+    x0, y0 = snap(row_end / 2 - width / 2), high_track + 15.8
     column = [x0 + j * pitch_x for j in range(6)]
     row = [y0 + i * pitch_y for i in range(6)]
     # The top plate buses keep 3 um from the bottom plate buses, whose coupling would count on the large ranges only.
-    top_bus_y = {net: 26.3 - 1.6 * k for k, net in enumerate(TOP_BUSES)}
-    bottom_bus_y = {net: 17.6 - 1.0 * k for k, net in enumerate(BOTTOM_BUSES)}
+    top_bus_y = {net: high_track + 13.5 - 1.6 * k for k, net in enumerate(TOP_BUSES)}
+    bottom_bus_y = {net: high_track + 4.8 - 1.0 * k for k, net in enumerate(BOTTOM_BUSES)}
     top_wires, bottom_wires = {}, {}
     for i in range(6):
         for j in range(6):
