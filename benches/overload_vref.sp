@@ -31,7 +31,7 @@ meas tran vo_v avg v(xdut.vo) from=$&t_from to=$&t_signal_sample
 
 * CURRENT INTO THE CHANNEL'S VREF PIN
 * What the source delivers, plus what the detector returns into vref (the photocurrent, rdet and cdet).
-let ivref = 24n - i(vref_src) + @rdet[i] + @cdet[i]
+let ivref = @iph[dc] - i(vref_src) + @rdet[i] + @cdet[i]
 meas tran iref avg ivref from=$&t_from to=$&t_signal_sample
 let iref_ua = 1e6 * abs(iref)
 print iref_ua vo_v

@@ -34,14 +34,15 @@ XMtn sum sel top vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=0.29 pd=2
 XMtp sum selb top vdda sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1    ; both ends sit at vref when off
 
 * BOTTOM PLATE TO FB, A T-SWITCH
-* The lvt pmos on fb leaks near the top of the swing while the unit is parked, about 1.5 uA at fast_hot with vo at
-* its rail. The middle node is held at vss, so that current never reaches the park at vref, where it would follow vo.
+* The lvt pmos on fb is not off near the top of the swing at 125 C while the unit is parked. The middle node is held
+* at vss, so its leakage never reaches the park at vref, where it would follow vo.
 XMbn fb sel mid vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1     ; fb swings 0.75 to 1.43 V
 XMbp fb selb mid vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1    ; carries the top of the swing
-XMcn mid sel bot vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1     ; as XMbn, vss to vref when off
+XMcn mid sel bot vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1     ; as XMbn, 0.4 nA from vref when off at ff, 125 C
 XMcp mid selb bot vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1    ; as XMbp
-* The shunt is weak, so that it draws little from fb and from the park while the switches close on it.
-XMsn mid selb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1       ; holds mid within 0.1 V of vss against XMbp
+* The shunt is long because it conducts together with the switches during each sel edge, and a strong one pulls the
+* unit's plates, and sum with them, down when the unit is selected.
+XMsn mid selb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1       ; mid stays under 0.12 V against XMbp with vo at its rail, fast_hot
 
 * PARK AT VREF
 XMpt top selb vref vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1   ; only holds a settled node

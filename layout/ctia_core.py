@@ -331,7 +331,7 @@ def bank(layout):
                     wx, wtop = previous
                     canvas.box(MET1, wx, wtop + 0.19, sx, wtop + 0.51)
                     continue
-                if net == "vss":
+                if net == "vss":  # a shunt's source rises on met1 straight into the tap rail
                     canvas.box(MET1, sx - 0.115, device.top, sx + 0.115, tap_y + 0.3)
                     continue
                 via(canvas, sx, device.top + 0.35, 1, 2)
