@@ -19,7 +19,7 @@ iph iin vref pwl(0 12n 125u 12n 125.1u 48n)
 set num_threads=1
 * Gear, because trapezoidal steps leave a charge error on the bootstrapped sample gate.
 option method=gear
-save v(pd) v(iin) v(vdda) v(out_r) v(out_s) v(xdut.hold_r) v(xdut.hold_s) v(rst) v(samp_r) v(samp_s) v(eor) v(xdut.vo)
+save v(pd) v(iin) v(vref) v(vdda) v(out_r) v(out_s) v(xdut.hold_r) v(xdut.hold_s) v(rst) v(samp_r) v(samp_s) v(eor) v(xdut.vo)
 tran 20n 272u 0 50n
 
 * EDGES
@@ -52,6 +52,10 @@ meas tran sum_min min v(iin) from=0 to=$&t_reset_sample
 meas tran sum_max max v(iin) from=0 to=$&t_reset_sample
 meas tran vdda_v find v(vdda) at=$&t_reset_sample
 
+* FORWARD BIAS OF THE DETECTOR
+let sum_rel = v(iin) - v(vref)
+meas tran sum_low_v min sum_rel from=$&t_release to=$&t_reset_sample
+
 * SECOND READ, CDS OFF, 8 PF
 let t_valid2 = t_eor2 + 20u
 meas tran out_s2_v find v(out_s) at=$&t_valid2
@@ -73,7 +77,7 @@ let park_over_v = vo_max - vdda_v
 if sum_max > vo_max
   let park_over_v = sum_max - vdda_v
 end
-print park_low_v park_over_v vo_min vo_max sum_min sum_max
+print park_low_v park_over_v vo_min vo_max sum_min sum_max sum_low_v
 print cds_fs_v droop_uv follower_gain window_us reset_sample_us gap_us eor_us cds_off_8p_v
 .endc
 .end

@@ -24,7 +24,7 @@ iph iin vref pwl(0 120n 7u 120n 7.1u 12n)
 set num_threads=1
 * Gear, because trapezoidal steps leave a charge error on the bootstrapped sample gate.
 option method=gear
-save v(pd) v(iin) v(vdda) v(xdut.vo) v(out_r) v(out_s) v(samp_r) v(eor)
+save v(pd) v(iin) v(vref) v(vdda) v(xdut.vo) v(out_r) v(out_s) v(samp_r) v(eor)
 tran 20n 266u 0 50n
 
 meas tran t_release when v(pd)=0.8 fall=1
@@ -44,6 +44,10 @@ meas tran vo_max max v(xdut.vo) from=0 to=$&t_reset_sample
 meas tran sum_min min v(iin) from=0 to=$&t_reset_sample
 meas tran sum_max max v(iin) from=0 to=$&t_reset_sample
 meas tran vdda_v find v(vdda) at=$&t_reset_sample
+
+* FORWARD BIAS OF THE DETECTOR
+let sum_rel = v(iin) - v(vref)
+meas tran sum_low_v min sum_rel from=$&t_release to=$&t_reset_sample
 let park_low_v = vo_min
 if sum_min < vo_min
   let park_low_v = sum_min
@@ -58,6 +62,6 @@ let steady_read_v = out_s2 - out_r2
 let reset_sample_us = 1e6 * (t_reset_sample - t_release)
 let first_read_err_pct = 100 * abs(first_read_v - steady_read_v) / 0.6
 print reset_sample_us first_read_err_pct first_read_v steady_read_v
-print park_low_v park_over_v vo_min vo_max sum_min sum_max
+print park_low_v park_over_v vo_min vo_max sum_min sum_max sum_low_v
 .endc
 .end
