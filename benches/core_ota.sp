@@ -11,7 +11,7 @@ venableb enableb 0 0
 * LOOP
 * lbreak closes the loop at DC and opens it for ac, while cbreak drives inn from vac. vlevel shifts the output
 * above inn, so the gain can be read with out at the top of the swing and the pair at its own common mode.
-xota vdda 0 inp inn out ib_ota ib_out enable enableb ctia_ota
+xota vdda 0 inp inn out ib_ota ib_out enable enableb 0 ctia_ota
 cload out 0 10.5p
 vlevel out level dc 0
 lbreak level inn 1G

@@ -22,7 +22,7 @@ cadc_s out_s 0 5p
 * AMPLIFIER
 xls_en vdda vddd 0 bias_en enable enableb ctia_ls
 vdiff inn vref 0
-xota vdda 0 vref inn vo ib_ota ib_out enable enableb ctia_ota
+xota vdda 0 vref inn vo ib_ota ib_out enable enableb 0 ctia_ota
 cload vo 0 10p
 
 .control

@@ -19,6 +19,7 @@ vsr_on sr_on 0 0
 vss_on ss_on 0 1
 vtr_on tr_on 0 1
 vcl_on cl_on 0 0
+vpk_on pk_on 0 0
 vsel1_on sel1_on 0 0
 vsel2_on sel2_on 0 0
 vsel3_on sel3_on 0 0
@@ -28,6 +29,7 @@ bsr sr_s 0 v = v(vddd) * v(sr_on)
 bss ss_s 0 v = v(vddd) * v(ss_on)
 btr tr_s 0 v = v(vddd) * v(tr_on)
 bcl cl_s 0 v = v(vddd) * v(cl_on)
+bpk pk_s 0 v = v(vddd) * v(pk_on)
 bsel1 sel1_s 0 v = v(vddd) * v(sel1_on)
 bsel2 sel2_s 0 v = v(vddd) * v(sel2_on)
 bsel3 sel3_s 0 v = v(vddd) * v(sel3_on)
@@ -37,12 +39,13 @@ rsr sr_s samp_r 1k
 rss ss_s samp_s 1k
 rtr tr_s track_ref 1k
 rcl cl_s clamp 1k
+rpk pk_s sum_park 1k
 rsel1 sel1_s sel1 1k
 rsel2 sel2_s sel2 1k
 rsel3 sel3_s sel3 1k
 
 .include $ROOT/cells/ctia_channel.spice
-xdut vdda vddd 0 vref iin out_r out_s bias_en rst samp_r samp_s track_ref sel1 sel2 sel3 clamp ctia_channel
+xdut vdda vddd 0 vref iin out_r out_s bias_en rst samp_r samp_s track_ref sel1 sel2 sel3 clamp sum_park ctia_channel
 cadc_r out_r 0 5p
 cadc_s out_s 0 5p
 

@@ -46,8 +46,8 @@ rt0 t0 tint0 1k
 * SEQUENCER AND CHANNEL
 .include $ROOT/cells/ctia_channel.spice
 xseq vddd 0 clk rst_n pd start cds_en range1 range0 tint9 tint8 tint7 tint6 tint5 tint4 tint3 tint2 tint1 tint0
-+ bias_en rst samp_r samp_s track_ref sel1 sel2 sel3 clamp eor ctia_seq_io
-xdut vdda vddd 0 vref iin out_r out_s bias_en rst samp_r samp_s track_ref sel1 sel2 sel3 clamp ctia_channel
++ bias_en rst samp_r samp_s track_ref sel1 sel2 sel3 clamp sum_park eor ctia_seq_io
+xdut vdda vddd 0 vref iin out_r out_s bias_en rst samp_r samp_s track_ref sel1 sel2 sel3 clamp sum_park ctia_channel
 
 * ADC INPUTS
 cadc_r out_r 0 5p

@@ -14,7 +14,7 @@ vm_out b_out ib_out 0
 vm_sf_r b_sf_r ib_sf_r 0
 vm_sf_s b_sf_s ib_sf_s 0
 xls_en vdda vddd 0 bias_en enable enableb ctia_ls
-xota vdda 0 vref vref vo ib_ota ib_out enable enableb ctia_ota
+xota vdda 0 vref vref vo ib_ota ib_out enable enableb 0 ctia_ota
 xsf_r vdda vddd 0 vref out_r ib_sf_r 0 ctia_sf
 xsf_s vdda vddd 0 vref out_s ib_sf_s 0 ctia_sf
 cvo vo 0 8p

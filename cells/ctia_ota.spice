@@ -1,4 +1,4 @@
-.subckt ctia_ota vdda vss inp inn out ib_ota ib_out enable enableb
+.subckt ctia_ota vdda vss inp inn out ib_ota ib_out enable enableb park
 
 * BIAS DIODES
 XMdiode_tail ib_ota ib_ota vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 m=1    ; tail unit at 1 uA
@@ -32,4 +32,16 @@ XCmiller comp out sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 m=4    ; 4 pF for a 4
 XMoff_tail ib_ota enableb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1
 XMoff_load ib_out enableb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1
 XMoff_driver first enable vdda vdda sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1
+
+* SECOND STAGE START
+* While the park is on after the release, the sink's gate is joined to out. The second stage then starts as a
+* diode-loaded stage balanced by the loop, and the driver, not the 2 uA bias, charges the sink's filter.
+XMstart_park out park start vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1    ; 37 kOhm with Mstart_enable at slow_cold, 0.2 us on 5 pF
+XMstart_enable start enable sink vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1    ; open in power-down, where the sink's gate sits at vss
+
+* SUMMING NODE PARK
+* inn is held at inp in power-down and for the first two wake cycles, while the reset still joins it to out. The loop
+* starts with a feedback factor of about 0.2, so the start of both stages reaches inn only in part. The park is off
+* well before the wake count's vref current is read, because the loop's offset would flow through it.
+XMpark inn park inp vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1    ; 1.5 kOhm at slow_cold, about a fifth of the reset
 .ends ctia_ota

@@ -29,7 +29,7 @@ module ctia_model_tb;
   end
 
   // SEQUENCER AND CHANNEL
-  logic bias_en, rst, samp_r, samp_s, track_ref, sel1, sel2, sel3, clamp, eor;
+  logic bias_en, rst, samp_r, samp_s, track_ref, sel1, sel2, sel3, clamp, sum_park, eor;
   real  iph = 0.0;
   real  vo, out_r, out_s;
 

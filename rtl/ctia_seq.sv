@@ -19,10 +19,12 @@ module ctia_seq (
     output logic       sel2,
     output logic       sel3,
     output logic       clamp,
+    output logic       sum_park,
     output logic       eor
 );
 
   localparam int unsigned WakeCycles   = 10;
+  localparam int unsigned ParkCycles   = 2;  // sum_park falls this many edges after awake
   localparam int unsigned ResetCycles  = 2;  // a third comes from RELEASE when cds_en is low
   localparam int unsigned SampleCycles = 2;
   localparam logic [9:0]  TintMin      = 10'd4;
@@ -175,10 +177,11 @@ module ctia_seq (
   // REGISTERED OUTPUTS
   // Every strobe is a flop that the power-down clears or sets through awake,
   // so the switch controls never glitch on a state decode.
-  logic clamp_next, rst_next, samp_r_next, samp_s_next, track_next, eor_next;
+  logic clamp_next, park_next, rst_next, samp_r_next, samp_s_next, track_next, eor_next;
 
   always_comb begin
     clamp_next  = (state_next == WAKE);
+    park_next   = (state_next == WAKE) && (count_next < 10'(ParkCycles));
     rst_next    = 1'b0;
     samp_r_next = 1'b0;
     samp_s_next = 1'b0;
@@ -207,6 +210,7 @@ module ctia_seq (
   always_ff @(posedge clk or negedge awake)
     if (!awake) begin
       clamp     <= 1'b1;
+      sum_park  <= 1'b1;
       rst       <= 1'b1;
       samp_r    <= 1'b0;
       samp_s    <= 1'b0;
@@ -214,6 +218,7 @@ module ctia_seq (
       eor       <= 1'b0;
     end else begin
       clamp     <= clamp_next;
+      sum_park  <= park_next;
       rst       <= rst_next;
       samp_r    <= samp_r_next;
       samp_s    <= samp_s_next;

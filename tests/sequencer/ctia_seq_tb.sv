@@ -11,6 +11,7 @@ module ctia_seq_tb;
   localparam realtime TimeLimit = 100.0e6;  // simulated time of the whole bench
   localparam real     Tolerance = 1.0e-4;   // CDS output against its expected value, V
   localparam int      MaxReads  = 4096;
+  localparam int      ParkEnd   = 8;        // cycles from the fall of sum_park to the fall of clamp
 
   // CLOCK AND PINS
   logic       clk    = 1'b0;
@@ -25,7 +26,7 @@ module ctia_seq_tb;
   always #(Period / 2) clk = ~clk;
 
   // SEQUENCER AND MODEL
-  logic bias_en, rst, samp_r, samp_s, track_ref, sel1, sel2, sel3, clamp, eor;
+  logic bias_en, rst, samp_r, samp_s, track_ref, sel1, sel2, sel3, clamp, sum_park, eor;
   real  vo, out_r, out_s;
 
   ctia_seq sequencer (
@@ -45,6 +46,7 @@ module ctia_seq_tb;
       .sel2     (sel2),
       .sel3     (sel3),
       .clamp    (clamp),
+      .sum_park (sum_park),
       .eor      (eor)
   );
 
@@ -68,7 +70,7 @@ module ctia_seq_tb;
   // It sees the same power-down as the first pair, but through pd alone, so it
   // leaves its unknown power-up state through pd where the first uses rst_n.
   logic pd_only;
-  logic bias_en_2, rst_2, samp_r_2, samp_s_2, track_ref_2, sel1_2, sel2_2, sel3_2, clamp_2, eor_2;
+  logic bias_en_2, rst_2, samp_r_2, samp_s_2, track_ref_2, sel1_2, sel2_2, sel3_2, clamp_2, sum_park_2, eor_2;
   real  vo_2, out_r_2, out_s_2;
 
   assign pd_only = pd | ~rst_n;
@@ -90,6 +92,7 @@ module ctia_seq_tb;
       .sel2     (sel2_2),
       .sel3     (sel3_2),
       .clamp    (clamp_2),
+      .sum_park (sum_park_2),
       .eor      (eor_2)
   );
 
@@ -109,10 +112,11 @@ module ctia_seq_tb;
       .out_s    (out_s_2)
   );
 
-  logic [9:0] outputs_1, outputs_2;
+  logic [10:0] outputs_1, outputs_2;
 
-  assign outputs_1 = {bias_en, rst, samp_r, samp_s, track_ref, sel1, sel2, sel3, clamp, eor};
-  assign outputs_2 = {bias_en_2, rst_2, samp_r_2, samp_s_2, track_ref_2, sel1_2, sel2_2, sel3_2, clamp_2, eor_2};
+  assign outputs_1 = {bias_en, rst, samp_r, samp_s, track_ref, sel1, sel2, sel3, clamp, sum_park, eor};
+  assign outputs_2 = {bias_en_2, rst_2, samp_r_2, samp_s_2, track_ref_2, sel1_2, sel2_2, sel3_2, clamp_2, sum_park_2,
+                      eor_2};
 
   // FAILURES
   int failures = 0;
@@ -174,6 +178,7 @@ module ctia_seq_tb;
   realtime last_samp_s_rise = -1.0e9;
   realtime last_samp_s_fall = -1.0e9;
   realtime last_eor_fall    = -1.0e9;
+  realtime last_park_fall   = -1.0e9;
 
   // RESET TEST STATE
   // The observer and the sampled checks start with the first reset, because the
@@ -184,6 +189,11 @@ module ctia_seq_tb;
   always @(posedge samp_r) last_samp_r_rise = $realtime;
   always @(posedge samp_s) last_samp_s_rise = $realtime;
   always @(negedge eor) last_eor_fall = $realtime;
+  always @(negedge sum_park) last_park_fall = $realtime;
+
+  always @(negedge clamp)
+    if (reset_seen && bias_en === 1'b1 && !same_time($realtime - last_park_fall, ParkEnd * Period))
+      miss($sformatf("sum_park fell %0.0f ns before clamp, not %0d cycles", $realtime - last_park_fall, ParkEnd));
 
   always @(negedge rst)
     if (reset_seen && bias_en === 1'b1) begin
@@ -267,10 +277,10 @@ module ctia_seq_tb;
   // SAMPLED CHECKS AND RESET TEST
   // Every 50 ns, a quarter step away from every edge and pin change of the bench.
 
-  function automatic int unknown_bits(input logic [9:0] bits);
+  function automatic int unknown_bits(input logic [10:0] bits);
     int n;
     n = 0;
-    for (int i = 0; i < 10; i++) if ($isunknown(bits[i])) n += 1;
+    for (int i = 0; i < 11; i++) if ($isunknown(bits[i])) n += 1;
     return n;
   endfunction
 
@@ -292,6 +302,8 @@ module ctia_seq_tb;
     if (samp_s === 1'b1 && rst !== 1'b0) miss("samp_s high while rst is not low");
     if (track_ref === 1'b1 && clamp !== 1'b0) miss("track_ref high while clamp is not low");
     if (track_ref === 1'b1 && samp_r !== 1'b0) miss("track_ref and samp_r high together");
+    if (sum_park === 1'b1 && (rst !== 1'b1 || clamp !== 1'b1)) miss("sum_park high outside the wake count");
+    if (bias_en === 1'b0 && sum_park !== 1'b1) miss("powered down with sum_park not high");
     if (bias_en === 1'b0 &&
         {clamp, rst, samp_r, samp_s, track_ref, eor} !== 6'b110000)
       miss($sformatf("powered down with clamp rst samp_r samp_s track_ref eor at %b",
@@ -325,12 +337,12 @@ module ctia_seq_tb;
   endtask
 
   task automatic check_stopped(input string label);
-    if ({bias_en, clamp, rst, samp_r, samp_s, track_ref, eor} !== 7'b0110000)
-      miss($sformatf("%s: bias_en clamp rst samp_r samp_s track_ref eor at %b, %0.0f ns after the assertion",
-                     label, {bias_en, clamp, rst, samp_r, samp_s, track_ref, eor}, StopDelay));
-    if ({bias_en_2, clamp_2, rst_2, samp_r_2, samp_s_2, track_ref_2, eor_2} !== 7'b0110000)
+    if ({bias_en, clamp, sum_park, rst, samp_r, samp_s, track_ref, eor} !== 8'b01110000)
+      miss($sformatf("%s: bias_en clamp sum_park rst samp_r samp_s track_ref eor at %b, %0.0f ns after the assertion",
+                     label, {bias_en, clamp, sum_park, rst, samp_r, samp_s, track_ref, eor}, StopDelay));
+    if ({bias_en_2, clamp_2, sum_park_2, rst_2, samp_r_2, samp_s_2, track_ref_2, eor_2} !== 8'b01110000)
       miss($sformatf("%s: second sequencer at %b after the assertion", label,
-                     {bias_en_2, clamp_2, rst_2, samp_r_2, samp_s_2, track_ref_2, eor_2}));
+                     {bias_en_2, clamp_2, sum_park_2, rst_2, samp_r_2, samp_s_2, track_ref_2, eor_2}));
     if (out_r != 0.0 || out_s != 0.0)
       miss($sformatf("%s: model outputs at %0.4f V and %0.4f V after the assertion", label, out_r, out_s));
   endtask
