@@ -39,9 +39,9 @@ XMoff_driver first enable vdda vdda sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.12
 XMstart_park out park start vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1    ; 37 kOhm with Mstart_enable at slow_cold, 0.2 us on 5 pF
 XMstart_enable start enable sink vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1    ; open in power-down, where the sink's gate sits at vss
 
-* SUMMING NODE PARK
-* inn is held at inp in power-down and for the first two wake cycles, while the reset still joins it to out. The loop
-* starts with a feedback factor of about 0.2, so the start of both stages reaches inn only in part. The park is off
-* well before the wake count's vref current is read, because the loop's offset would flow through it.
-XMpark inn park inp vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1    ; 1.5 kOhm at slow_cold, about a fifth of the reset
+* OUTPUT PARK
+* out is held at inp in power-down and for the first two wake cycles, and the closed reset holds inn with it. The
+* start of both stages then moves out and inn by tens of mV. The park is off well before the wake count's vref
+* current is read, because the loop's offset flows through it. Its leakage at 125 C goes into out, never into inn.
+XMpark out park inp vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1    ; 1.5 kOhm at slow_cold, holds out against the sink's gate charge
 .ends ctia_ota

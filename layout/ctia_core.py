@@ -455,10 +455,11 @@ SINK_ROWS = [7, 6, 6, 6]  # fingers of the 25 sink units, bottom row first
 MILLER_UNIT = 22.4
 FILTER_PITCH = 3.0
 SPACE = 0.8  # between separate diffusions, for the implant and lvtn spacing
-PARK_OFFSET = 3.0  # Mpark west of the input lines' ends
-START_X, START_Y = 86.0, 18.0  # start switches east of the sink diode, beside the filter
-START_OUT_Y = 16.2  # out's met2 from the Miller strap to the start switches, above the sink rows
+START_X, START_Y = 86.0, 18.0  # start switches and park east of the sink diode, beside the filter
+START_OUT_Y = 16.2  # out's met2 from the Miller strap, above the sink rows
 PARK_LINE_Y = -0.3
+INP_LINE_Y = -0.9
+INP_OFFSET = 1.5  # inp's turn down, west of the input lines' ends
 
 
 def mos_width(l, nf=1, gap=0.055):
@@ -688,26 +689,12 @@ def ota(layout):
     via(canvas, ground_x, low_rail, 1, 3)
     canvas.box(MET3, ground_x - 0.3, low_rail, ground_x + 0.3, cap_y)
 
-    # SUMMING NODE PARK
-    # inp takes the west strip, so the extended inn and inp lines never cross.
-    park = mos(canvas, edge - PARK_OFFSET, pair_y + 0.2, lvt, 4, 0.15, 1, gap=0.3)
-    inp_strip, inn_strip = park.strips
-    park_gate = park.gates[0]
-    canvas.box(MET1, inn_strip - 0.115, pair.gate_y, inn_strip + 0.115, park.top - 0.3)
-    via(canvas, inn_strip, pair.gate_y, 1, 2)
-    canvas.box(MET2, inn_strip - 0.16, pair.gate_y - 0.16, edge, pair.gate_y + 0.16)
-    canvas.box(MET1, inp_strip - 0.115, park.top - 0.3, inp_strip + 0.115, pair.upper_y)
-    via(canvas, inp_strip, pair.upper_y, 1, 2)
-    canvas.box(MET2, inp_strip - 0.16, pair.upper_y - 0.16, edge, pair.upper_y + 0.16)
-
     # SECOND STAGE START
     # Both switches share one diffusion: out, the middle node, then the sink's gate.
     start = mos(canvas, START_X, START_Y, lvt, 0.84, 0.15, 2, gap=0.3, above=(1,))
     out_strip, _, sink_strip = start.strips
     canvas.box(MET1, out_strip - 0.115, START_OUT_Y, out_strip + 0.115, start.top - 0.2)
     via(canvas, out_strip, START_OUT_Y, 1, 2)
-    canvas.box(MET2, out_x, START_OUT_Y - 0.16, out_strip + 0.16, START_OUT_Y + 0.16)
-    via(canvas, out_x, START_OUT_Y, 2, 3, landing=True)
     sink_y = (START_Y + start.top) / 2
     via(canvas, sink_strip, sink_y, 1, 4)
     canvas.box(MET4, sink_x, sink_y - 0.3, sink_strip, sink_y + 0.3)
@@ -717,16 +704,32 @@ def ota(layout):
     canvas.box(MET2, enable_x, enable_y - 0.16, start_enable + 0.16, enable_y + 0.16)
     tap(canvas, out_strip - 0.3, start.upper_y + 0.6, sink_strip + 0.3, "p")
 
-    # PARK LINE
-    # The park gates run in met1 down to one met2 line under the enableb line.
-    start_park = start.gates[0]
-    for x, top in ((park_gate, park.gate_y), (start_park, start.gate_y)):
+    # OUTPUT PARK
+    # out reaches both devices in met2 from the Miller strap, above the sink rows.
+    park = mos(canvas, start.right + SPACE, START_Y - 1.0, lvt, 4, 0.15, 1, gap=0.3)
+    park_out, park_inp = park.strips
+    canvas.box(MET1, park_out - 0.115, START_OUT_Y, park_out + 0.115, park.top - 0.2)
+    via(canvas, park_out, START_OUT_Y, 1, 2)
+    canvas.box(MET2, out_x, START_OUT_Y - 0.16, park_out + 0.16, START_OUT_Y + 0.16)
+    via(canvas, out_x, START_OUT_Y, 2, 3, landing=True)
+    tap(canvas, park_out - 0.3, park.top + 0.5, park_inp + 0.3, "p")
+
+    # PARK AND INP LINES
+    # The park gates run in met1 down to a met2 line under the enableb line. inp comes round the west side of the
+    # pair and east along the bottom, under the park line.
+    for x, top in ((start.gates[0], start.gate_y), (park.gates[0], park.gate_y)):
         canvas.box(MET1, x - 0.115, PARK_LINE_Y, x + 0.115, top)
         via(canvas, x, PARK_LINE_Y, 1, 2)
-    canvas.box(MET2, park_gate - 0.16, PARK_LINE_Y - 0.16, start_park + 0.16, PARK_LINE_Y + 0.16)
+    canvas.box(MET2, start.gates[0] - 0.16, PARK_LINE_Y - 0.16, park.gates[0] + 0.16, PARK_LINE_Y + 0.16)
+    inp_west = edge - INP_OFFSET
+    canvas.box(MET2, inp_west - 0.16, pair.upper_y - 0.16, edge, pair.upper_y + 0.16)
+    canvas.box(MET2, inp_west - 0.16, INP_LINE_Y - 0.16, inp_west + 0.16, pair.upper_y + 0.16)
+    canvas.box(MET2, inp_west - 0.16, INP_LINE_Y - 0.16, park_inp + 0.16, INP_LINE_Y + 0.16)
+    canvas.box(MET1, park_inp - 0.115, INP_LINE_Y, park_inp + 0.115, park.top - 0.2)
+    via(canvas, park_inp, INP_LINE_Y, 1, 2)
 
     # PORTS
-    canvas.label(MET2, "park", park_gate, PARK_LINE_Y)
+    canvas.label(MET2, "park", park.gates[0], PARK_LINE_Y)
     canvas.label(MET2, "inn", edge + 0.2, pair.gate_y)
     canvas.label(MET2, "inp", edge + 0.2, pair.upper_y)
     canvas.label(MET3, "out", out_x, out_bus)
