@@ -200,3 +200,51 @@ The figures in this section come from ``signoff sim signoff/ctia.toml model --co
   bench stopped on ngspice's errors, and at slow_cold and slow_hot_low a d_cosim run waited forever on its first step.
   The model bench now links the image into each run folder under a lower-case name, as the sign-off does for its own
   decks, and fails if the image is missing.
+
+Wake-up
+-------
+
+The figures in this section come from ``signoff sim signoff/ctia.toml BENCH --corner C`` on the extracted core
+unless an entry says schematic.
+
+- **The wake-up forward-biased the detector.** With the reset closed the summing node followed vo through the
+  amplifier's start. At the pd release the driver's gate fell about 1 V and pulled vo through the 4 pF Miller
+  capacitor, and the 2 uA bias then took 2 to 5 us to charge the sink's 5 pF gate, so the driver ran almost
+  unopposed. The summing node fell 0.39 to 0.66 V below vref in the read, wake and pd_read benches at the five
+  corners. The sequencer's new sum_park strobe now holds the amplifier output at vref through a W 4 LVT switch in
+  power-down and for the first two wake cycles, and the closed reset holds the summing node with it. While sum_park
+  is high the sink's gate is joined to the output, so the driver charges the sink's filter in about 0.2 us and the
+  second stage starts as a diode-loaded stage. The summing node now stays within 31 to 66 mV of vref after a release.
+- **The park alone was not enough.** Without the start switches on the sink's gate, the loop had not settled when
+  the park opened at slow_cold, because the sink's gate was still low, and the summing node fell to -0.26 V (schematic,
+  read and wake benches).
+- **The start switches alone were not enough.** Without a strong park, the empty sink gate took its charge from vo,
+  which only the 90 kOhm CDS park held, and vo and the summing node fell to 0.28 V at the release (schematic, read
+  bench at slow_cold).
+- **A park on the summing node leaked into it at 125 C.** The first version parked inn at inp. Its LVT leakage moved
+  the dark read at fast_hot from -1.47 to +2.15 mV, and model_agreement rose from 0.025% to 0.60%, because the model
+  takes its dark current from the bank alone. The park now sits on the amplifier output, where its leakage meets a
+  low impedance, and model_agreement is back to 0.025%.
+- **A pd assertion in the middle of a read is now the worst case.** The park closes on vo at mid-swing within a
+  nanosecond, before the reset has evened the feedback capacitor, so the summing node dips for about 2 ns while vref
+  rises by about 19 mV with the park's current (-0.115 V at fast_hot, pd_read bench). A W 2 park gave -0.092 V there
+  but -0.100 V on the wake at slow_hot_low, against -0.067 V with W 4 (schematic), so W 4 stays. A pull-down on the
+  sink's gate did not change the dip.
+- **The timing diagram's testbench stopped compiling.** doc/timing_tb.sv connects the sequencer with ``.*``, which
+  found no signal for the new sum_park output. It now declares sum_park and shows it in the diagram.
+
+Parked bank units
+-----------------
+
+- **Parked units returned the overloaded output's leakage into vref.** In a read at 24 nA for 100 us on 2 pF the
+  fb-side LVT PMOS of each deselected unit leaked into its park at vref with vo at the rail, and the overload_vref
+  bench gave 4.58 uA at fast_hot and 3.98 uA at fast_hot_low on the extracted bank. The fb switch is now a T-switch
+  whose middle node is held at vss while the unit is deselected, and both plates stay parked at vref. The bench gives
+  under 0.007 uA at every corner.
+- **Parking the deselected bottom plates at vss took the summing node 0.15 V below vref at a range change** (read
+  bench, second read on 8 pF, schematic, slow_cold). The bottom NMOS, with its source at vss, closes early in the sel
+  edge, so the 1.5 pC of each parked unit reached fb before the top plate joined the summing node. The T-switch
+  stores no charge, because both plates stay at vref.
+- **A strong T-switch shunt pulled the unit down at selection.** A W 0.42 by L 1 shunt conducts with the switches
+  during each sel edge and took the summing node 61 mV below vref at slow_cold (schematic). At L 4 the dip is 24 mV,
+  and the middle node still stays under 0.12 V against the PMOS leakage with vo at the rail at fast_hot.

@@ -197,22 +197,30 @@ def plot_noise_modes(path):
 
 
 def plot_wake(path):
-    """The wake bench's deck at tt up to the first read's reset sample, with the analog supply current."""
-    names, data = waveforms("wake", "tran 20n 266u 0 50n", "30u", "v(pd) v(xdut.vo) v(iin) v(samp_r) v(out_r) i(vdda)")
+    """The wake bench's deck at tt over the amplifier's start, with the summing node against vref and the supply."""
+    signals = "v(pd) v(sum_park) v(xdut.vo) v(xdut.xota.first) v(xdut.xota.sink) v(iin) v(vref) i(vdda)"
+    names, data = waveforms("wake", "tran 20n 266u 0 50n", "8u", signals)
     time = data[:, 0] * 1e6
     column = {name: index for index, name in enumerate(names)}
-    figure, (analog, supply) = plt.subplots(2, 1, sharex=True, figsize=(7, 5), gridspec_kw={"height_ratios": [2, 1]})
-    for name, label in (("v(pd)", "pd"), ("v(xdut.vo)", "vo"), ("v(iin)", "summing node"), ("v(samp_r)", "samp_r"),
-                        ("v(out_r)", "out_r")):
+    figure, (analog, summing, supply) = plt.subplots(3, 1, sharex=True, figsize=(7, 6.5),
+                                                     gridspec_kw={"height_ratios": [2, 1.2, 1]})
+    for name, label in (("v(pd)", "pd"), ("v(sum_park)", "sum_park"), ("v(xdut.vo)", "vo"),
+                        ("v(xdut.xota.first)", "driver gate"), ("v(xdut.xota.sink)", "sink gate")):
         analog.plot(time, data[:, column[name]], label=label)
     analog.set_ylabel("V")
     analog.legend(fontsize=8, ncol=3)
     analog.grid(alpha=0.3)
+    summing.plot(time, 1e3 * (data[:, column["v(iin)"]] - data[:, column["v(vref)"]]), label="summing node - vref")
+    summing.axhline(-200, color="tab:red", linestyle="--", linewidth=1, label="-0.2 V bound")
+    summing.set_ylabel("mV")
+    summing.legend(fontsize=8)
+    summing.grid(alpha=0.3)
     supply.plot(time, -data[:, column["i(vdda)"]] * 1e6)
     supply.set_ylabel("vdda current (uA)")
     supply.set_xlabel("time (us)")
+    supply.set_xlim(1.5, 8)
     supply.grid(alpha=0.3)
-    analog.set_title("Wake-up at tt, start at the release, 120 nA then 12 nA (extracted core)", fontsize=10)
+    analog.set_title("Wake-up at tt, pd released at 2 us with a start, 120 nA (extracted core)", fontsize=10)
     figure.tight_layout()
     figure.savefig(path, dpi=80)
 
@@ -225,7 +233,7 @@ def plot_timing(path):
                     str(ROOT / "rtl" / "ctia_seq.sv"), str(ROOT / "doc" / "timing_tb.sv")], check=True)
     result = subprocess.run(["vvp", "-n", str(work / "timing.vvp")], capture_output=True, text=True, check=True)
     lines = [line.split() for line in result.stdout.splitlines() if line and line[0].isdigit()]
-    header = "clk pd start bias_en clamp rst samp_r samp_s track_ref eor".split()
+    header = "clk pd start bias_en clamp sum_park rst samp_r samp_s track_ref eor".split()
     times = np.array([float(fields[0]) for fields in lines]) / 1e6  # %t prints ps
     figure, axis = plt.subplots(figsize=(9, 4))
     for index, name in enumerate(header):
