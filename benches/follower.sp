@@ -1,0 +1,44 @@
+follower: small-signal gain of the follower at its lowest and highest level, into its 5 pF ADC input
+* The bias block feeds both followers as in the channel.
+
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+vbias bias_s 0 {vddd}
+rbias bias_s bias_en 1k
+vclamp clamp 0 0
+
+xbias vdda vddd 0 bias_en ib_ota ib_out ib_sf_r ib_sf_s ctia_bias
+vota ib_ota 0 0.6
+vout ib_out 0 1.0
+
+* FOLLOWERS
+vin_r in_r 0 0.75
+vin_s in_s 0 dc 0.75 ac 1
+xsf_r vdda vddd 0 in_r out_r ib_sf_r clamp ctia_sf
+xsf_s vdda vddd 0 in_s out_s ib_sf_s clamp ctia_sf
+cadc_r out_r 0 5p
+cadc_s out_s 0 5p
+
+.control
+set num_threads=1
+
+* RESET LEVEL
+alter vin_s dc = 0.75
+op
+let sf_out_low_v = v(out_s)
+print sf_out_low_v
+ac lin 1 1 1
+let sf_gain_low = mag(v(out_s))
+print sf_gain_low
+destroy all
+
+* TOP OF THE SWING
+alter vin_s dc = 1.43
+op
+let sf_out_high_v = v(out_s)
+print sf_out_high_v
+ac lin 1 1 1
+let sf_gain_high = mag(v(out_s))
+print sf_gain_high
+.endc
+.end
