@@ -5,6 +5,8 @@ Xls_cl vdda vddd vss clamp clamp_a clamp_ab ctia_ls
 
 * FOLLOWER
 * The body sits on the source inside the deep n-well, so the gain has no body effect.
+* At slow_hot_low the bias gives the sink 20 uA and a Vdsat of 0.25 V. With the follower at W 200 its Vgs leaves out at
+* 0.38 V at the reset level there (follower bench, schematic), so the sink stays saturated over the whole swing.
 XMf vdda in out out sky130_fd_pr__nfet_01v8_lvt W=200 L=0.7 ad=58 as=58 pd=400.6 ps=400.6 nf=1   ; wide for the least Vgs, long against DIBL at the top of the swing
 * The kit's pw2dn diode puts about 9 pOhm of series resistance on out, and the rounding across it moves out by tens of
 * mV under trapezoidal and Gear steps alike. The p-well to deep n-well junction therefore stands here as a capacitance,
