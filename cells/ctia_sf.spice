@@ -5,16 +5,16 @@ Xls_cl vdda vddd vss clamp clamp_a clamp_ab ctia_ls
 
 * FOLLOWER
 * The body sits on the source inside the deep n-well, so the gain has no body effect.
-* At slow_hot_low the bias gives the sink 20 uA and a Vdsat of 0.25 V. With the follower at W 200 its Vgs leaves out at
-* 0.38 V at the reset level there (follower bench, schematic), so the sink stays saturated over the whole swing.
-XMf vdda in out out sky130_fd_pr__nfet_01v8_lvt W=200 L=0.7 ad=58 as=58 pd=400.6 ps=400.6 nf=1   ; wide for the least Vgs, long against DIBL at the top of the swing
-* The kit's pw2dn diode puts about 9 pOhm of series resistance on out, and the rounding across it moves out by tens of
+* At slow_hot_low the bias gives the sink 20 uA and a Vdsat of 0.25 V. With the follower at W 140 its Vgs leaves out at
+* 0.36 V at the reset level there (follower bench, schematic), 0.11 V above the sink's Vdsat.
+XMf vdda in out out sky130_fd_pr__nfet_01v8_lvt W=140 L=0.6 ad=40.6 as=40.6 pd=280.6 ps=280.6 nf=1   ; wide for the least Vgs, long against DIBL at the top of the swing
+* The kit's pw2dn diode puts about 3 pOhm of series resistance on out, and the rounding across it moves out by tens of
 * mV under trapezoidal and Gear steps alike. The p-well to deep n-well junction therefore stands here as a capacitance,
-* above the kit's 92 to 170 fF, and its leakage (0.31 nA at fast_hot) is left out.
-Cpw out vdda 300f       ; junction estimate, p-well of 400 um2 under the follower
+* above the kit's 71 to 132 fF, and its leakage (0.24 nA at fast_hot) is left out.
+Cpw out vdda 220f       ; junction estimate, p-well of 300 um2 under the follower
 * The deep n-well diode has the same kind of resistance. It stays, because vss and vdda come from ideal sources in
 * every testbench, which hold both of its ends.
-XDdn vss vdda sky130_fd_pr__model__parasitic__diode_ps2dn area=550 perim=94   ; deep n-well to substrate
+XDdn vss vdda sky130_fd_pr__model__parasitic__diode_ps2dn area=430 perim=84   ; deep n-well to substrate
 
 * SINK
 XMd ib_sf ib_sf vss vss sky130_fd_pr__nfet_01v8 W=1.4 L=4 ad=0.41 as=0.41 pd=3.38 ps=3.38 nf=1      ; takes 1 uA from the bias
