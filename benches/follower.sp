@@ -1,5 +1,6 @@
 follower: small-signal gain of the follower at its lowest and highest level, into its 5 pF ADC input
-* The bias block feeds both followers as in the channel.
+* The bias block feeds both followers as in the channel. The reset follower's input floats on a 4 pF hold, as after a
+* sample, to show how much of a move of out its gate-source capacitance couples back onto the held level.
 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
@@ -7,12 +8,17 @@ vbias bias_s 0 {vddd}
 rbias bias_s bias_en 1k
 vclamp clamp 0 0
 
+* BIAS
+* The amplifier's two currents end in sources near their diode levels.
 xbias vdda vddd 0 bias_en ib_ota ib_out ib_sf_r ib_sf_s ctia_bias
 vota ib_ota 0 0.6
 vout ib_out 0 1.0
 
 * FOLLOWERS
-vin_r in_r 0 0.75
+vin_r level_r 0 0.75
+rin_r level_r in_r 1e15 noisy=0
+chold_r in_r 0 4p
+iout_r 0 out_r dc 0 ac 0
 vin_s in_s 0 dc 0.75 ac 1
 xsf_r vdda vddd 0 in_r out_r ib_sf_r clamp ctia_sf
 xsf_s vdda vddd 0 in_s out_s ib_sf_s clamp ctia_sf
@@ -40,5 +46,13 @@ print sf_out_high_v
 ac lin 1 1 1
 let sf_gain_high = mag(v(out_s))
 print sf_gain_high
+destroy all
+
+* COUPLING ONTO A HELD LEVEL
+alter vin_s ac = 0
+alter iout_r ac = 1u
+ac lin 1 1k 1k
+let sf_hold_coupling = mag(v(in_r)) / mag(v(out_r))
+print sf_hold_coupling
 .endc
 .end

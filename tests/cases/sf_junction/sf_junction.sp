@@ -26,8 +26,8 @@ cadc_e out_e 0 5p
 
 * FOLLOWER WITH THE KIT'S JUNCTION
 * The junction is added beside the cell's own 220 fF estimate, which stays and is small against the 5.3 pF on out.
-* It stands for a 10 by 10 um piece of the 300 um2 well. At the whole well's area the kit's diode stopped both runs at
-* tt ("timestep too small").
+* It stands for a 10 by 10 um piece of the 300 um2 well. With the whole well the kit's diode parted the two outputs by
+* up to 885 mV at tt, and the fast_hot run had not ended after 15 minutes.
 rband_k hold_s in_k 26k
 chold_k in_k 0 4p
 ibias_k vdda ib_k 1u
