@@ -33,7 +33,8 @@ Switches and followers
   wider to keep its on-resistance.
 - **The follower Vgs is 0.53 V at slow_cold, above the 0.5 V of the plan.** The LVT threshold at ss and -40 C dominates,
   and doubling the width saves only 27 mV. out_r then sits at 0.22 V with the sink at the edge of saturation. This moves
-  out_r only as an offset, and the inl bench gives 0.035% at slow_cold, so the follower stays at W 40 by L 0.5.
+  out_r only as an offset, and the inl bench gives 0.035% at slow_cold, so the follower stayed at W 40 by L 0.5
+  until the first INL step was traced to its sink (see Follower range below).
 - **The noise after CDS was 233 uV at tt, 125 C (noise bench), against a plan of 130 uV.** A per-device breakdown of the weighted
   .noise spectrum showed that the current noise of the follower sinks dominated: the sink's own mirror diode (97 uV)
   and the bias core (92 uV from Mn1), each copied ten times into the follower and seen through its 1/gm. The ota's
@@ -51,12 +52,14 @@ Switches and followers
   kit's pw2dn diode has a series resistance of 900e-12 divided by its area in um2, which is 9 pOhm for the 100 um2 well.
   One rounding step of the node voltage across it is worth about 10 uA, so every solution leaves a current error of
   that order on out. Gear integration is no cure. The ``follower-junction`` target runs the follower beside a copy with
-  the kit's junction added on out, and in hold windows after a step the two outputs part by up to 39 mV with
-  trapezoidal steps and 48 mV with Gear (see the table). With the junction in the cell, the wake bench's first read
+  the kit's junction (a 10 by 10 um piece of the well) added on out, and in hold windows after a step the two outputs
+  part by up to 62 mV with trapezoidal steps and 57 mV with Gear (see the table, W 140 follower). The whole 300 um2
+  well in the kit's model parted them by up to 885 mV at tt and did not finish at fast_hot in 15 minutes. With the junction in the cell, the wake bench's first read
   was 0.85% of full scale off at tt, and the droop was 1,574 to 7,454 uV at the other four corners. A development copy
   of the kit's model without the series resistance matched the estimate within 0.5 uV in the same windows. The
-  junction therefore stays an 80 fF capacitance, above the kit's 26 to 48 fF over the corners and the output range.
-  Its leakage (94 pA at fast_hot) is left out, so the power-down current reads 0.2 nA low for the two followers. The
+  junction therefore stays a capacitance estimate, now 220 fF for the 300 um2 well of the W 140 follower, above the
+  kit's 71 to 132 fF over the corners and the output range. Its leakage (0.24 nA at fast_hot) is left out, so the
+  power-down current reads about 0.5 nA low for the two followers. The
   deep n-well diode carries the same kind of resistance, but sits between vss and vdda, which every testbench drives
   from ideal sources.
 
@@ -69,20 +72,20 @@ Switches and followers
        - Gear, reset level
        - Gear, 1.35 and 1.43 V
      * - tt
-       - 6.6
-       - 38.9
-       - 7.0
-       - 33.7
+       - 9.6
+       - 34.3
+       - 9.6
+       - 24.6
      * - slow_cold
-       - 6.0
-       - 27.9
-       - 4.6
-       - 27.6
+       - 8.1
+       - 23.2
+       - 2.5
+       - 28.7
      * - fast_hot
-       - 9.9
-       - 22.8
-       - 12.5
-       - 48.0
+       - 20.4
+       - 61.8
+       - 11.5
+       - 57.4
 
 Sequencer and benches
 ---------------------
@@ -248,3 +251,27 @@ Parked bank units
 - **A strong T-switch shunt pulled the unit down at selection.** A W 0.42 by L 1 shunt conducts with the switches
   during each sel edge and took the summing node 61 mV below vref at slow_cold (schematic). At L 4 the dip is 24 mV,
   and the middle node still stays under 0.12 V against the PMOS leakage with vo at the rail at fast_hot.
+
+Follower range
+--------------
+
+The figures in this section come from ``signoff sim signoff/ctia.toml BENCH --corner C`` with the amplifier and the
+bank extracted and the follower from its schematic.
+
+- **The first INL step was 0.101% at slow_hot_low (inl bench).** At ss, 125 C and low R the bias gives each follower
+  sink 20 uA, not the planned 10 uA, so the sink's Vdsat rises to 0.25 V while out sat at 0.30 V at the reset level.
+  The sink's output conductance was 7.4 uS there against 0.57 uS at the top of the swing, and the follower's gain was
+  0.968 at the reset level against 0.984 (follower bench). The follower is now W 140 by L 0.6. Its lower Vgs puts out
+  at 0.36 V at the reset level there, and inl is 0.030% or less at every corner.
+- **A wider sink also mended the INL step, but raised hold_droop at slow_cold from 38.9 to 49.3 uV** (read bench, a
+  W 20 by L 4 sink beside a W 120 by L 0.7 follower). The first sample after wake-up takes out from ground, the sink
+  leaves triode and kicks its gate by 4.1 mV, and the kick decays with about 1.2 us at slow_cold. The sink stays at
+  W 14.
+- **A W 200 by L 0.7 follower coupled 12.6% of any move of out back onto a held sample** through its gate-source
+  capacitance, against 2.3% before (follower bench, sf_hold_coupling), and wake_error rose sixfold to 0.0077% at
+  fast_hot. W 140 by L 0.6 keeps the coupling at 8.2%.
+- **The noise bench does not see that coupling.** It takes each follower path with both holds driven, so the share of
+  the follower's noise that returns onto a floating hold is left out. The W 140 follower lowered the bench's follower
+  path from 62.2 to 59.4 uV at tt, 125 C, while a development .noise of out_s - out_r with both holds floating gave
+  76.2 against 74.9 uV, which holds the holds' own kT/C as well. The bench's noise figures are therefore a few
+  microvolts low, and signoff/pending lists the gap.

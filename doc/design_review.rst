@@ -169,10 +169,10 @@ the five locked corners.
    * - R14
      - The follower's p-well junction is an ideal 80 fF capacitor, and its leakage is left out.
      - risk
-     - Kept as an 80 fF estimate, above the kit's 26 to 48 fF. The kit's pw2dn diode carries about 9 pOhm of series
-       resistance in ngspice, and the rounding across it moves out by up to 48 mV under trapezoidal and Gear
-       integration alike. Its leakage, 94 pA at fast_hot, is left out, so the power-down current reads about 0.2 nA
-       low for both followers.
+     - Kept as an estimate, now 220 fF for the W 140 follower's well, above the kit's 71 to 132 fF. The kit's pw2dn
+       diode carries a few pOhm of series resistance in ngspice, and the rounding across it moves out by up to 62 mV
+       under trapezoidal and 57 mV under Gear integration. Its leakage, 0.24 nA at fast_hot, is left out, so the
+       power-down current reads about 0.5 nA low for both followers.
      - ``make follower-junction`` (the follower beside a copy with the kit's junction, tt, slow_cold and fast_hot);
        read, wake, powerdown and noise benches rerun with the junction in a copy of ctia_sf (wake_error 0.85% and
        hold_droop up to 18,525 uV with it); design notes, Switches and followers
