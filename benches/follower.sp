@@ -36,6 +36,7 @@ print sf_out_low_v
 ac lin 1 1 1
 let sf_gain_low = mag(v(out_s))
 print sf_gain_low
+set gain_low = "$&sf_gain_low"
 destroy all
 
 * TOP OF THE SWING
@@ -46,6 +47,10 @@ print sf_out_high_v
 ac lin 1 1 1
 let sf_gain_high = mag(v(out_s))
 print sf_gain_high
+
+* SPREAD OVER THE SWING
+let sf_gain_spread_pct = 100 * abs($gain_low - sf_gain_high) / sf_gain_high
+print sf_gain_spread_pct
 destroy all
 
 * COUPLING ONTO A HELD LEVEL
