@@ -163,7 +163,7 @@ again, and eor rises with the reset. A read therefore takes tint + 4 cycles from
 .. image:: timing.png
 
 The outputs must be converted after eor, within 20 us of it, and before the next start is accepted, since the next read
-moves hold_r from its accepting edge on. The CDS output moved by at most 39 uV between 2 and 20 us after eor
+moves hold_r from its accepting edge on. The CDS output moved by at most 37 uV between 2 and 20 us after eor
 (hold_droop, extracted core, slow_cold). Both hold nodes carry the same devices, so their leakage at 125 C drains them
 alike and cancels in out_s - out_r after eor.
 
@@ -173,16 +173,24 @@ Power-down and wake-up
 ~~~~~~~~~~~~~~~~~~~~~~
 
 pd and rst_n act at once on assertion, with no clock: the bias stops, the reset closes, both strobes and eor fall and
-the clamp holds out_r and out_s at ground. While the clamp is high a weak switch parks vo at vref, so the photocurrent
-flows into vref through the closed reset and no node leaves the supply range. On release the bias starts at once, the
-release passes a two-flop synchroniser, and a wake count of 10 cycles lets the amplifier settle with the reset
-closed. A start given during the synchroniser or the wake count is kept with its settings and served when the count
-ends, and only pd or rst_n drops it.
+the clamp holds out_r and out_s at ground. sum_park rises with them and holds the amplifier output at vref through a
+strong switch, so the photocurrent flows into vref through the closed reset and no node leaves the supply range. On
+release the bias starts at once, the release passes a two-flop synchroniser, and a wake count of 10 cycles lets the
+amplifier settle with the reset closed. sum_park stays high for the first two cycles of the count, while both stages of
+the amplifier start, and a weak switch keeps vo at vref for the rest of it. A start given during the synchroniser or
+the wake count is kept with its settings and served when the count ends, and only pd or rst_n drops it.
+
+The summing node, which is the detector's cathode, stays close to vref through every start and stop of the amplifier.
+From the release to the reset sample it fell at most 66 mV below vref with 120 nA through power-down (sum_low_wake,
+slow_hot_low) and 65 mV with 12 nA (sum_low_read, slow_hot_low), and from a pd in the middle of a read to the next
+reset sample at most 114 mV (sum_low_pd, fast_hot), all on the extracted core. At 0.2 V of forward bias a 1 pF
+detector carries well under a nanoampere.
 
 The reset sample of a start given at the release edge fell 15.5 us after the release at every corner (wake_sample,
-extracted core), and that read differed from the next steady read by at most 0.0014% of full scale (wake_error,
-fast_hot_low). In the sequencer bench (logic, ``make sequencer``) the latest reset sample over every release phase and
-start position was 16.0 us after the release.
+extracted core), and that read differed from the next steady read by at most 0.0049% of full scale (wake_error,
+fast_hot_low). A read started at the release after a pd that cut a read in its middle differed from a steady read by
+at most 0.0049% (pd_read_error, fast_hot_low). In the sequencer bench (logic, ``make sequencer``) the latest reset sample
+over every release phase and start position was 16.0 us after the release.
 
 .. image:: wake_tt.png
 
@@ -203,11 +211,11 @@ Input timing
        first edge after the release is kept when the release meets that flop's recovery, and otherwise gives either
        one whole read with its settings or none.
    * - eor and the strobes
-     - registered, 0.66 to 3.16 ns after the rising edge of clk (flow bench, fast and slow corners)
+     - registered, 0.65 to 3.18 ns after the rising edge of clk (flow bench, fast and slow corners)
 
 The flow times pd and rst_n like the synchronous inputs (0 to 300 ns after the edge), so the recovery and removal of the
-synchroniser and of the pending flop are checked. Their worst slacks were 695.9 ns (recovery, slow corner) and 0.40 ns
-(removal, fast corner), from the flow bench on the routed netlist in the CI run.
+synchroniser and of the pending flop are checked. Their worst slacks were 695.9 ns (recovery, slow corner) and
+0.085 ns (removal, fast corner), from the flow bench on the routed netlist in the CI run.
 
 Transfer
 --------
@@ -222,18 +230,20 @@ conversion, and offset the pedestal of the two samples. With CDS off, hold_r hol
 release leaves on the bank adds q_off / Cint inside the bracket. The model carries exactly these terms, and
 doc/model_records.rst lists their values at every corner.
 
-Full scale is 12 nA for 100 us on 2 pF. Its CDS output was 0.567 V at tt, 0.505 V at slow_cold (high MIM) and 0.640 V
+Full scale is 12 nA for 100 us on 2 pF. Its CDS output was 0.568 V at tt, 0.506 V at slow_cold (high MIM) and 0.640 V
 at fast_hot (low MIM) (function and function_typ, extracted core). The INL over 0 to 12 nA in 2 nA steps was at most
-0.101% of span (inl, extracted core, slow_hot_low). The model agreed with the transistor sweep within 0.074% of full
-scale at every corner (model_agreement, model against extracted core, slow_hot_low).
+0.030% of span (inl, extracted core, slow_hot_low) and 0.008% at tt. The follower's small-signal gain at the reset
+level is within 0.35% of its gain at the top of the swing at every corner (follower_gain_spread, schematic,
+slow_hot_low). The model agreed with the transistor sweep within 0.049% of full scale at every corner
+(model_agreement, model against extracted core, slow_cold).
 
 .. image:: transfer_tt.png
 
 Offset and dark signal
 ~~~~~~~~~~~~~~~~~~~~~~
 
-With mismatch (10 samples at tt, tint 20) the dark CDS output had a mean of -0.1 mV and a sigma of 2.2 mV with CDS
-on, and a mean of 1.7 mV and a sigma of 2.1 mV with CDS off (dark_spread_cds_on and dark_spread_cds_off, extracted
+With mismatch (10 samples at tt, tint 20) the dark CDS output had a mean of 0.4 mV and a sigma of 2.4 mV with CDS
+on, and a mean of 2.3 mV and a sigma of 2.8 mV with CDS off (dark_spread_cds_on and dark_spread_cds_off, extracted
 core). Most of the spread is the difference of the two followers' Vgs.
 
 The dark signal grows with tint at 125 C. At fast_hot the summing node takes in 48 pA on the 2 pF range (model_bank,
@@ -289,7 +299,9 @@ every device's share of out_s - out_r with the reset open, so the bias noise tha
 that enters before the holds takes the weighting of the mode. With CDS on it is the difference of two samples one
 window apart. With CDS off it is the charge that reset release freezes on the summing node, the detector current over
 the window, and the amplifier noise at the signal sample from 1 Hz, 1/f included. Each follower path counts in full
-from 1 Hz in both modes. Junction shot noise is not modelled by the kit in ngspice and is not included.
+from 1 Hz in both modes. Junction shot noise is not modelled by the kit in ngspice and is not included. The follower
+paths are taken with both holds driven, so the share of the follower's noise that returns onto a floating hold
+through its gate-source capacitance is left out, and the figures read a few microvolts low.
 
 .. list-table::
    :header-rows: 1
@@ -301,34 +313,34 @@ from 1 Hz in both modes. Junction shot noise is not modelled by the kit in ngspi
      - CDS off, worst corner
      - Recommended
    * - 2 pF
-     - 131 uV
-     - 198 uV
-     - 139 uV
-     - 215 uV
+     - 128 uV
+     - 196 uV
+     - 137 uV
+     - 214 uV
      - cds_en = 1
    * - 4 pF
-     - 121 uV
-     - 143 uV
-     - 126 uV
-     - 152 uV
+     - 118 uV
+     - 142 uV
+     - 123 uV
+     - 151 uV
      - cds_en = 1
    * - 6 pF
-     - 118 uV
-     - 130 uV
-     - 121 uV
+     - 115 uV
+     - 129 uV
+     - 119 uV
      - 137 uV
      - cds_en = 1
    * - 8 pF
+     - 113 uV
+     - 123 uV
      - 116 uV
-     - 125 uV
-     - 119 uV
-     - 130 uV
+     - 131 uV
      - cds_en = 1
 
 CDS on is the quieter setting on every range and corner, so we recommend cds_en = 1 on all four ranges. The margin
-shrinks from 67 uV on 2 pF to 9 uV on 8 pF at tt, because the frozen reset charge falls with the range while the
+shrinks from 68 uV on 2 pF to 10 uV on 8 pF at tt, because the frozen reset charge falls with the range while the
 amplifier's 1/f noise, which only CDS removes, does not. The dynamic range on 2 pF with CDS on, full scale over the
-model's noise at the corner's own temperature, is 74.0 dB at tt and at least 73.3 dB (dynamic_range, model,
+model's noise at the corner's own temperature, is 74.2 dB at tt and at least 73.4 dB (dynamic_range, model,
 fast_hot_low).
 
 .. image:: noise_modes_tt_125c.png
@@ -337,7 +349,7 @@ Stability
 ---------
 
 The loop is measured at the wire from the amplifier output to the bank, with both holds tracking vo. The phase margin
-was at least 80.4 degrees on every range at 0.75, 1.05 and 1.43 V, and 68.2 degrees with the reset closed
+was at least 78.9 degrees on every range at 0.75, 1.05 and 1.43 V, and 68.2 degrees with the reset closed
 (pm_2p to pm_8p and pm_reset, extracted core, slow_hot_low).
 
 .. image:: loop_tt.png
@@ -345,11 +357,11 @@ was at least 80.4 degrees on every range at 0.75, 1.05 and 1.43 V, and 68.2 degr
 Power
 -----
 
-The analog supply draws 170 uW at tt during back-to-back reads (power, extracted core), and 0.041 uA in power-down at
+The analog supply draws 170 uW at tt during back-to-back reads (power, extracted core), and 0.075 uA in power-down at
 1.98 V, ff, 125 C (pd_current, extracted core). The follower's p-well junction leakage is not in the power-down figure,
-because the junction stands in the schematic as its capacitance. With the kit's junction in a copy of ctia_sf the
-powerdown bench read 0.19 nA more for both followers (schematic). The bias starts within 1.41 us of the release
-(startup, slow_hot_low), and within 1.82 us in 30 mismatch samples at every corner (startup_mismatch), both with the
+because the junction stands in the schematic as its capacitance. The kit's junction model gives about 0.24 nA for
+each follower's well at fast_hot. The bias starts within 1.41 us of the release
+(startup, slow_hot_low), and within 1.83 us in 30 mismatch samples at every corner (startup_mismatch), both with the
 schematic bias driving the extracted amplifier.
 
 Sequencer
@@ -359,7 +371,7 @@ The sequencer is synthesisable SystemVerilog (rtl/ctia_seq.sv). Its self-checkin
 through every start position around the release, releases at every 50 ns of the clock period, power-down and reset
 during a read and during the wake count, every range, both CDS modes and tint from 0 to 1023. It found no failure and no
 unknown output after reset (sequencer_bench and sequencer_reset, logic, CI run). Through the stock OpenROAD flow on
-sky130hd it routes with no violation in 263 cells, 43 of them flops, on a die of 90.6 by 90.6 um (flow bench). Its worst
+sky130hd it routes with no violation in 263 cells, 44 of them flops, on a die of 90.4 by 90.4 um (flow bench). Its worst
 setup and hold slacks are positive at the slow and the fast corner with a 5% derate on cell and net delays (flow rows
 below). Each corner is timed at both temperature ends of its Liberty (ss at 1.60 V, ff at 1.95 V), on the flow's one
 extraction of typical RC.
@@ -377,7 +389,7 @@ Layout
 ------
 
 The amplifier and the bank are drawn by layout/ctia_core.py and signed off in ``signoff run signoff/ctia_core.toml``
-(extracted block rows in the table above). ctia_ota is 94.2 by 76.7 um and ctia_bank 104.4 by 141.1 um, as drawn by
+(extracted block rows in the table above). ctia_ota is 95.0 by 77.9 um and ctia_bank 104.4 by 143.5 um, as drawn by
 ``make layout``.
 
 .. image:: layout_core.png

@@ -220,3 +220,84 @@ the five locked corners.
        the dark signal against tint and temperature.
      - model bench at every corner in CI; ``make model-records`` (dark signal against tint at the five corners, and
        the dark_long bench at tint 1023 at fast_hot, recorded in doc/model_records.rst); overload bench at fast_hot
+
+Review of the signed-off channel and of the second-release plan
+---------------------------------------------------------------
+
+The signed-off channel was reviewed by reading its netlists and benches and by rerunning the wake and inl benches
+with extra probes in a copy of the project. The plan of the second release (a quiet wake-up, two channels on one
+bias, every block drawn) was then reviewed by reading and hand calculation. The covering figures come from the
+clean-clone run of ``.ci/run`` that the README names, with the amplifier and the bank extracted and the other blocks
+from their schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run
+   * - R20
+     - With the reset closed the summing node followed vo through every start and stop of the amplifier. At the pd
+       release the driver's gate fell about 1 V and pulled vo through the Miller capacitor, then the slow sink gate
+       let the driver slew vo up, and at pd in the middle of a read the driver was cut while the sink still pulled.
+       The summing node went 0.39 to 0.66 V below vref, which forward-biases the detector.
+     - risk (a defined wake-up, detector forward bias)
+     - The sequencer's sum_park strobe, high in power-down and for the first two wake cycles, holds the amplifier
+       output at vref through a W 4 LVT switch, and the closed reset holds the summing node with it. While sum_park
+       is high the sink's gate is joined to the output, so the second stage starts diode-loaded and its filter is
+       charged by the driver in about 0.2 us.
+     - own rows sum_low_read (-0.065 V at slow_hot_low), sum_low_wake (-0.066 V at slow_hot_low), sum_low_pd
+       (-0.114 V at fast_hot) and pd_read_error (0.0049% FS at worst), every corner, each summing-node row at least
+       -0.2 V
+   * - R21
+     - The INL error was the first step at every corner, 0.101% at slow_hot_low. The held levels were linear, and
+       the follower's gain was 0.968 at the reset level against 0.984 at the top, because the bias gives its sink
+       20 uA there and out sat at 0.30 V against a Vdsat of 0.25 V.
+     - margin (inl at half its limit)
+     - The follower is W 140 by L 0.6, so its lower Vgs puts out 0.11 V above the sink's Vdsat at the reset level.
+       The sink stays W 14 by L 4, because a wider one raised hold_droop at slow_cold.
+     - inl at every corner (0.030% at slow_hot_low, 0.008% at tt); own row follower_gain_spread (0.35% at
+       slow_hot_low, at most 0.5%), with the gain at both ends printed by the follower bench
+   * - R22
+     - Each deselected unit's fb-side LVT PMOS leaked into its park at vref with vo at the rail, 3.98 to 4.58 uA from
+       vref at the fast corners in a read at 24 nA for 100 us on 2 pF. In the planned dual macro that current moves
+       the other channel's signal sample.
+     - breaks a planned row (crosstalk)
+     - The fb switch of each switched unit is a T-switch whose middle node a long NMOS holds at vss while the unit is
+       deselected. Both plates stay parked at vref, so a selected unit brings no charge into the loop.
+     - own row overload_vref_current (0.0066 uA at fast_hot, at most 0.1 uA, every corner); bank_ratio on the
+       extracted bank (0.068% at worst); the dual crosstalk rows come with the dual macro
+   * - R23
+     - Holds drawn as interleaved units would couple hold_s to hold_r by 3 to 6 fF, against about 1.9 fF that breaks
+       wake_error in the first read after wake-up.
+     - breaks a locked row once ctia_cds is drawn
+     - Each hold becomes its own group with a grounded shield between them, and the extracted coupling is printed
+       with the holds' row.
+     - comes with the drawing of ctia_cds; today ctia_cds is simulated from its schematic, which has no coupling
+       between the holds
+   * - R24
+     - A strong switch from the summing node to vref, left on while the loop is closed, carries the amplifier's
+       offset as a current from vref and breaks wake_vref_current.
+     - breaks an own row (wake_vref_current)
+     - The strong park sits on the amplifier output, not on the summing node, and is on only in power-down, where the
+       amplifier is off, and for the first two wake cycles. It opens about 3.5 us after the release, before the wake
+       count's vref current is read and well before the reset sample. A park on the summing node itself was tried
+       first, and its leakage at 125 C moved the dark read and model_agreement (design notes, Wake-up).
+     - own row wake_vref_current (0.032 uA at fast_hot, as before the change); model_agreement (0.049% at worst)
+   * - R25
+     - Once ctia_sf is drawn, a planted fault that edits only its schematic is no longer simulated.
+     - breaks the fault check
+     - Every circuit fault on a drawn cell plants the same slip in the schematic and in the layout script, as the
+       Miller fault already does.
+     - comes with the drawing of ctia_sf; the follower's body fault edits its schematic, which ctia.toml still
+       simulates
+   * - R26
+     - The two-channel sequencer and its d_cosim wrapper are never checked, and no planned row reads the two channels
+       on different ranges, so swapped range selects would pass.
+     - risk (logic checks of the dual macro)
+     - The sequencer's bench and reset test run at one and two channels, with unequal ranges and a range change
+       between reads, the flow takes the two-channel build, and one dual read puts the channels on 2 and 8 pF.
+     - comes with the two-channel sequencer and the dual macro

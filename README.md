@@ -15,11 +15,17 @@ end-of-read flag, powers the channel down and times its wake-up. The channel run
                       │                  └──────┘       └─ samp_r ──────── 25k ─ hold_r ── sf ── out_r ─┤ 5 pF ADC
                       └── bank U1..U4, reset ── fb ─────┘    park to vref     track_ref ┘
  bias: beta multiplier with start-up and enable ─> ota, follower sinks
- sequencer (vddd): bias_en rst samp_r samp_s track_ref sel1..3 clamp eor ─> level shifters at every block
+ sequencer (vddd): bias_en rst samp_r samp_s track_ref sel1..3 clamp sum_park eor ─> level shifters at every block
 ```
 
 The amplifier (ctia_ota) and the bank (ctia_bank) form the drawn core. Every other block is a hand-written SPICE
 schematic with junction areas and estimated wire loads.
+
+The wake-up keeps the detector out of forward bias. In power-down and for the first two cycles of the wake count the
+sequencer's sum_park strobe holds the amplifier output at vref through a strong switch, and the closed reset holds the
+summing node with it, while the second stage's sink runs as a diode from the output so that both stages start
+together. A deselected bank unit has both plates parked at vref and its fb switch split in two, with the middle held
+at vss, so that no leakage that follows vo reaches vref.
 
 ## Results
 
@@ -40,31 +46,31 @@ netlist. The corners are:
 
 | row | limit | tt | worst corner | source |
 |---|---|---|---|---|
-| function_typ: CDS output, 12 nA, 100 us, 2 pF | 0.55 to 0.61 V | 0.567 V | (tt only) | extracted core |
-| function: the same read at every corner | 0.47 to 0.72 V | 0.567 V | 0.505 V slow_cold, 0.640 V fast_hot | extracted core |
-| inl: 0 to 12 nA in 2 nA steps | at most 0.2% | 0.018% | 0.101% slow_hot_low | extracted core |
-| noise: after CDS, 2 pF, dark, 125 C | at most 300 uV | 131 uV | 139 uV fast_hot_low | extracted core, estimated from .noise |
+| function_typ: CDS output, 12 nA, 100 us, 2 pF | 0.55 to 0.61 V | 0.568 V | (tt only) | extracted core |
+| function: the same read at every corner | 0.47 to 0.72 V | 0.568 V | 0.506 V slow_cold, 0.640 V fast_hot | extracted core |
+| inl: 0 to 12 nA in 2 nA steps | at most 0.2% | 0.008% | 0.030% slow_hot_low | extracted core |
+| noise: after CDS, 2 pF, dark, 125 C | at most 300 uV | 128 uV | 137 uV fast_hot_low | extracted core, estimated from .noise |
 | pm_2p | at least 50 deg | 85.0 | 84.5 fast_hot_low | extracted core |
-| pm_4p | at least 50 deg | 83.4 | 81.6 slow_hot_low | extracted core |
-| pm_6p | at least 50 deg | 82.8 | 80.6 slow_hot_low | extracted core |
-| pm_8p | at least 50 deg | 82.7 | 80.4 slow_hot_low | extracted core |
+| pm_4p | at least 50 deg | 82.8 | 80.3 slow_hot_low | extracted core |
+| pm_6p | at least 50 deg | 82.2 | 79.0 slow_hot_low | extracted core |
+| pm_8p | at least 50 deg | 82.1 | 78.9 slow_hot_low | extracted core |
 | pm_reset: reset closed, 2 pF | at least 50 deg | 78.7 | 68.2 slow_hot_low | extracted core |
 | wake_sample: reset sample after pd release | at most 20 us | 15.5 us | 15.5 us | extracted core |
-| wake_error: first read against a steady read | at most 0.1% FS | 0.0011% | 0.0014% fast_hot_low | extracted core |
+| wake_error: first read against a steady read | at most 0.1% FS | 0.0042% | 0.0049% fast_hot_low | extracted core |
 | power: analog supply during reads | at most 250 uW | 170 uW | (tt only) | extracted core |
-| pd_current: analog supply in power-down | at most 5 uA | (fast_hot only) | 0.041 uA fast_hot | extracted core |
-| model_agreement: model against transistors, 0 to 12 nA | at most 0.5% FS | 0.018% | 0.074% slow_hot_low | model against extracted core |
+| pd_current: analog supply in power-down | at most 5 uA | (fast_hot only) | 0.075 uA fast_hot | extracted core |
+| model_agreement: model against transistors, 0 to 12 nA | at most 0.5% FS | 0.018% | 0.049% slow_cold | model against extracted core |
 | startup: bias within 1%, enable or supply ramp | at most 10 us | 0.90 us | 1.41 us slow_hot_low | schematic bias into the extracted ota |
-| dynamic_range (stretch): full scale over the model's noise, 2 pF, CDS on | at least 72 dB | 74.0 dB | 73.3 dB fast_hot_low | model |
-| gain_ratio (stretch): 8 pF against 2 pF, 10 mismatch samples | at most 0.3% | 0.069% worst sample | (tt only) | extracted core |
+| dynamic_range (stretch): full scale over the model's noise, 2 pF, CDS on | at least 72 dB | 74.2 dB | 73.4 dB fast_hot_low | model |
+| gain_ratio (stretch): 8 pF against 2 pF, 10 mismatch samples | at most 0.3% | 0.061% worst sample | (tt only) | extracted core |
 | sequencer_bench: failed checks | 0 | 0 | (one run) | logic |
 | sequencer_reset: outputs unknown after reset | 0 | 0 | (one run) | logic |
 | flow_violations: routing, antenna, electrical and constraint | 0 | 0 | (one run) | flow |
-| setup_slack_slow, hold_slack_slow (5% derate) | at least 0 ns | 394.7 ns, 0.588 ns | (one run) | flow |
-| setup_slack_fast, hold_slack_fast (5% derate) | at least 0 ns | 397.5 ns, 0.112 ns | (one run) | flow |
+| setup_slack_slow, hold_slack_slow (5% derate) | at least 0 ns | 394.7 ns, 0.441 ns | (one run) | flow |
+| setup_slack_fast, hold_slack_fast (5% derate) | at least 0 ns | 397.5 ns, 0.085 ns | (one run) | flow |
 
 The extracted bank reads about 4% high, which lowers every output by the same amount against the schematic (read bench
-at tt: 0.567 V on the extracted core against 0.592 V with every block from its schematic). Magic counts the met4 top-
+at tt in the previous release: 0.567 V on the extracted core against 0.592 V with every block from its schematic). Magic counts the met4 top-
 plate strap over the met3 bottom plate inside each MIM as wiring (84 aF/um2), where the capm plate in between screens
 it. The ratio between ranges is untouched.
 
@@ -72,32 +78,72 @@ The project adds rows of its own for cases found in review. Their figures from t
 
 | row | limit | tt | worst corner | source |
 |---|---|---|---|---|
-| pd_vref_current: vref current in power-down after a CDS-off read | at most 0.1 uA | 0.0003 uA | 0.0020 uA fast_hot_low | extracted core |
-| wake_vref_current: vref current late in the wake count after it | at most 0.1 uA | 0.025 uA | 0.033 uA fast_hot | extracted core |
-| hold_droop: CDS output change from 2 to 20 us after eor | at most 60 uV | 15 uV | 39 uV slow_cold | extracted core |
-| hold_settle: signal hold after two track cycles, 0.75 to 1.43 V | at most 0.01% FS | 0.00002% | 0.0003% fast_hot | schematic (holds and followers) |
-| hold_injection: nonlinearity of the held level, pedestal included | at most 0.03% | 0.0009% | 0.0013% slow_cold | schematic (holds and followers) |
+| pd_vref_current: vref current in power-down after a CDS-off read | at most 0.1 uA | 0.0003 uA | 0.0050 uA fast_hot_low | extracted core |
+| wake_vref_current: vref current late in the wake count after it | at most 0.1 uA | 0.026 uA | 0.032 uA fast_hot | extracted core |
+| overload_vref_current: vref current in the last 10 us of a read at 24 nA, 100 us, 2 pF | at most 0.1 uA | 0.0065 uA | 0.0066 uA fast_hot | extracted core |
+| sum_low_read: lowest summing node against vref from the pd release to the reset sample, 12 nA | at least -0.2 V | -0.031 V | -0.065 V slow_hot_low | extracted core |
+| sum_low_wake: the same with 120 nA through power-down | at least -0.2 V | -0.032 V | -0.066 V slow_hot_low | extracted core |
+| sum_low_pd: the same from pd asserted in the middle of a read to the next reset sample, 12 nA | at least -0.2 V | -0.103 V | -0.114 V fast_hot | extracted core |
+| pd_read_error: first read after that power-down against a steady read | at most 0.1% FS | 0.0042% | 0.0049% fast_hot_low | extracted core |
+| hold_droop: CDS output change from 2 to 20 us after eor | at most 60 uV | 15 uV | 37 uV slow_cold | extracted core |
+| hold_settle: signal hold after two track cycles, 0.75 to 1.43 V | at most 0.01% FS | 0.0002% | 0.0003% fast_hot | schematic (holds and followers) |
+| hold_injection: nonlinearity of the held level, pedestal included | at most 0.03% | 0.0009% | 0.0013% fast_hot_low | schematic (holds and followers) |
+| follower_gain_spread: follower gain at the reset level against the top of the swing | at most 0.5% | 0.037% | 0.35% slow_hot_low | schematic (bias and followers) |
 | overload_read: 24 nA for 1023 us on 2 pF | at least 0.72 V | (fast_hot only) | 1.203 V fast_hot | extracted core |
-| read_cds_off_8p: 48 nA, 100 us, 8 pF, CDS off | 0.47 to 0.72 V | 0.568 V | 0.507 V slow_cold, 0.643 V fast_hot | extracted core |
-| park_low_read: lowest vo and sum from power-down to the reset sample, 12 nA | at least -0.1 V | 0.263 V | 0.093 V slow_cold | extracted core |
-| park_high_read: highest vo and sum above vdda, 12 nA | at most 0.1 V | -0.536 V | -0.222 V slow_cold | extracted core |
-| park_low_wake: the same with 120 nA through power-down | at least -0.1 V | 0.266 V | 0.096 V slow_cold | extracted core |
-| park_high_wake: the same above vdda, 120 nA | at most 0.1 V | -0.538 V | -0.228 V slow_cold | extracted core |
-| startup_mismatch: startup row, 30 samples at every corner | at most 10 us | 0.93 us worst sample | 1.82 us slow_cold | schematic bias into the extracted ota |
-| dark_spread_cds_on: dark CDS output, mean and 3 sigma, 10 samples | -30 to 30 mV | -6.6 to 6.4 mV | (tt only) | extracted core |
-| dark_spread_cds_off: the same with CDS off | -30 to 30 mV | -4.6 to 8.0 mV | (tt only) | extracted core |
-| noise_cds_off_2p (stretch) | at most 300 uV | 198 uV | 215 uV fast_hot | extracted core, estimated from .noise |
-| noise_cds_on_8p (stretch) | at most 300 uV | 116 uV | 119 uV fast_hot_low | extracted core, estimated from .noise |
-| noise_cds_off_8p (stretch) | at most 300 uV | 125 uV | 130 uV fast_hot_low | extracted core, estimated from .noise |
+| read_cds_off_8p: 48 nA, 100 us, 8 pF, CDS off | 0.47 to 0.72 V | 0.569 V | 0.507 V slow_cold, 0.643 V fast_hot | extracted core |
+| park_low_read: lowest vo and sum from power-down to the reset sample, 12 nA | at least -0.1 V | 0.702 V | 0.680 V slow_hot_low | extracted core |
+| park_high_read: highest vo and sum above vdda, 12 nA | at most 0.1 V | -1.042 V | -0.860 V fast_hot_low | extracted core |
+| park_low_wake: the same with 120 nA through power-down | at least -0.1 V | 0.702 V | 0.679 V slow_hot_low | extracted core |
+| park_high_wake: the same above vdda, 120 nA | at most 0.1 V | -1.041 V | -0.860 V fast_hot_low | extracted core |
+| startup_mismatch: startup row, 30 samples at every corner | at most 10 us | 1.11 us worst sample | 1.83 us slow_cold | schematic bias into the extracted ota |
+| dark_spread_cds_on: dark CDS output, mean and 3 sigma, 10 samples | -30 to 30 mV | -7.0 to 7.7 mV | (tt only) | extracted core |
+| dark_spread_cds_off: the same with CDS off | -30 to 30 mV | -6.2 to 10.8 mV | (tt only) | extracted core |
+| noise_cds_off_2p (stretch) | at most 300 uV | 196 uV | 214 uV fast_hot | extracted core, estimated from .noise |
+| noise_cds_on_8p (stretch) | at most 300 uV | 113 uV | 116 uV fast_hot_low | extracted core, estimated from .noise |
+| noise_cds_off_8p (stretch) | at most 300 uV | 123 uV | 131 uV slow_hot_low | extracted core, estimated from .noise |
 
-With mismatch (dark bench, 10 samples at tt, extracted core), the dark CDS output has a mean of -0.1 mV and a sigma of
-2.2 mV with CDS on, and a mean of 1.7 mV and a sigma of 2.1 mV with CDS off. Most of the spread is the difference of the
+With mismatch (dark bench, 10 samples at tt, extracted core), the dark CDS output has a mean of 0.4 mV and a sigma of
+2.4 mV with CDS on, and a mean of 2.3 mV and a sigma of 2.8 mV with CDS off. Most of the spread is the difference of the
 two followers' Vgs.
 
 Four planted faults ran in the same CI run, each on a copy of the tree, and each was caught by its row: the Miller
 capacitor returned to vss instead of the output, in the schematic and the drawn amplifier (pm_2p), the follower's body
 on ground, which moves the model's follower gain (function_typ), the reset decoded in the gap cycle after the signal
 sample (sequencer_bench), and a sum strap drawn beside fb in the bank (bank_ratio, in ctia_core.toml).
+
+### Wake-up, parked units and linearity
+
+The summing node is the detector's cathode, with its anode at vref, so it must not fall far below vref while the
+amplifier starts or stops with the reset closed. sum_park (high in power-down and for the first two wake cycles, so
+it falls about 3.5 us after the release) closes a W 4 LVT switch from the amplifier output to vref, and the closed
+reset holds the summing node with it. While it is high the second stage's sink gate is joined to the output, so the
+driver, not the 2 uA bias, charges the sink's 5 pF filter in about 0.2 us. Before this the summing node fell 0.39 to
+0.66 V below vref at the release and at a pd in the middle of a read (read, wake and pd_read benches at the five
+corners, extracted core). The park opens before the wake count's vref current is read, so wake_vref_current is as
+before. The pd in the middle of a read is now the worst case, because the park closes on vo at mid-swing before the
+reset has evened the feedback capacitor.
+
+A deselected bank unit keeps both plates at vref, and its fb switch is a T-switch whose middle node a long NMOS holds
+at vss. Before, the fb-side LVT PMOS of each parked unit leaked into the park at vref whenever vo sat near the rail,
+4.58 uA at fast_hot in the overload_vref bench. The T-switch stores no charge, so a range change takes the summing node
+at most 27 mV below vref (read bench's second read on 8 pF, probed at the five corners outside CI), where parking the
+bottom plates at vss took it 0.15 V below (schematic, slow_cold).
+
+The first INL step came from the followers. At slow_hot_low the bias gives each follower sink 20 uA, and with out at
+0.30 V at the reset level the sink sat at the edge of saturation. The follower is now W 140 by L 0.6, so its lower Vgs
+puts out 0.11 V above the sink's Vdsat. The inl row (extracted core, CI run) and the follower's small-signal gain at
+hold 0.75 and 1.43 V into 5 pF (follower bench, schematic, `signoff sim` at each corner) are:
+
+| corner | inl | follower gain at 0.75 V | follower gain at 1.43 V | out at 0.75 V |
+|---|---|---|---|---|
+| tt | 0.008% | 0.9860 | 0.9856 | 0.337 V |
+| slow_cold | 0.009% | 0.9859 | 0.9851 | 0.266 V |
+| fast_hot | 0.011% | 0.9851 | 0.9855 | 0.426 V |
+| fast_hot_low | 0.022% | 0.9841 | 0.9832 | 0.423 V |
+| slow_hot_low | 0.030% | 0.9808 | 0.9842 | 0.364 V |
+
+Before the change inl was 0.101% at slow_hot_low, with a follower gain of 0.968 at the reset level against 0.984 at
+the top.
 
 ### The model
 
@@ -113,12 +159,12 @@ reads, and the dark signal against tint and temperature with one transistor dark
 
 ### The sequencer
 
-rtl/ctia_seq.sv runs on vddd. Only its two-flop synchroniser and the flop that keeps a pending start see the release of
+rtl/ctia_seq.sv runs on vddd and drives every switch control of the channel, sum_park among them. Only its two-flop synchroniser and the flop that keeps a pending start see the release of
 pd and rst_n, and the read settings have no reset, so a release at any phase of clk gives one whole read or none. Its
 self-checking bench (tests/sequencer/) runs it with the model in Icarus. The flow script (flow/run.py) takes it through
 the stock OpenROAD flow on sky130hd and times the routed netlist at ss, 1.60 V and ff, 1.95 V, each at -40 and 100 C,
 with a 5% derate and pd and rst_n timed as inputs, so the recovery and removal of the flops that see them are checked.
-In the flow bench of the CI run it routed in 263 cells on a die of 90.6 by 90.6 um in about two minutes. Both corners
+In the flow bench of the CI run it routed in 263 cells on a die of 90.4 by 90.4 um in about two and a half minutes. Both corners
 use the flow's one extraction, at typical RC.
 
 ### Noise and the CDS setting
@@ -129,19 +175,21 @@ holds takes the weighting of the mode: with CDS on, the difference of two sample
 charge that reset release freezes on the summing node (from a second run with the reset closed), the detector current
 integrated over the window, and the amplifier noise at the signal sample counted in full from 1 Hz, 1/f included. Each
 follower path counts in full from 1 Hz in both modes. Junction shot noise is not modelled by the kit in ngspice and is
-not in these figures.
+not in these figures. The bench takes each follower path with both holds driven, so the share of the follower's noise
+that returns onto a floating hold through its gate-source capacitance is left out, and the figures read a few
+microvolts low (signoff/pending, design notes).
 
 | range | CDS on, tt | CDS off, tt | CDS on, worst corner | CDS off, worst corner | recommended |
 |---|---|---|---|---|---|
-| 2 pF | 131 uV | 198 uV | 139 uV | 215 uV | cds_en = 1 |
-| 4 pF | 121 uV | 143 uV | 126 uV | 152 uV | cds_en = 1 |
-| 6 pF | 118 uV | 130 uV | 121 uV | 137 uV | cds_en = 1 |
-| 8 pF | 116 uV | 125 uV | 119 uV | 130 uV | cds_en = 1 |
+| 2 pF | 128 uV | 196 uV | 137 uV | 214 uV | cds_en = 1 |
+| 4 pF | 118 uV | 142 uV | 123 uV | 151 uV | cds_en = 1 |
+| 6 pF | 115 uV | 129 uV | 119 uV | 137 uV | cds_en = 1 |
+| 8 pF | 113 uV | 123 uV | 116 uV | 131 uV | cds_en = 1 |
 
 CDS on is quieter on every range at every corner, so we recommend cds_en = 1 on all four ranges. The gap closes as the
-range grows, from 67 uV on 2 pF to 9 uV on 8 pF at tt. In the noise bench's per-path estimate (extracted core, tt, 125
+range grows, from 68 uV on 2 pF to 10 uV on 8 pF at tt. In the noise bench's per-path estimate (extracted core, tt, 125
 C), with CDS on the noise on 2 pF is 97 uV upstream of the holds (the input pair and the 25 kOhm band resistors lead)
-and 62 uV from each follower path. With CDS off the amplifier's noise at the signal sample (147 uV, most of it the 1/f
+and 59 uV from each follower path. With CDS off the amplifier's noise at the signal sample (147 uV, most of it the 1/f
 noise of the pair and the loads) and the frozen reset charge (94 uV) dominate.
 
 ## Drawn core
@@ -153,34 +201,34 @@ dummies dropped), and the rows below on the extracted cells.
 
 | cell | size | extracted wiring | content |
 |---|---|---|---|
-| ctia_ota | 94.2 by 76.7 um | 627 fF | input pair interdigitated ABBAABBAAB with an LVT dummy at each end, load mirror in common centroid with dummies, four Miller MIM units, sink filter MIM and res_high_po chain |
-| ctia_bank | 104.4 by 141.1 um | 1058 fF | 4 by 4 common-centroid array of 0.5 pF sub-units, four a unit, ringed by 20 dummies, switches under the buses with those on sum to the west and those on fb to the east |
+| ctia_ota | 95.0 by 77.9 um | 650 fF | input pair interdigitated ABBAABBAAB with an LVT dummy at each end, load mirror in common centroid with dummies, four Miller MIM units, sink filter MIM and res_high_po chain, output park and sink start switches |
+| ctia_bank | 104.4 by 143.5 um | 1111 fF | 4 by 4 common-centroid array of 0.5 pF sub-units, four a unit, ringed by 20 dummies, switches under the buses with those on sum to the west and the fb T-switches to the east |
 
 | row (extracted cell alone) | limit | tt | slow_cold | fast_hot | fast_hot_low | slow_hot_low |
 |---|---|---|---|---|---|---|
-| bank_ratio: 8 pF against 2 pF range from sum to fb, distance from 4 | at most 0.3% | 0.062% | 0.055% | 0.070% | 0.070% | 0.070% |
+| bank_ratio: 8 pF against 2 pF range from sum to fb, distance from 4 | at most 0.3% | 0.060% | 0.053% | 0.068% | 0.068% | 0.068% |
 | ota_pm: unity gain, 10.5 pF on out | at least 50 deg | 70.2 | 77.3 | 64.2 | 64.0 | 63.6 |
 | ota_gain: DC open-loop gain with out at 1.43 V | at least 66 dB | 77.7 | 72.8 | 78.6 | 70.0 | 70.2 |
 
 The summing node keeps clear of vo. In the extraction of `signoff run signoff/ctia_core.toml`, the amplifier has no
 capacitance from inn to out and 0.25 fF from inn to first. In the bank, sum and fb share 0.6 fF outside the capacitors
-(85.8 fF in all, less the 85.1 to 85.3 fF that each switched unit's plates share). The layout is pictured in
+(85.8 fF in all, less the 85.25 fF of the strap error inside U1). The layout is pictured in
 doc/layout_core.png.
 
 One read at tt on the extracted core (wake-up and a 100 us read, 142 us of transient with the sequencer in d_cosim)
-takes 15.9 s of CPU, and 15.8 s at slow_cold. These were taken with `/usr/bin/time ngspice -b` on the deck that
-`signoff sim signoff/ctia.toml read` writes, with the transient cut after the first read. `.ci/run` on a clean clone
+takes 23.0 s of CPU, model loading included. This was taken with `/usr/bin/time ngspice -b` on the deck that the read
+bench of the CI run wrote at tt, with the transient cut after the first read. `.ci/run` on a clean clone
 with an empty HOME took 533 s of wall time on 8 cores, 448 s of it in the spec rows of ctia.toml and 49 s in its
 faults.
 
 ## Testbenches
 
-The read, inl, wake, power, powerdown, overload, ratio and dark benches run the sequencer through d_cosim on Icarus,
+The read, inl, wake, pd_read, power, powerdown, overload, overload_vref, ratio and dark benches run the sequencer through d_cosim on Icarus,
 driving every switch through the level shifters, and use Gear integration. The stability and noise benches are
 small-signal runs, in which no logic can act, so their controls come from static sources through the same 1 kOhm pin
 resistance. The stability bench wires the blocks itself, with its loop probe in its own copy of the wire from the ota
-output to the bank. The startup and holdsettle benches test the bias and the hold pair alone with the blocks that they
-drive. core_ota and core_bank test the drawn cells alone. The model bench runs model_bank, model_follower, model_hold,
+output to the bank. The startup, holdsettle and follower benches test the bias, the hold pair and the followers alone with the blocks
+that they drive. core_ota and core_bank test the drawn cells alone. The model bench runs model_bank, model_follower, model_hold,
 model_offset, noise and inl through the corner's header and cells, and the model in Icarus. The sequencer and flow
 benches are command benches with no analog corner.
 
@@ -190,7 +238,8 @@ both modes on every range (doc/noise_modes_tt_125c.png), the wake-up (doc/wake_t
 (doc/timing.png), the loop gain (doc/loop_tt.png) and the drawn core (doc/layout_core.png). doc/datasheet.rst is the
 datasheet, with the table of every row (doc/datasheet_rows.rst, written by `make datasheet-rows` after `make test`).
 
-[signoff/pending](signoff/pending) is empty: nothing of the specification is left unbuilt or unmet.
+[signoff/pending](signoff/pending) holds no row of the specification. It lists one gap of the project's own: the noise
+bench takes the follower paths with both holds driven (design notes, Follower range).
 
 ## Use
 
