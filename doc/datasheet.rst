@@ -19,7 +19,7 @@ Every figure below names the run that made it and its source:
 
 Noise is an estimate from .noise runs, because ngspice has no periodic noise analysis and its devices are silent in a
 transient. The extracted bank reads about 4% high, because Magic counts the met4 strap over each MIM's bottom plate as
-wiring, so the outputs are about 4% lower than on the schematic (read bench at tt: 0.567 V on the extracted core against
+wiring, so the outputs are about 4% lower than on the schematic (read bench at tt: 0.568 V on the extracted core against
 0.592 V with every block from its schematic). All figures are untrimmed.
 
 Operating conditions

@@ -70,9 +70,10 @@ netlist. The corners are:
 | setup_slack_fast, hold_slack_fast (5% derate) | at least 0 ns | 397.5 ns, 0.085 ns | (one run) | flow |
 
 The extracted bank reads about 4% high, which lowers every output by the same amount against the schematic (read bench
-at tt in the previous release: 0.567 V on the extracted core against 0.592 V with every block from its schematic). Magic counts the met4 top-
-plate strap over the met3 bottom plate inside each MIM as wiring (84 aF/um2), where the capm plate in between screens
-it. The ratio between ranges is untouched.
+at tt: 0.568 V on the extracted core in the CI run against 0.592 V with every block from its schematic in
+`signoff sim signoff/ctia.toml read --schematic`). Magic counts the met4 top-plate strap over the met3 bottom plate
+inside each MIM as wiring (84 aF/um2), where the capm plate in between screens it. The ratio between ranges is
+untouched.
 
 The project adds rows of its own for cases found in review. Their figures from the same run:
 
@@ -121,7 +122,8 @@ driver, not the 2 uA bias, charges the sink's 5 pF filter in about 0.2 us. Befor
 0.66 V below vref at the release and at a pd in the middle of a read (read, wake and pd_read benches at the five
 corners, extracted core). The park opens before the wake count's vref current is read, so wake_vref_current is as
 before. The pd in the middle of a read is now the worst case, because the park closes on vo at mid-swing before the
-reset has evened the feedback capacitor.
+reset has evened the feedback capacitor. At the supply crossings (`make crossings`, outside CI, doc/crossings.rst) the
+read bench's summing node fell at most 0.143 V below vref, at slow_cold with vdda at 1.98 V and vddd at 1.62 V.
 
 A deselected bank unit keeps both plates at vref, and its fb switch is a T-switch whose middle node a long NMOS holds
 at vss. Before, the fb-side LVT PMOS of each parked unit leaked into the park at vref whenever vo sat near the rail,
@@ -159,13 +161,14 @@ reads, and the dark signal against tint and temperature with one transistor dark
 
 ### The sequencer
 
-rtl/ctia_seq.sv runs on vddd and drives every switch control of the channel, sum_park among them. Only its two-flop synchroniser and the flop that keeps a pending start see the release of
-pd and rst_n, and the read settings have no reset, so a release at any phase of clk gives one whole read or none. Its
-self-checking bench (tests/sequencer/) runs it with the model in Icarus. The flow script (flow/run.py) takes it through
-the stock OpenROAD flow on sky130hd and times the routed netlist at ss, 1.60 V and ff, 1.95 V, each at -40 and 100 C,
-with a 5% derate and pd and rst_n timed as inputs, so the recovery and removal of the flops that see them are checked.
-In the flow bench of the CI run it routed in 263 cells on a die of 90.4 by 90.4 um in about two and a half minutes. Both corners
-use the flow's one extraction, at typical RC.
+rtl/ctia_seq.sv runs on vddd and drives every switch control of the channel, sum_park among them. Only its two-flop
+synchroniser and the flop that keeps a pending start see the release of pd and rst_n, and the read settings have no
+reset, so a release at any phase of clk gives one whole read or none. Its self-checking bench (tests/sequencer/) runs it
+with the model in Icarus. The flow script (flow/run.py) takes it through the stock OpenROAD flow on sky130hd and times
+the routed netlist at ss, 1.60 V and ff, 1.95 V, each at -40 and 100 C, with a 5% derate and pd and rst_n timed as
+inputs, so the recovery and removal of the flops that see them are checked. In the flow bench of the CI run it routed in
+263 cells on a die of 90.4 by 90.4 um in about two and a half minutes. Both corners use the flow's one extraction, at
+typical RC.
 
 ### Noise and the CDS setting
 
@@ -223,14 +226,14 @@ faults.
 
 ## Testbenches
 
-The read, inl, wake, pd_read, power, powerdown, overload, overload_vref, ratio and dark benches run the sequencer through d_cosim on Icarus,
-driving every switch through the level shifters, and use Gear integration. The stability and noise benches are
-small-signal runs, in which no logic can act, so their controls come from static sources through the same 1 kOhm pin
-resistance. The stability bench wires the blocks itself, with its loop probe in its own copy of the wire from the ota
-output to the bank. The startup, holdsettle and follower benches test the bias, the hold pair and the followers alone with the blocks
-that they drive. core_ota and core_bank test the drawn cells alone. The model bench runs model_bank, model_follower, model_hold,
-model_offset, noise and inl through the corner's header and cells, and the model in Icarus. The sequencer and flow
-benches are command benches with no analog corner.
+The read, inl, wake, pd_read, power, powerdown, overload, overload_vref, ratio and dark benches run the sequencer
+through d_cosim on Icarus, driving every switch through the level shifters, and use Gear integration. The stability and
+noise benches are small-signal runs, in which no logic can act, so their controls come from static sources through the
+same 1 kOhm pin resistance. The stability bench wires the blocks itself, with its loop probe in its own copy of the wire
+from the ota output to the bank. The startup, holdsettle and follower benches test the bias, the hold pair and the
+followers alone with the blocks that they drive. core_ota and core_bank test the drawn cells alone. The model bench runs
+model_bank, model_follower, model_hold, model_offset, noise and inl through the corner's header and cells, and the model
+in Icarus. The sequencer and flow benches are command benches with no analog corner.
 
 The plots in doc/ are made by `make plots` from fresh runs at tt: one read (doc/read_tt.png), the transfer with its
 INL and the model (doc/transfer_tt.png), the noise density by path at 125 C (doc/noise_tt_125c.png), the noise of
