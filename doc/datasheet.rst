@@ -247,7 +247,7 @@ on, and a mean of 2.3 mV and a sigma of 2.8 mV with CDS off (dark_spread_cds_on 
 core). Most of the spread is the difference of the two followers' Vgs.
 
 The dark signal grows with tint at 125 C. At fast_hot the summing node takes in 48 pA on the 2 pF range (model_bank,
-extracted bank), which lowers vo, while hold_r falls at 9.5 V/s from the reset sample on (model_hold, schematic), which
+extracted bank), which lowers vo, while hold_r falls at 9.45 V/s from the reset sample on (model_hold, schematic), which
 raises the CDS output. The first wins. The table gives the model's dark CDS output on 2 pF with CDS on, with the
 parameters of each corner (model, ``make model-records``).
 
@@ -260,33 +260,33 @@ parameters of each corner (model, ``make model-records``).
      - tint 256
      - tint 1023
    * - tt, 27 C
-     - 0.01 mV
-     - -0.01 mV
-     - -0.07 mV
-     - -0.30 mV
-   * - slow_cold, -40 C
-     - -0.01 mV
-     - 0.00 mV
-     - 0.03 mV
-     - 0.16 mV
-   * - fast_hot, 125 C
+     - 0.04 mV
+     - 0.02 mV
      - -0.05 mV
-     - -1.03 mV
-     - -4.17 mV
-     - -16.7 mV
-   * - fast_hot_low, 125 C
+     - -0.31 mV
+   * - slow_cold, -40 C
+     - 0.02 mV
+     - 0.03 mV
+     - 0.05 mV
+     - 0.14 mV
+   * - fast_hot, 125 C
      - -0.03 mV
-     - -0.94 mV
+     - -1.01 mV
+     - -4.17 mV
+     - -16.8 mV
+   * - fast_hot_low, 125 C
+     - 0.00 mV
+     - -0.92 mV
      - -3.85 mV
      - -15.5 mV
    * - slow_hot_low, 125 C
-     - -0.07 mV
-     - -1.03 mV
+     - -0.04 mV
+     - -1.02 mV
      - -4.13 mV
-     - -16.5 mV
+     - -16.6 mV
 
-One transistor dark read at tint 1023 at fast_hot (dark_long bench in ``make model-records``, extracted core) gave -15.1
-mV, 0.27% of full scale from the model. A full-scale read with tint = 1023 at 125 C therefore needs the dark level
+One transistor dark read at tint 1023 at fast_hot (dark_long bench in ``make model-records``, extracted core) gave -15.2
+mV, 0.26% of full scale from the model. A full-scale read with tint = 1023 at 125 C therefore needs the dark level
 subtracted, which a dark read with the same tint and range gives.
 
 .. image:: dark_signal.png

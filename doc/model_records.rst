@@ -22,27 +22,27 @@ vref          0.75        0.75        0.75        0.75          0.75
 c_int_2p      2.085e-12   2.342e-12   1.844e-12   1.844e-12     1.844e-12
 i_dark_2p     -1.801e-12  -7.2e-13    -4.815e-11  -4.599e-11    -4.599e-11
 c_int_4p      4.172e-12   4.685e-12   3.689e-12   3.689e-12     3.689e-12
-i_dark_4p     -1.349e-12  -9.003e-14  -2.873e-11  -2.621e-11    -2.621e-11
+i_dark_4p     -1.349e-12  -8.999e-14  -2.873e-11  -2.621e-11    -2.621e-11
 c_int_6p      6.258e-12   7.029e-12   5.535e-12   5.535e-12     5.535e-12
 i_dark_6p     -8.973e-13  5.4e-13     -9.31e-12   -6.43e-12     -6.43e-12
 c_int_8p      8.347e-12   9.374e-12   7.382e-12   7.382e-12     7.382e-12
 i_dark_8p     -4.455e-13  1.17e-12    1.011e-11   1.335e-11     1.335e-11
-sf_gain       0.9859      0.9855      0.9855      0.9843        0.9836
-sf_level      0.4622      0.5273      0.3838      0.3857        0.4481
+sf_gain       0.9866      0.9865      0.9861      0.9848        0.9849
+sf_level      0.4083      0.4803      0.3183      0.3202        0.3804
 vo_high       1.795       1.615       1.974       1.611         1.609
-vo_low        1.135e-07   1.035e-07   8.104e-07   8.035e-07     5.324e-07
-droop_r       0.5525      0.4783      9.546       9.544         8.542
-droop_s       0.5583      0.4875      9.548       9.548         8.544
-sigma_on_2p   0.000113    7.304e-05   0.0001375   0.000139      0.0001308
-sigma_off_2p  0.0001731   0.0001369   0.0002153   0.0002143     0.0002075
-sigma_on_4p   0.0001045   7.269e-05   0.0001251   0.0001257     0.0001184
-sigma_off_4p  0.0001244   0.0001012   0.0001505   0.0001522     0.0001496
-sigma_on_6p   0.0001018   7.262e-05   0.0001211   0.0001214     0.0001144
-sigma_off_6p  0.0001126   9.379e-05   0.0001341   0.0001369     0.000136
-sigma_on_8p   0.0001003   7.259e-05   0.000119    0.0001192     0.0001123
-sigma_off_8p  0.0001077   9.113e-05   0.0001271   0.0001304     0.0001304
-v_off_on      1.265e-05   -9.585e-06  1.164e-05   2.758e-05     -5.48e-07
-q_off         4.757e-15   5.576e-15   5.058e-15   6.127e-15     5.944e-15
+vo_low        1.256e-07   1.035e-07   5.572e-06   5.655e-06     9.926e-07
+droop_r       0.52        0.4308      9.45        9.447         8.463
+droop_s       0.54        0.4625      9.463       9.46          8.472
+sigma_on_2p   0.0001105   7.028e-05   0.0001349   0.0001365     0.0001299
+sigma_off_2p  0.0001717   0.0001357   0.0002139   0.0002129     0.000208
+sigma_on_4p   0.0001019   7.672e-05   0.0001223   0.0001231     0.0001176
+sigma_off_4p  0.0001227   8.742e-05   0.0001489   0.0001509     0.00015
+sigma_on_6p   9.913e-05   6.984e-05   0.0001182   0.0001187     0.0001134
+sigma_off_6p  0.000111    9.24e-05    0.0001326   0.0001357     0.0001365
+sigma_on_8p   9.763e-05   6.982e-05   0.0001161   0.0001164     0.0001111
+sigma_off_8p  0.0001061   8.983e-05   0.0001257   0.0001293     0.000131
+v_off_on      4.167e-05   1.997e-05   4.056e-05   5.729e-05     2.369e-05
+q_off         4.701e-15   5.515e-15   5.012e-15   6.082e-15     5.959e-15
 ============  ==========  ==========  ==========  ============  ============
 
 Fine linearity
@@ -55,26 +55,26 @@ up to its swing limits.
 ============  =====  ========  =======
 corner        range  span (V)  INL (%)
 ============  =====  ========  =======
-tt            2 pF   0.5675    0.0649
-tt            4 pF   0.5673    0.0600
-tt            6 pF   0.5673    0.0585
-tt            8 pF   0.5671    0.0577
-slow_cold     2 pF   0.5050    0.0472
-slow_cold     4 pF   0.5049    0.0469
-slow_cold     6 pF   0.5048    0.0469
-slow_cold     8 pF   0.5047    0.0469
-fast_hot      2 pF   0.6414    0.0699
-fast_hot      4 pF   0.6413    0.0636
-fast_hot      6 pF   0.6412    0.0616
-fast_hot      8 pF   0.6410    0.0605
-fast_hot_low  2 pF   0.6406    0.0707
-fast_hot_low  4 pF   0.6405    0.0640
-fast_hot_low  6 pF   0.6404    0.0618
-fast_hot_low  8 pF   0.6401    0.0607
-slow_hot_low  2 pF   0.6402    0.0666
-slow_hot_low  4 pF   0.6400    0.0603
-slow_hot_low  6 pF   0.6399    0.0583
-slow_hot_low  8 pF   0.6397    0.0572
+tt            2 pF   0.5678    0.0634
+tt            4 pF   0.5677    0.0585
+tt            6 pF   0.5676    0.0569
+tt            8 pF   0.5675    0.0561
+slow_cold     2 pF   0.5055    0.0453
+slow_cold     4 pF   0.5054    0.0495
+slow_cold     6 pF   0.5053    0.0451
+slow_cold     8 pF   0.5052    0.0450
+fast_hot      2 pF   0.6418    0.0685
+fast_hot      4 pF   0.6417    0.0621
+fast_hot      6 pF   0.6415    0.0601
+fast_hot      8 pF   0.6413    0.0590
+fast_hot_low  2 pF   0.6410    0.0694
+fast_hot_low  4 pF   0.6408    0.0626
+fast_hot_low  6 pF   0.6407    0.0604
+fast_hot_low  8 pF   0.6405    0.0593
+slow_hot_low  2 pF   0.6410    0.0661
+slow_hot_low  4 pF   0.6409    0.0598
+slow_hot_low  6 pF   0.6407    0.0577
+slow_hot_low  8 pF   0.6405    0.0566
 ============  =====  ========  =======
 
 Noise histogram
@@ -86,8 +86,8 @@ target is the per-path .noise estimate at that corner.
 =======  ===============  ==============  =========
 mode     target (uV rms)  drawn (uV rms)  mean (mV)
 =======  ===============  ==============  =========
-CDS on   113.0            110.6           -0.021
-CDS off  173.1            175.9           2.162
+CDS on   110.5            108.2           0.005
+CDS off  171.7            174.5           2.166
 =======  ===============  ==============  =========
 
 Dark signal
@@ -100,12 +100,12 @@ temperature of each corner is the specification's corner table.
 ============  ===========  ============  ============  =============  ==============  =========  =========  =========  =========  ============
 corner        tint 4 (mV)  tint 16 (mV)  tint 64 (mV)  tint 256 (mV)  tint 1023 (mV)  2 pF (pA)  4 pF (pA)  6 pF (pA)  8 pF (pA)  hold_r (V/s)
 ============  ===========  ============  ============  =============  ==============  =========  =========  =========  =========  ============
-tt            0.011        0.008         -0.007        -0.066         -0.301          -1.80      -1.35      -0.90      -0.45      0.55
-slow_cold     -0.009       -0.007        0.001         0.033          0.163           -0.72      -0.09      0.54       1.17       0.48
-fast_hot      -0.054       -0.250        -1.033        -4.167         -16.685         -48.15     -28.73     -9.31      10.11      9.55
-fast_hot_low  -0.033       -0.215        -0.942        -3.851         -15.470         -45.99     -26.21     -6.43      13.35      9.54
-slow_hot_low  -0.065       -0.259        -1.033        -4.129         -16.497         -45.99     -26.21     -6.43      13.35      8.54
+tt            0.040        0.036         0.020         -0.046         -0.305          -1.80      -1.35      -0.90      -0.45      0.52
+slow_cold     0.020        0.021         0.027         0.050          0.144           -0.72      -0.09      0.54       1.17       0.43
+fast_hot      -0.025       -0.223        -1.011        -4.165         -16.763         -48.15     -28.73     -9.31      10.11      9.45
+fast_hot_low  -0.004       -0.187        -0.919        -3.848         -15.548         -45.99     -26.21     -6.43      13.35      9.45
+slow_hot_low  -0.041       -0.236        -1.015        -4.130         -16.574         -45.99     -26.21     -6.43      13.35      8.46
 ============  ===========  ============  ============  =============  ==============  =========  =========  =========  =========  ============
 
-The transistor dark read at tint 1023 at fast_hot (2 pF, CDS on, dark_long bench) gives -15.094 mV, against -16.685 mV
-from the model at that corner, a difference of 0.265% of full scale.
+The transistor dark read at tint 1023 at fast_hot (2 pF, CDS on, dark_long bench) gives -15.200 mV, against -16.763 mV
+from the model at that corner, a difference of 0.260% of full scale.
