@@ -17,6 +17,10 @@ HEADER = """.. This file is written by make datasheet-rows (doc/datasheet_rows.p
 MODEL_ROWS = {"model_agreement": "model against extracted core", "dynamic_range": "model"}
 LOGIC_ROWS = {"sequencer_bench": "logic, Icarus", "sequencer_reset": "logic, Icarus"}
 FLOW_PREFIXES = ("flow_", "setup_slack", "hold_slack")
+# Benches that run a few blocks alone rather than the whole channel.
+BLOCK_ROWS = {"hold_settle": "schematic holds and followers", "hold_injection": "schematic holds and followers",
+              "follower_gain_spread": "schematic bias and followers",
+              "startup": "schematic bias into the extracted ota", "startup_mismatch": "schematic bias into the extracted ota"}
 
 
 def rows_of(config):
@@ -47,6 +51,8 @@ def source(row, config_name):
         return MODEL_ROWS[name]
     if name in LOGIC_ROWS:
         return LOGIC_ROWS[name]
+    if name in BLOCK_ROWS:
+        return BLOCK_ROWS[name]
     if name.startswith(FLOW_PREFIXES):
         return "routed netlist, OpenROAD"
     return "extracted core"

@@ -275,3 +275,6 @@ bank extracted and the follower from its schematic.
   path from 62.2 to 59.4 uV at tt, 125 C, while a development .noise of out_s - out_r with both holds floating gave
   76.2 against 74.9 uV, which holds the holds' own kT/C as well. The bench's noise figures are therefore a few
   microvolts low, and signoff/pending lists the gap.
+- **The datasheet's table of rows gave every row of ctia.toml as the extracted core.** The holdsettle, follower and
+  startup benches run a few blocks alone, with the holds, the followers and the bias from their schematics.
+  doc/datasheet_rows.py now names the source of those rows.

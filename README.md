@@ -134,13 +134,13 @@ bottom plates at vss took it 0.15 V below (schematic, slow_cold).
 The first INL step came from the followers. At slow_hot_low the bias gives each follower sink 20 uA, and with out at
 0.30 V at the reset level the sink sat at the edge of saturation. The follower is now W 140 by L 0.6, so its lower Vgs
 puts out 0.11 V above the sink's Vdsat. The inl row (extracted core, CI run) and the follower's small-signal gain at
-hold 0.75 and 1.43 V into 5 pF (follower bench, schematic, `signoff sim` at each corner) are:
+hold 0.75 and 1.43 V into 5 pF (follower bench of the same run, schematic) are:
 
 | corner | inl | follower gain at 0.75 V | follower gain at 1.43 V | out at 0.75 V |
 |---|---|---|---|---|
 | tt | 0.008% | 0.9860 | 0.9856 | 0.337 V |
 | slow_cold | 0.009% | 0.9859 | 0.9851 | 0.266 V |
-| fast_hot | 0.011% | 0.9851 | 0.9855 | 0.426 V |
+| fast_hot | 0.011% | 0.9850 | 0.9854 | 0.426 V |
 | fast_hot_low | 0.022% | 0.9841 | 0.9832 | 0.423 V |
 | slow_hot_low | 0.030% | 0.9808 | 0.9842 | 0.364 V |
 
@@ -221,7 +221,7 @@ doc/layout_core.png.
 One read at tt on the extracted core (wake-up and a 100 us read, 142 us of transient with the sequencer in d_cosim)
 takes 23.0 s of CPU, model loading included. This was taken with `/usr/bin/time ngspice -b` on the deck that the read
 bench of the CI run wrote at tt, with the transient cut after the first read. `.ci/run` on a clean clone
-with an empty HOME took 533 s of wall time on 8 cores, 448 s of it in the spec rows of ctia.toml and 49 s in its
+with an empty HOME took 644 s of wall time on 8 cores, 549 s of it in the spec rows of ctia.toml and 54 s in its
 faults.
 
 ## Testbenches
