@@ -125,11 +125,11 @@ before. The pd in the middle of a read is now the worst case, because the park c
 reset has evened the feedback capacitor. At the supply crossings (`make crossings`, outside CI, doc/crossings.rst) the
 read bench's summing node fell at most 0.143 V below vref, at slow_cold with vdda at 1.98 V and vddd at 1.62 V.
 
-A deselected bank unit keeps both plates at vref, and its fb switch is a T-switch whose middle node a long NMOS holds
-at vss. Before, the fb-side LVT PMOS of each parked unit leaked into the park at vref whenever vo sat near the rail,
-4.58 uA at fast_hot in the overload_vref bench. The T-switch stores no charge, so a range change takes the summing node
-at most 27 mV below vref (read bench's second read on 8 pF, probed at the five corners outside CI, extracted core), where parking the
-bottom plates at vss took it 0.15 V below (schematic, slow_cold).
+A deselected bank unit keeps both plates at vref, and its fb switch is a T-switch whose middle node a long NMOS holds at
+vss. Before, the fb-side LVT PMOS of each parked unit leaked into the park at vref whenever vo sat near the rail, 4.58
+uA at fast_hot in the overload_vref bench. The T-switch stores no charge, so a range change takes the summing node at
+most 27 mV below vref (read bench's second read on 8 pF, probed at the five corners outside CI, extracted core), where
+parking the bottom plates at vss took it 0.15 V below (schematic, slow_cold).
 
 The first INL step came from the followers. At slow_hot_low the bias gives each follower sink 20 uA, and with out at
 0.30 V at the reset level the sink sat at the edge of saturation. The follower is now W 140 by L 0.6, so its lower Vgs
