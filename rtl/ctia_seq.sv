@@ -2,22 +2,24 @@
 
 `timescale 1ns / 1ps
 
-module ctia_seq (
+module ctia_seq #(
+    parameter int unsigned Channels = 1  // channels read together, each with its own range
+) (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       pd,
     input  logic       start,
     input  logic       cds_en,
-    input  logic [1:0] range,
+    input  logic [2*Channels-1:0] range,  // two bits a channel, channel 0 lowest
     input  logic [9:0] tint,
     output logic       bias_en,
     output logic       rst,
     output logic       samp_r,
     output logic       samp_s,
     output logic       track_ref,
-    output logic       sel1,
-    output logic       sel2,
-    output logic       sel3,
+    output logic [Channels-1:0] sel1,
+    output logic [Channels-1:0] sel2,
+    output logic [Channels-1:0] sel3,
     output logic       clamp,
     output logic       sum_park,
     output logic       eor
@@ -64,7 +66,7 @@ module ctia_seq (
   logic       pending, pending_next;
   logic       accept, serve;
   logic       cds_q;
-  logic [1:0] range_q;
+  logic [2*Channels-1:0] range_q;
   logic [9:0] tint_q;
 
   // A start is accepted in WAKE or IDLE unless one is already pending, and
@@ -157,9 +159,14 @@ module ctia_seq (
   // A start takes its mode from the pins on the edge that accepts it, as the
   // settings load on that same edge, and from the settings while it is
   // pending, so track_ref leaves vref as soon as a CDS read is due.
-  logic       cds_read, cds_use;
-  logic [1:0] range_start;
-  logic [2:0] sel_q;
+  logic                  cds_read, cds_use;
+  logic [2*Channels-1:0] range_start;
+  logic [3*Channels-1:0] sel_q;
+
+  // sel3..1 of one channel: 2, 4, 6 or 8 pF switch in U2 to U4 from the bottom
+  function automatic logic [2:0] selection(input logic [1:0] code);
+    return {code == 2'd3, code[1], code != 2'd0};
+  endfunction
 
   assign cds_use     = accept ? cds_en : (pending ? cds_q : cds_read);
   assign range_start = accept ? range : range_q;
@@ -168,10 +175,10 @@ module ctia_seq (
   always_ff @(posedge clk or negedge awake)
     if (!awake) begin
       cds_read <= 1'b0;
-      sel_q    <= 3'b000;
+      sel_q    <= '0;
     end else if (serve) begin
       cds_read <= cds_use;
-      sel_q    <= {range_start == 2'd3, range_start[1], range_start != 2'd0};
+      for (int c = 0; c < Channels; c++) sel_q[3*c+:3] <= selection(range_start[2*c+:2]);
     end
 
   // REGISTERED OUTPUTS
@@ -227,6 +234,7 @@ module ctia_seq (
     end
 
   // RANGE SELECT
-  assign {sel3, sel2, sel1} = sel_q;
+  always_comb
+    for (int c = 0; c < Channels; c++) {sel3[c], sel2[c], sel1[c]} = sel_q[3*c+:3];
 
 endmodule

@@ -1,13 +1,13 @@
 RTL_BUILD ?= build/rtl
-RTL_SOURCES := rtl/ctia_seq.sv rtl/ctia_seq_cosim.sv
 IVERILOG ?= iverilog
 
 # SEQUENCER FOR D_COSIM
+# One image a build: ctia_seq_cosim serves one channel, ctia_seq_dual_cosim two.
 .PHONY: rtl
-rtl: $(RTL_BUILD)/ctia_seq_cosim.vvp
+rtl: $(RTL_BUILD)/ctia_seq_cosim.vvp $(RTL_BUILD)/ctia_seq_dual_cosim.vvp
 
-$(RTL_BUILD)/ctia_seq_cosim.vvp: $(RTL_SOURCES) | $(RTL_BUILD)
-	$(IVERILOG) -g2012 -Wall -s ctia_seq_cosim -o $@ $(RTL_SOURCES)
+$(RTL_BUILD)/%.vvp: rtl/ctia_seq.sv rtl/%.sv | $(RTL_BUILD)
+	$(IVERILOG) -g2012 -Wall -s $* -o $@ $^
 
 $(RTL_BUILD):
 	mkdir -p $@
