@@ -19,14 +19,14 @@ iph iin vref 0
 set num_threads=1
 * Gear, because trapezoidal steps leave a charge error on the bootstrapped sample gate.
 option method=gear
-save v(out_r) v(out_s) v(eor) v(xdut.vo)
+save v(out_r) v(out_s) v(eor) v(xdut.xslice.vo)
 tran 50n 1068u 0 100n
 
 meas tran t_eor when v(eor)=0.8 rise=1
 let t_valid = t_eor + 20u
 meas tran out_s_v find v(out_s) at=$&t_valid
 meas tran out_r_v find v(out_r) at=$&t_valid
-meas tran vo_end find v(xdut.vo) at=$&t_eor
+meas tran vo_end find v(xdut.xslice.vo) at=$&t_eor
 let dark_long_v = out_s_v - out_r_v
 print dark_long_v
 .endc

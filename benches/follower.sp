@@ -10,7 +10,7 @@ vclamp clamp 0 0
 
 * BIAS
 * The amplifier's two currents end in sources near their diode levels.
-xbias vdda vddd 0 bias_en ib_ota ib_out ib_sf_r ib_sf_s ctia_bias
+xbias vdda vddd 0 bias_en ib_ota ib_out ib_sf_r ib_sf_s vdda vdda vdda vdda ctia_bias
 vota ib_ota 0 0.6
 vout ib_out 0 1.0
 

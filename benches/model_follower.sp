@@ -9,7 +9,7 @@ rbias bias_s bias_en 1k
 vclamp clamp 0 0
 vref vref 0 0.75
 
-xbias vdda vddd 0 bias_en ib_ota ib_out ib_sf_r ib_sf_s ctia_bias
+xbias vdda vddd 0 bias_en ib_ota ib_out ib_sf_r ib_sf_s vdda vdda vdda vdda ctia_bias
 
 * FOLLOWERS
 vin_r in_r 0 0.75

@@ -26,7 +26,7 @@ rtr track_s track_ref 1k
 vo_dark vo_dark 0 0.75
 vo_bright vo_bright 0 pwl(0 0.75 6u 0.75 106u 1.35 107u 1.35 108u 0.75)
 
-xbias vdda vddd 0 bias_en ib_ota ib_out ib_sf_r ib_sf_s ctia_bias
+xbias vdda vddd 0 bias_en ib_ota ib_out ib_sf_r ib_sf_s vdda vdda vdda vdda ctia_bias
 xcds_dark vdda vddd 0 vo_dark vref hold_r_dark hold_s_dark samp_r samp_s_dark track_ref clamp ctia_cds
 xcds_bright vdda vddd 0 vo_bright vref hold_r_bright hold_s_bright samp_r samp_s_bright track_ref clamp ctia_cds
 

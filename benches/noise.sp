@@ -44,6 +44,7 @@ rsel1 sel1_s sel1 1k
 rsel2 sel2_s sel2 1k
 rsel3 sel3_s sel3 1k
 
+.include $ROOT/cells/ctia_slice.spice
 .include $ROOT/cells/ctia_channel.spice
 xdut vdda vddd 0 vref iin out_r out_s bias_en rst samp_r samp_s track_ref sel1 sel2 sel3 clamp sum_park ctia_channel
 cadc_r out_r 0 5p
@@ -56,7 +57,7 @@ vtarget target 0 0.75
 * vref stands in for the ac source that .noise asks for; no run reads its transfer
 
 vservo servo_on 0 1
-bserr serr 0 v = v(target) - v(xdut.vo)
+bserr serr 0 v = v(target) - v(xdut.xslice.vo)
 gsint 0 sint serr 0 0.03
 csint sint 0 1
 rsint sint 0 1e9
@@ -65,7 +66,7 @@ bservo iin vref i = v(servo_on) * 1.2e-12 * (v(serr) + v(sint))
 * FROZEN RESET ERROR
 * The output error that the summing-node charge at release leaves on vo: (vo - sum) - (Cp/Cint)(sum - vref).
 vkcp kcp 0 0.7
-bfrozen frozen 0 v = v(xdut.vo) - v(iin) - v(kcp) * (v(iin) - v(vref))
+bfrozen frozen 0 v = v(xdut.xslice.vo) - v(iin) - v(kcp) * (v(iin) - v(vref))
 rfrozen frozen 0 1meg
 
 .control
@@ -93,7 +94,7 @@ foreach range 2 4 6 8
   alter vservo dc = 1
   alter vtarget dc = 0.76
   op
-  let level_v = v(xdut.vo)
+  let level_v = v(xdut.xslice.vo)
   set level_now = "$&level_v"
   noise v(out_s, out_r) vref_src dec 20 1 1g 1
   setplot previous
@@ -109,7 +110,7 @@ foreach range 2 4 6 8
   let kcp = cp / cint
   alter vkcp dc = kcp
   op
-  let level_v = v(xdut.vo)
+  let level_v = v(xdut.xslice.vo)
   set level_now = "$&level_v"
   noise v(frozen) vref_src dec 20 1 1g
   setplot previous

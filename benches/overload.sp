@@ -20,16 +20,16 @@ iph iin vref 24n
 set num_threads=1
 * Gear, because trapezoidal steps leave a charge error on the bootstrapped sample gate.
 option method=gear
-save v(out_r) v(out_s) v(eor) v(xdut.vo) v(xdut.hold_r)
+save v(out_r) v(out_s) v(eor) v(xdut.xslice.vo) v(xdut.xslice.hold_r)
 tran 50n 1066u 0 100n
 
 meas tran t_eor when v(eor)=0.8 rise=1
 let t_valid = t_eor + 20u
 meas tran out_s_v find v(out_s) at=$&t_valid
 meas tran out_r_v find v(out_r) at=$&t_valid
-meas tran vo_max max v(xdut.vo) from=100u to=1000u
-meas tran hold_r_start find v(xdut.hold_r) at=30u
-meas tran hold_r_end find v(xdut.hold_r) at=$&t_valid
+meas tran vo_max max v(xdut.xslice.vo) from=100u to=1000u
+meas tran hold_r_start find v(xdut.xslice.hold_r) at=30u
+meas tran hold_r_end find v(xdut.xslice.hold_r) at=$&t_valid
 let overload_cds_v = out_s_v - out_r_v
 let hold_r_drift_mv = 1e3 * (hold_r_end - hold_r_start)
 print overload_cds_v hold_r_drift_mv vo_max

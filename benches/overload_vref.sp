@@ -20,14 +20,14 @@ iph iin vref 24n
 set num_threads=1
 * Gear, because trapezoidal steps leave a charge error on the bootstrapped sample gate.
 option method=gear
-save v(samp_s) v(xdut.vo) i(vref_src) @rdet[i] @cdet[i]
+save v(samp_s) v(xdut.xslice.vo) i(vref_src) @rdet[i] @cdet[i]
 tran 20n 130u 0 50n
 
 * WINDOW
 * The last 10 us before the signal sample, where vo has reached its rail at the fast corners.
 meas tran t_signal_sample when v(samp_s)=0.8 fall=1
 let t_from = t_signal_sample - 10u
-meas tran vo_v avg v(xdut.vo) from=$&t_from to=$&t_signal_sample
+meas tran vo_v avg v(xdut.xslice.vo) from=$&t_from to=$&t_signal_sample
 
 * CURRENT INTO THE CHANNEL'S VREF PIN
 * What the source delivers, plus what the detector returns into vref (the photocurrent, rdet and cdet).

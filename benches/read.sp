@@ -19,7 +19,7 @@ iph iin vref pwl(0 12n 125u 12n 125.1u 48n)
 set num_threads=1
 * Gear, because trapezoidal steps leave a charge error on the bootstrapped sample gate.
 option method=gear
-save v(pd) v(iin) v(vref) v(vdda) v(out_r) v(out_s) v(xdut.hold_r) v(xdut.hold_s) v(rst) v(samp_r) v(samp_s) v(eor) v(xdut.vo)
+save v(pd) v(iin) v(vref) v(vdda) v(out_r) v(out_s) v(xdut.xslice.hold_r) v(xdut.xslice.hold_s) v(rst) v(samp_r) v(samp_s) v(eor) v(xdut.xslice.vo)
 tran 20n 272u 0 50n
 
 * EDGES
@@ -38,16 +38,16 @@ meas tran out_s_early find v(out_s) at=$&t_early
 meas tran out_r_early find v(out_r) at=$&t_early
 meas tran out_s_v find v(out_s) at=$&t_valid
 meas tran out_r_v find v(out_r) at=$&t_valid
-meas tran hold_s_v find v(xdut.hold_s) at=$&t_valid
-meas tran hold_r_v find v(xdut.hold_r) at=$&t_valid
-meas tran vo_reset find v(xdut.vo) at=$&t_reset_sample
-meas tran vo_signal find v(xdut.vo) at=$&t_signal_sample
+meas tran hold_s_v find v(xdut.xslice.hold_s) at=$&t_valid
+meas tran hold_r_v find v(xdut.xslice.hold_r) at=$&t_valid
+meas tran vo_reset find v(xdut.xslice.vo) at=$&t_reset_sample
+meas tran vo_signal find v(xdut.xslice.vo) at=$&t_signal_sample
 
 * POWER-DOWN AND WAKE-UP, 12 NA
 * From the operating point in power-down to the reset sample, neither vo nor the summing node may leave the supply
 * range, where their junctions would inject into the substrate.
-meas tran vo_min min v(xdut.vo) from=0 to=$&t_reset_sample
-meas tran vo_max max v(xdut.vo) from=0 to=$&t_reset_sample
+meas tran vo_min min v(xdut.xslice.vo) from=0 to=$&t_reset_sample
+meas tran vo_max max v(xdut.xslice.vo) from=0 to=$&t_reset_sample
 meas tran sum_min min v(iin) from=0 to=$&t_reset_sample
 meas tran sum_max max v(iin) from=0 to=$&t_reset_sample
 meas tran vdda_v find v(vdda) at=$&t_reset_sample

@@ -1,49 +1,17 @@
-* Channel, sequencer and bench sources shared by every testbench that makes reads. The deck sets the parameter tint
+* Channel and sequencer of every testbench that makes reads on the single channel. The deck sets the parameter tint
 * and drives the nodes pd_s, rstn_s, start_s, cds_s, range1_s and range0_s, and the photocurrent into iin.
-
-* SUPPLIES AND REFERENCE
-vdda vdda 0 {vdd}
-vddd vddd 0 {vddd}
-vref_src vref_s 0 0.75
-rref vref_s vref 100
+.include $ROOT/benches/bench_sources.inc
 
 * DETECTOR
 rdet iin vref 1G
 cdet iin vref 1p
 
-* CLOCK AND PIN RESISTANCE
-vclk clk_s 0 pulse(0 {vddd} 0.5u 2n 2n 498n 1u)
-rclk clk_s clk 1k
-rrstn rstn_s rst_n 1k
-rpd pd_s pd 1k
-rstart start_s start 1k
-rcds cds_s cds_en 1k
+* RANGE PINS
 rrange1 range1_s range1 1k
 rrange0 range0_s range0 1k
 
-* INTEGRATION TIME PINS
-vt9 t9 0 {vddd * (floor(tint / 512) - 2 * floor(tint / 1024))}
-vt8 t8 0 {vddd * (floor(tint / 256) - 2 * floor(tint / 512))}
-vt7 t7 0 {vddd * (floor(tint / 128) - 2 * floor(tint / 256))}
-vt6 t6 0 {vddd * (floor(tint / 64) - 2 * floor(tint / 128))}
-vt5 t5 0 {vddd * (floor(tint / 32) - 2 * floor(tint / 64))}
-vt4 t4 0 {vddd * (floor(tint / 16) - 2 * floor(tint / 32))}
-vt3 t3 0 {vddd * (floor(tint / 8) - 2 * floor(tint / 16))}
-vt2 t2 0 {vddd * (floor(tint / 4) - 2 * floor(tint / 8))}
-vt1 t1 0 {vddd * (floor(tint / 2) - 2 * floor(tint / 4))}
-vt0 t0 0 {vddd * (tint - 2 * floor(tint / 2))}
-rt9 t9 tint9 1k
-rt8 t8 tint8 1k
-rt7 t7 tint7 1k
-rt6 t6 tint6 1k
-rt5 t5 tint5 1k
-rt4 t4 tint4 1k
-rt3 t3 tint3 1k
-rt2 t2 tint2 1k
-rt1 t1 tint1 1k
-rt0 t0 tint0 1k
-
 * SEQUENCER AND CHANNEL
+.include $ROOT/cells/ctia_slice.spice
 .include $ROOT/cells/ctia_channel.spice
 xseq vddd 0 clk rst_n pd start cds_en range1 range0 tint9 tint8 tint7 tint6 tint5 tint4 tint3 tint2 tint1 tint0
 + bias_en rst samp_r samp_s track_ref sel1 sel2 sel3 clamp sum_park eor ctia_seq_io

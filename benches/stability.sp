@@ -49,7 +49,7 @@ xls_rst vdda vddd 0 rst rst_a rst_ab ctia_ls
 xls_sel1 vdda vddd 0 sel1 sel1_a sel1_ab ctia_ls
 xls_sel2 vdda vddd 0 sel2 sel2_a sel2_ab ctia_ls
 xls_sel3 vdda vddd 0 sel3 sel3_a sel3_ab ctia_ls
-xbias vdda vddd 0 bias_en ib_ota ib_out ib_sf_r ib_sf_s ctia_bias
+xbias vdda vddd 0 bias_en ib_ota ib_out ib_sf_r ib_sf_s vdda vdda vdda vdda ctia_bias
 xota vdda 0 vref iin vo ib_ota ib_out enable enableb 0 ctia_ota
 xbank vdda 0 iin fb vref rst_a rst_ab sel1_a sel1_ab sel2_a sel2_ab sel3_a sel3_ab ctia_bank
 xcds vdda vddd 0 vo vref hold_r hold_s samp_r samp_s track_ref clamp ctia_cds

@@ -8,7 +8,7 @@ rref vref_s vref 100
 ven en_s 0 pwl(0 0 10u 0 10.002u {vddd})
 ren en_s bias_en 1k
 
-xbias vdda vddd 0 bias_en b_ota b_out b_sf_r b_sf_s ctia_bias
+xbias vdda vddd 0 bias_en b_ota b_out b_sf_r b_sf_s vdda vdda vdda vdda ctia_bias
 vm_ota b_ota ib_ota 0
 vm_out b_out ib_out 0
 vm_sf_r b_sf_r ib_sf_r 0

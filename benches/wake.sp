@@ -24,7 +24,7 @@ iph iin vref pwl(0 120n 7u 120n 7.1u 12n)
 set num_threads=1
 * Gear, because trapezoidal steps leave a charge error on the bootstrapped sample gate.
 option method=gear
-save v(pd) v(iin) v(vref) v(vdda) v(xdut.vo) v(out_r) v(out_s) v(samp_r) v(eor)
+save v(pd) v(iin) v(vref) v(vdda) v(xdut.xslice.vo) v(out_r) v(out_s) v(samp_r) v(eor)
 tran 20n 266u 0 50n
 
 meas tran t_release when v(pd)=0.8 fall=1
@@ -39,8 +39,8 @@ meas tran out_s2 find v(out_s) at=$&t_valid2
 meas tran out_r2 find v(out_r) at=$&t_valid2
 
 * POWER-DOWN AND WAKE-UP, 120 NA
-meas tran vo_min min v(xdut.vo) from=0 to=$&t_reset_sample
-meas tran vo_max max v(xdut.vo) from=0 to=$&t_reset_sample
+meas tran vo_min min v(xdut.xslice.vo) from=0 to=$&t_reset_sample
+meas tran vo_max max v(xdut.xslice.vo) from=0 to=$&t_reset_sample
 meas tran sum_min min v(iin) from=0 to=$&t_reset_sample
 meas tran sum_max max v(iin) from=0 to=$&t_reset_sample
 meas tran vdda_v find v(vdda) at=$&t_reset_sample

@@ -1,4 +1,4 @@
-.subckt ctia_bias vdda vddd vss bias_en ib_ota ib_out ib_sf_r ib_sf_s
+.subckt ctia_bias vdda vddd vss bias_en ib_ota ib_out ib_sf_r ib_sf_s ib_ota_b ib_out_b ib_sf_r_b ib_sf_s_b
 
 * CONTROL ENTRY
 Xls_en vdda vddd vss bias_en en_a en_ab ctia_ls
@@ -21,6 +21,13 @@ XMout ib_out vbp vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.
 XMsfr ib_sf_r vbp vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 m=2  ; 1 uA
 XMsfs ib_sf_s vbp vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 m=2  ; 1 uA
 
+* OUTPUT MIRRORS OF CHANNEL B
+* A branch of its own for every output, so that neither channel's load moves the other's current.
+XMota_b ib_ota_b vbp vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 m=2    ; as XMota
+XMout_b ib_out_b vbp vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 m=4    ; as XMout
+XMsfr_b ib_sf_r_b vbp vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 m=2  ; as XMsfr
+XMsfs_b ib_sf_s_b vbp vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 m=2  ; as XMsfs
+
 * START-UP
 * The pull-up gates sit on vbn, so the pull-up starves once the core runs. Their gate area couples
 * vbn up during a supply ramp, and a longer chain lets the start-up go before any current flows.
@@ -42,4 +49,8 @@ Cw_ota ib_ota vss 50f     ; route to the ota
 Cw_out ib_out vss 50f     ; route to the ota
 Cw_sfr ib_sf_r vss 50f    ; route to the follower
 Cw_sfs ib_sf_s vss 50f    ; route to the follower
+Cw_ota_b ib_ota_b vss 100f     ; routes across channel a to channel b
+Cw_out_b ib_out_b vss 100f
+Cw_sfr_b ib_sf_r_b vss 100f
+Cw_sfs_b ib_sf_s_b vss 100f
 .ends ctia_bias

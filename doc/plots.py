@@ -19,7 +19,7 @@ from measure.table import read_table  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 RUNS = ROOT / "build" / "signoff"
 CONFIG = "signoff/ctia.toml"
-READ_SIGNALS = "v(xdut.vo) v(xdut.hold_r) v(xdut.hold_s) v(out_r) v(out_s) v(rst) v(samp_r) v(samp_s) v(eor)"
+READ_SIGNALS = "v(xdut.xslice.vo) v(xdut.xslice.hold_r) v(xdut.xslice.hold_s) v(out_r) v(out_s) v(rst) v(samp_r) v(samp_s) v(eor)"
 
 
 def simulate(bench, *extra):
@@ -54,7 +54,7 @@ def plot_read(path):
     column = {name: index for index, name in enumerate(names)}
     figure, (analog, strobes) = plt.subplots(2, 1, sharex=True, figsize=(8, 5),
                                              gridspec_kw={"height_ratios": [3, 1.3]})
-    for name, label in (("v(xdut.vo)", "vo"), ("v(xdut.hold_s)", "hold_s"), ("v(xdut.hold_r)", "hold_r"),
+    for name, label in (("v(xdut.xslice.vo)", "vo"), ("v(xdut.xslice.hold_s)", "hold_s"), ("v(xdut.xslice.hold_r)", "hold_r"),
                         ("v(out_s)", "out_s"), ("v(out_r)", "out_r")):
         analog.plot(time, data[:, column[name]], label=label)
     analog.set_ylabel("V")
@@ -198,14 +198,14 @@ def plot_noise_modes(path):
 
 def plot_wake(path):
     """The wake bench's deck at tt over the amplifier's start, with the summing node against vref and the supply."""
-    signals = "v(pd) v(sum_park) v(xdut.vo) v(xdut.xota.first) v(xdut.xota.sink) v(iin) v(vref) i(vdda)"
+    signals = "v(pd) v(sum_park) v(xdut.xslice.vo) v(xdut.xslice.xota.first) v(xdut.xslice.xota.sink) v(iin) v(vref) i(vdda)"
     names, data = waveforms("wake", "tran 20n 266u 0 50n", "8u", signals)
     time = data[:, 0] * 1e6
     column = {name: index for index, name in enumerate(names)}
     figure, (analog, summing, supply) = plt.subplots(3, 1, sharex=True, figsize=(7, 6.5),
                                                      gridspec_kw={"height_ratios": [2, 1.2, 1]})
-    for name, label in (("v(pd)", "pd"), ("v(sum_park)", "sum_park"), ("v(xdut.vo)", "vo"),
-                        ("v(xdut.xota.first)", "driver gate"), ("v(xdut.xota.sink)", "sink gate")):
+    for name, label in (("v(pd)", "pd"), ("v(sum_park)", "sum_park"), ("v(xdut.xslice.vo)", "vo"),
+                        ("v(xdut.xslice.xota.first)", "driver gate"), ("v(xdut.xslice.xota.sink)", "sink gate")):
         analog.plot(time, data[:, column[name]], label=label)
     analog.set_ylabel("V")
     analog.legend(fontsize=8, ncol=3)

@@ -4,9 +4,9 @@ import pytest
 
 CELLS = Path(__file__).resolve().parent.parent / "cells"
 
-# Estimated parasitics are the only lumped elements allowed in a cell: wire loads (Cw_) and the follower's well
+# Estimated parasitics are the only lumped elements allowed in a cell: wire loads (Cw_, Rw_) and the follower's well
 # junction (Cpw). Every device is an instance of a kit device or of another cell.
-ESTIMATES = ("cw_", "cpw")
+ESTIMATES = ("cw_", "rw_", "cpw")
 
 
 def elements(text):
@@ -55,5 +55,6 @@ def test_source_and_ideal_elements_are_found(line):
 
 
 def test_estimates_and_comments_pass():
-    text = ".subckt cell a b\n* Vnot a source\nCw_a a vss 10f   ; wire\nCpw a vdda 80f\n+ continued\n.ends cell\n"
+    text = (".subckt cell a b\n* Vnot a source\nCw_a a vss 10f   ; wire\nRw_a a b 5   ; wire\nCpw a vdda 80f\n"
+            "+ continued\n.ends cell\n")
     assert ideal_elements(text) == []

@@ -7,12 +7,12 @@ from measure.table import MeasureError
 FREQ = np.logspace(0, 9, 1801)
 WINDOW = 100e-6
 
-UPSTREAM = "onoise.m.xdut.xota.xminp.msky130_fd_pr__nfet_01v8_lvt"
+UPSTREAM = "onoise.m.xdut.xslice.xota.xminp.msky130_fd_pr__nfet_01v8_lvt"
 DETECTOR = "onoise_rdet"
-FOLLOWER_S = "onoise.m.xdut.xsf_s.xmf.msky130_fd_pr__nfet_01v8_lvt"
+FOLLOWER_S = "onoise.m.xdut.xslice.xsf_s.xmf.msky130_fd_pr__nfet_01v8_lvt"
 MIRROR_S = "onoise.m.xdut.xbias.xmsfs.msky130_fd_pr__pfet_01v8"
-FOLLOWER_R = "onoise.m.xdut.xsf_r.xmf.msky130_fd_pr__nfet_01v8_lvt"
-TRACK = "onoise.m.xdut.xcds.xmtn.msky130_fd_pr__nfet_01v8_lvt"
+FOLLOWER_R = "onoise.m.xdut.xslice.xsf_r.xmf.msky130_fd_pr__nfet_01v8_lvt"
+TRACK = "onoise.m.xdut.xslice.xcds.xmtn.msky130_fd_pr__nfet_01v8_lvt"
 BIAS = "onoise.m.xdut.xbias.xmn1.msky130_fd_pr__nfet_01v8"
 
 
