@@ -1,11 +1,9 @@
-* Supplies, reference, clock and shared pins of every testbench that makes reads. The deck sets the parameter tint
-* and drives the nodes pd_s, rstn_s, start_s and cds_s.
+* Supplies, clock and shared pins of every testbench that makes reads. The deck sets the parameter tint and drives the
+* nodes pd_s, rstn_s, start_s and cds_s.
 
-* SUPPLIES AND REFERENCE
+* SUPPLIES
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
-vref_src vref_s 0 0.75
-rref vref_s vref 100
 
 * CLOCK AND PIN RESISTANCE
 vclk clk_s 0 pulse(0 {vddd} 0.5u 2n 2n 498n 1u)

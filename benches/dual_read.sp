@@ -24,7 +24,7 @@ set num_threads=1
 * Gear, because trapezoidal steps leave a charge error on the bootstrapped sample gate.
 option method=gear
 save v(pd) v(samp_r) v(samp_s) v(eor) v(vref) v(iin_a) v(iin_b) v(out_r_a) v(out_s_a) v(out_r_b) v(out_s_b)
-save @r.xdut.rw_vref_a[i] @r.xdut.rw_vref_b[i]
+save @r.xbench.xdut.rw_vref_a[i] @r.xbench.xdut.rw_vref_b[i]
 tran 20n 142u 0 50n
 
 * EDGES
@@ -49,8 +49,8 @@ meas tran sum_low_b_v min sum_rel_b from=$&t_release to=$&t_reset_sample
 
 * VREF CURRENT OF EACH CHANNEL
 * Drawn from vref reads positive: the peak from the release to the signal sample, and the mean over the integration.
-let iref_a = @r.xdut.rw_vref_a[i]
-let iref_b = @r.xdut.rw_vref_b[i]
+let iref_a = @r.xbench.xdut.rw_vref_a[i]
+let iref_b = @r.xbench.xdut.rw_vref_b[i]
 meas tran iref_a_max max iref_a from=$&t_release to=$&t_signal_sample
 meas tran iref_b_max max iref_b from=$&t_release to=$&t_signal_sample
 meas tran iref_a_min min iref_a from=$&t_release to=$&t_signal_sample

@@ -2,6 +2,10 @@
 * and drives the nodes pd_s, rstn_s, start_s, cds_s, range1_s and range0_s, and the photocurrent into iin.
 .include $ROOT/benches/bench_sources.inc
 
+* REFERENCE
+vref_src vref_s 0 0.75
+rref vref_s vref 100
+
 * DETECTOR
 rdet iin vref 1G
 cdet iin vref 1p
