@@ -15,8 +15,9 @@ HEADER = """.. This file is written by make datasheet-rows (doc/datasheet_rows.p
 
 # SOURCE OF EACH FIGURE
 MODEL_ROWS = {"model_agreement": "model against extracted core", "dynamic_range": "model"}
-LOGIC_ROWS = {"sequencer_bench": "logic, Icarus", "sequencer_reset": "logic, Icarus"}
-FLOW_PREFIXES = ("flow_", "setup_slack", "hold_slack")
+LOGIC_ROWS = {"sequencer_bench": "logic, Icarus", "sequencer_reset": "logic, Icarus",
+              "dual_sequencer_bench": "logic, Icarus", "dual_sequencer_reset": "logic, Icarus"}
+FLOW_PREFIXES = ("flow_", "setup_slack", "hold_slack", "dual_flow_", "dual_setup_slack", "dual_hold_slack")
 # Benches that run a few blocks alone rather than the whole channel.
 BLOCK_ROWS = {"hold_settle": "schematic holds and followers", "hold_injection": "schematic holds and followers",
               "follower_gain_spread": "schematic bias and followers",
