@@ -2,7 +2,9 @@
 
 `timescale 1ns / 1ps
 
-module ctia_seq_tb;
+module ctia_seq_tb #(
+    parameter int unsigned Channels = 1  // 1 or 2, set with iverilog -P
+);
 
   localparam realtime Period    = 1000.0;   // 1 MHz clock, ns
   localparam realtime Hold      = 10.0;     // synchronous inputs change this long after a rising edge
@@ -13,23 +15,29 @@ module ctia_seq_tb;
   localparam int      MaxReads  = 4096;
   localparam int      ParkEnd   = 8;        // cycles from the fall of sum_park to the fall of clamp
 
+  typedef logic [2*Channels-1:0] range_t;  // two bits a channel, channel 0 lowest
+  typedef logic [3*Channels-1:0] select_t;  // sel3..1 a channel, channel 0 lowest
+
   // CLOCK AND PINS
   logic       clk    = 1'b0;
   logic       rst_n  = 1'b1;
   logic       pd     = 1'b0;
   logic       start  = 1'b0;
   logic       cds_en = 1'b1;
-  logic [1:0] range  = 2'd0;
+  range_t     range  = '0;
   logic [9:0] tint   = 10'd100;
-  real        iph    = 0.0;
+  real        iph[Channels];
 
   always #(Period / 2) clk = ~clk;
 
-  // SEQUENCER AND MODEL
-  logic bias_en, rst, samp_r, samp_s, track_ref, sel1, sel2, sel3, clamp, sum_park, eor;
-  real  vo, out_r, out_s;
+  // SEQUENCER AND MODELS
+  logic                bias_en, rst, samp_r, samp_s, track_ref, clamp, sum_park, eor;
+  logic [Channels-1:0] sel1, sel2, sel3;
+  real                 vo[Channels], out_r[Channels], out_s[Channels];
 
-  ctia_seq sequencer (
+  ctia_seq #(
+      .Channels(Channels)
+  ) sequencer (
       .clk      (clk),
       .rst_n    (rst_n),
       .pd       (pd),
@@ -50,32 +58,19 @@ module ctia_seq_tb;
       .eor      (eor)
   );
 
-  ctia_model model (
-      .bias_en  (bias_en),
-      .clamp    (clamp),
-      .rst      (rst),
-      .samp_r   (samp_r),
-      .samp_s   (samp_s),
-      .track_ref(track_ref),
-      .sel1     (sel1),
-      .sel2     (sel2),
-      .sel3     (sel3),
-      .iph      (iph),
-      .vo       (vo),
-      .out_r    (out_r),
-      .out_s    (out_s)
-  );
-
   // SECOND PAIR FOR THE RESET TEST
   // It sees the same power-down as the first pair, but through pd alone, so it
   // leaves its unknown power-up state through pd where the first uses rst_n.
-  logic pd_only;
-  logic bias_en_2, rst_2, samp_r_2, samp_s_2, track_ref_2, sel1_2, sel2_2, sel3_2, clamp_2, sum_park_2, eor_2;
-  real  vo_2, out_r_2, out_s_2;
+  logic                pd_only;
+  logic                bias_en_2, rst_2, samp_r_2, samp_s_2, track_ref_2, clamp_2, sum_park_2, eor_2;
+  logic [Channels-1:0] sel1_2, sel2_2, sel3_2;
+  real                 vo_2[Channels], out_r_2[Channels], out_s_2[Channels];
 
   assign pd_only = pd | ~rst_n;
 
-  ctia_seq sequencer_2 (
+  ctia_seq #(
+      .Channels(Channels)
+  ) sequencer_2 (
       .clk      (clk),
       .rst_n    (1'b1),
       .pd       (pd_only),
@@ -96,23 +91,44 @@ module ctia_seq_tb;
       .eor      (eor_2)
   );
 
-  ctia_model model_2 (
-      .bias_en  (bias_en_2),
-      .clamp    (clamp_2),
-      .rst      (rst_2),
-      .samp_r   (samp_r_2),
-      .samp_s   (samp_s_2),
-      .track_ref(track_ref_2),
-      .sel1     (sel1_2),
-      .sel2     (sel2_2),
-      .sel3     (sel3_2),
-      .iph      (iph),
-      .vo       (vo_2),
-      .out_r    (out_r_2),
-      .out_s    (out_s_2)
-  );
+  // One model a channel in each pair, each with its own photocurrent
+  for (genvar c = 0; c < Channels; c++) begin : channel
+    ctia_model model (
+        .bias_en  (bias_en),
+        .clamp    (clamp),
+        .rst      (rst),
+        .samp_r   (samp_r),
+        .samp_s   (samp_s),
+        .track_ref(track_ref),
+        .sel1     (sel1[c]),
+        .sel2     (sel2[c]),
+        .sel3     (sel3[c]),
+        .iph      (iph[c]),
+        .vo       (vo[c]),
+        .out_r    (out_r[c]),
+        .out_s    (out_s[c])
+    );
 
-  logic [10:0] outputs_1, outputs_2;
+    ctia_model model_2 (
+        .bias_en  (bias_en_2),
+        .clamp    (clamp_2),
+        .rst      (rst_2),
+        .samp_r   (samp_r_2),
+        .samp_s   (samp_s_2),
+        .track_ref(track_ref_2),
+        .sel1     (sel1_2[c]),
+        .sel2     (sel2_2[c]),
+        .sel3     (sel3_2[c]),
+        .iph      (iph[c]),
+        .vo       (vo_2[c]),
+        .out_r    (out_r_2[c]),
+        .out_s    (out_s_2[c])
+    );
+  end
+
+  localparam int OutputBits = 8 + 3 * Channels;
+
+  logic [OutputBits-1:0] outputs_1, outputs_2;
 
   assign outputs_1 = {bias_en, rst, samp_r, samp_s, track_ref, sel1, sel2, sel3, clamp, sum_park, eor};
   assign outputs_2 = {bias_en_2, rst_2, samp_r_2, samp_s_2, track_ref_2, sel1_2, sel2_2, sel3_2, clamp_2, sum_park_2,
@@ -157,21 +173,89 @@ module ctia_seq_tb;
     return swing * capacitance(code) / (effective(tint_pin) * Period * 1.0e-9);
   endfunction
 
+  function automatic select_t selections(input range_t codes);
+    select_t bits;
+    for (int c = 0; c < Channels; c++) bits[3*c+:3] = selection(codes[2*c+:2]);
+    return bits;
+  endfunction
+
+  // Every channel's code moved on by step
+  function automatic range_t shifted(input range_t codes, input logic [1:0] step);
+    range_t moved;
+    for (int c = 0; c < Channels; c++) moved[2*c+:2] = codes[2*c+:2] + step;
+    return moved;
+  endfunction
+
+  function automatic string range_text(input range_t codes);
+    string text;
+    text = $sformatf("%0d", codes[1:0]);
+    for (int c = 1; c < Channels; c++) text = $sformatf("%s and %0d", text, codes[2*c+:2]);
+    return text;
+  endfunction
+
+  function automatic string channel_name(input int c);
+    return $sformatf("channel %c", "a" + c);
+  endfunction
+
+  // Names the channel in a message of the two-channel build
+  function automatic string of_channel(input int c);
+    return (Channels == 1) ? "" : {" of ", channel_name(c)};
+  endfunction
+
+  // RANGES OF THE TWO-CHANNEL BUILD
+  // One channel reads the code that the stimulus names. With two, the codes of
+  // a start differ from each other, from the start before and from the last
+  // checked read, so that a swapped or stale range shows on both channels. The
+  // code named is tried first for channel a, and channel b's first try walks
+  // through the three other codes from start to start.
+  range_t last_start   = '0;
+  range_t last_checked = '0;
+  int     starts       = 0;
+
+  function automatic bit code_taken(input logic [1:0] code, input int c, input range_t codes);
+    if (code == last_start[2*c+:2] || code == last_checked[2*c+:2]) return 1'b1;
+    for (int other = 0; other < c; other++) if (code == codes[2*other+:2]) return 1'b1;
+    return 1'b0;
+  endfunction
+
+  function automatic range_t ranges_for(input logic [1:0] code);
+    range_t     codes;
+    logic [1:0] candidate;
+
+    if (Channels == 1) return code;
+
+    for (int c = 0; c < Channels; c++) begin
+      candidate = (c == 0) ? code : codes[1:0] + 2'(1 + starts % 3);
+      for (int tries = 0; tries < 4 && code_taken(candidate, c, codes); tries++) candidate += 2'd1;
+      codes[2*c+:2] = candidate;
+    end
+    last_start = codes;
+    starts += 1;
+    return codes;
+  endfunction
+
+  // Photocurrents for a swing on channel a, and for the rest of the swing on channel b.
+  task automatic set_light(input real swing, input range_t codes, input int tint_pin);
+    for (int c = 0; c < Channels; c++)
+      iph[c] = current_for((c % 2) ? 0.6 - swing : swing, codes[2*c+:2], tint_pin);
+  endtask
+
   // READ OBSERVER
   // A read is counted when rst falls with the channel powered, and its record
-  // is filled in by the strobes that follow.
-  int         reads     = 0;
-  int         completed = 0;
-  realtime    rst_fall      [0:MaxReads-1];
-  realtime    reset_sample  [0:MaxReads-1];
-  realtime    signal_sample [0:MaxReads-1];
-  logic       cds_seen      [0:MaxReads-1];
-  logic [2:0] sel_seen      [0:MaxReads-1];
-  logic       track_high    [0:MaxReads-1];
-  logic       track_low     [0:MaxReads-1];
-  logic       complete      [0:MaxReads-1];
-  real        read_iph      [0:MaxReads-1];
-  real        cds_out       [0:MaxReads-1];
+  // is filled in by the strobes that follow. Photocurrent and CDS output are
+  // kept a channel at read * Channels + channel.
+  int      reads     = 0;
+  int      completed = 0;
+  realtime rst_fall      [0:MaxReads-1];
+  realtime reset_sample  [0:MaxReads-1];
+  realtime signal_sample [0:MaxReads-1];
+  logic    cds_seen      [0:MaxReads-1];
+  select_t sel_seen      [0:MaxReads-1];
+  logic    track_high    [0:MaxReads-1];
+  logic    track_low     [0:MaxReads-1];
+  logic    complete      [0:MaxReads-1];
+  real     read_iph      [0:MaxReads*Channels-1];
+  real     cds_out       [0:MaxReads*Channels-1];
 
   realtime last_samp_r_rise = -1.0e9;
   realtime last_samp_r_fall = -1.0e9;
@@ -205,12 +289,14 @@ module ctia_seq_tb;
       reset_sample[reads]  = $realtime;
       signal_sample[reads] = -1.0;
       cds_seen[reads]      = samp_r;
-      sel_seen[reads]      = {sel3, sel2, sel1};
       track_high[reads]    = 1'b0;
       track_low[reads]     = 1'b0;
       complete[reads]      = 1'b0;
-      read_iph[reads]      = iph;
-      cds_out[reads]       = 0.0;
+      for (int c = 0; c < Channels; c++) begin
+        sel_seen[reads][3*c+:3]        = {sel3[c], sel2[c], sel1[c]};
+        read_iph[reads * Channels + c] = iph[c];
+        cds_out[reads * Channels + c]  = 0.0;
+      end
       reads += 1;
     end
 
@@ -268,7 +354,7 @@ module ctia_seq_tb;
                        $realtime - signal_sample[n]));
       #(Period / 2);
       if (eor === 1'b1 && bias_en === 1'b1) begin
-        cds_out[n]  = out_s - out_r;
+        for (int c = 0; c < Channels; c++) cds_out[n * Channels + c] = out_s[c] - out_r[c];
         complete[n] = 1'b1;
       end
     end
@@ -277,10 +363,10 @@ module ctia_seq_tb;
   // SAMPLED CHECKS AND RESET TEST
   // Every 50 ns, a quarter step away from every edge and pin change of the bench.
 
-  function automatic int unknown_bits(input logic [10:0] bits);
+  function automatic int unknown_bits(input logic [OutputBits-1:0] bits);
     int n;
     n = 0;
-    for (int i = 0; i < 11; i++) if ($isunknown(bits[i])) n += 1;
+    for (int i = 0; i < OutputBits; i++) if ($isunknown(bits[i])) n += 1;
     return n;
   endfunction
 
@@ -291,10 +377,11 @@ module ctia_seq_tb;
   // Static tasks with a quick test first, because they run a million times.
   task count_unknowns();
     if ($isunknown({outputs_1, outputs_2})) reset_unknowns += unknown_bits(outputs_1) + unknown_bits(outputs_2);
-    if (unknown_real(vo) || unknown_real(out_r) || unknown_real(out_s) ||
-        unknown_real(vo_2) || unknown_real(out_r_2) || unknown_real(out_s_2))
-      reset_unknowns += unknown_real(vo) + unknown_real(out_r) + unknown_real(out_s) +
-                        unknown_real(vo_2) + unknown_real(out_r_2) + unknown_real(out_s_2);
+    for (int c = 0; c < Channels; c++)
+      if (unknown_real(vo[c]) || unknown_real(out_r[c]) || unknown_real(out_s[c]) ||
+          unknown_real(vo_2[c]) || unknown_real(out_r_2[c]) || unknown_real(out_s_2[c]))
+        reset_unknowns += unknown_real(vo[c]) + unknown_real(out_r[c]) + unknown_real(out_s[c]) +
+                          unknown_real(vo_2[c]) + unknown_real(out_r_2[c]) + unknown_real(out_s_2[c]);
   endtask
 
   task check_sampled();
@@ -308,8 +395,10 @@ module ctia_seq_tb;
         {clamp, rst, samp_r, samp_s, track_ref, eor} !== 6'b110000)
       miss($sformatf("powered down with clamp rst samp_r samp_s track_ref eor at %b",
                      {clamp, rst, samp_r, samp_s, track_ref, eor}));
-    if ((clamp !== 1'b0 || bias_en !== 1'b1) && (out_r != 0.0 || out_s != 0.0))
-      miss($sformatf("clamp high with the outputs at %0.4f V and %0.4f V", out_r, out_s));
+    if (clamp !== 1'b0 || bias_en !== 1'b1)
+      for (int c = 0; c < Channels; c++)
+        if (out_r[c] != 0.0 || out_s[c] != 0.0)
+          miss($sformatf("clamp high with the outputs%s at %0.4f V and %0.4f V", of_channel(c), out_r[c], out_s[c]));
 
     // track_ref through the integration of the current read
     if (reads > 0 && signal_sample[reads-1] < 0.0 && bias_en === 1'b1 && rst === 1'b0) begin
@@ -330,9 +419,9 @@ module ctia_seq_tb;
   end
 
   // STIMULUS HELPERS
-  task automatic set_pins(input bit cds, input logic [1:0] code, input int tint_pin);
+  task automatic set_pins(input bit cds, input range_t codes, input int tint_pin);
     cds_en = cds;
-    range  = code;
+    range  = codes;
     tint   = tint_pin[9:0];
   endtask
 
@@ -343,8 +432,10 @@ module ctia_seq_tb;
     if ({bias_en_2, clamp_2, sum_park_2, rst_2, samp_r_2, samp_s_2, track_ref_2, eor_2} !== 8'b01110000)
       miss($sformatf("%s: second sequencer at %b after the assertion", label,
                      {bias_en_2, clamp_2, sum_park_2, rst_2, samp_r_2, samp_s_2, track_ref_2, eor_2}));
-    if (out_r != 0.0 || out_s != 0.0)
-      miss($sformatf("%s: model outputs at %0.4f V and %0.4f V after the assertion", label, out_r, out_s));
+    for (int c = 0; c < Channels; c++)
+      if (out_r[c] != 0.0 || out_s[c] != 0.0)
+        miss($sformatf("%s: model outputs%s at %0.4f V and %0.4f V after the assertion", label, of_channel(c),
+                       out_r[c], out_s[c]));
   endtask
 
   task automatic power_down(input bit by_pd, input string label);
@@ -379,8 +470,8 @@ module ctia_seq_tb;
 
   // One start pulse from now to just after the next rising edge, whose time is
   // returned. Callers begin it just after an edge.
-  task automatic pulse_start(input bit cds, input logic [1:0] code, input int tint_pin, output realtime start_edge);
-    set_pins(cds, code, tint_pin);
+  task automatic pulse_start(input bit cds, input range_t codes, input int tint_pin, output realtime start_edge);
+    set_pins(cds, codes, tint_pin);
     start = 1'b1;
     @(posedge clk);
     start_edge = $realtime;
@@ -388,16 +479,28 @@ module ctia_seq_tb;
     start = 1'b0;
   endtask
 
-  function automatic bit read_matches(input int n, input bit cds, input logic [1:0] code, input int tint_pin);
-    return complete[n] === 1'b1 && cds_seen[n] === cds && sel_seen[n] === selection(code) &&
+  function automatic bit read_matches(input int n, input bit cds, input range_t codes, input int tint_pin);
+    return complete[n] === 1'b1 && cds_seen[n] === cds && sel_seen[n] === selections(codes) &&
            same_time(signal_sample[n] - reset_sample[n], effective(tint_pin) * Period);
   endfunction
 
-  // Settings, strobes, track_ref and the model's CDS output of one read.
-  task automatic check_read(input int n, input bit cds, input logic [1:0] code, input int tint_pin,
+  // Settings, strobes, track_ref and the models' CDS outputs of one read.
+  task automatic check_read(input int n, input bit cds, input range_t codes, input int tint_pin,
                             input string label);
-    realtime window;
-    real     expected;
+    realtime    window;
+    real        expected;
+    logic [1:0] code;
+
+    // Stimulus of the two-channel build, which ranges_for must keep
+    if (Channels > 1)
+      for (int c = 0; c < Channels; c++) begin
+        if (codes[2*c+:2] == last_checked[2*c+:2])
+          miss($sformatf("%s: %s keeps range %0d from the read before", label, channel_name(c), codes[2*c+:2]));
+        for (int other = 0; other < c; other++)
+          if (codes[2*c+:2] == codes[2*other+:2])
+            miss($sformatf("%s: %s and %s on the same range", label, channel_name(other), channel_name(c)));
+      end
+    last_checked = codes;
 
     if (n >= reads) begin
       miss({label, ": no read"});
@@ -410,8 +513,12 @@ module ctia_seq_tb;
 
     if (cds_seen[n] !== cds)
       miss($sformatf("%s: read with CDS %b, its start had %b", label, cds_seen[n], cds));
-    if (sel_seen[n] !== selection(code))
-      miss($sformatf("%s: sel3..1 at %b, range %0d needs %b", label, sel_seen[n], code, selection(code)));
+    for (int c = 0; c < Channels; c++) begin
+      code = codes[2*c+:2];
+      if (sel_seen[n][3*c+:3] !== selection(code))
+        miss($sformatf("%s: sel3..1%s at %b, range %0d needs %b", label, of_channel(c), sel_seen[n][3*c+:3], code,
+                       selection(code)));
+    end
 
     window = signal_sample[n] - reset_sample[n];
     if (!same_time(window, effective(tint_pin) * Period))
@@ -420,9 +527,13 @@ module ctia_seq_tb;
     if (cds && track_high[n] === 1'b1) miss({label, ": track_ref high in a CDS read"});
     if (!cds && track_low[n] === 1'b1) miss({label, ": track_ref low in a read without CDS"});
 
-    expected = model.sf_gain * read_iph[n] * effective(tint_pin) * Period * 1.0e-9 / capacitance(code);
-    if (magnitude(cds_out[n] - expected) > Tolerance)
-      miss($sformatf("%s: CDS output %0.6f V, expected %0.6f V", label, cds_out[n], expected));
+    for (int c = 0; c < Channels; c++) begin
+      expected = channel[0].model.sf_gain * read_iph[n * Channels + c] * effective(tint_pin) * Period * 1.0e-9 /
+                 capacitance(codes[2*c+:2]);
+      if (magnitude(cds_out[n * Channels + c] - expected) > Tolerance)
+        miss($sformatf("%s: CDS output%s %0.6f V, expected %0.6f V", label, of_channel(c), cds_out[n * Channels + c],
+                       expected));
+    end
   endtask
 
   // START AROUND THE RELEASE
@@ -434,14 +545,14 @@ module ctia_seq_tb;
 
   task automatic start_near_release(input bit by_pd, input int phase, input int offset, input int index);
     bit         cds;
-    logic [1:0] code;
+    range_t     codes;
     int         tint_pin, first, count;
     realtime    release_time;
     string      label;
     int         tints[8] = '{0, 1, 3, 4, 5, 7, 9, 12};
 
     cds      = index % 2;
-    code     = (index / 2) % 4;
+    codes    = ranges_for((index / 2) % 4);
     tint_pin = tints[index % 8];
     label    = $sformatf("%s release at phase %0d ns, start at %0d", pin_name(by_pd), phase, offset);
 
@@ -450,7 +561,7 @@ module ctia_seq_tb;
     power_down(by_pd, label);
     @(posedge clk);
     @(posedge clk);
-    iph   = current_for(0.1 + 0.1 * (index % 5), code, tint_pin);
+    set_light(0.1 + 0.1 * (index % 5), codes, tint_pin);
     first = reads;
 
     fork
@@ -461,11 +572,11 @@ module ctia_seq_tb;
       end
       begin
         #((offset + 1) * Period + Hold);
-        set_pins(cds, code, tint_pin);
+        set_pins(cds, codes, tint_pin);
         start = 1'b1;
         #(Period);
         start = 1'b0;
-        set_pins(!cds, code + 2'd1, tint_pin + 37);
+        set_pins(!cds, shifted(codes, 2'd1), tint_pin + 37);
       end
     join
 
@@ -479,7 +590,7 @@ module ctia_seq_tb;
     end else if (count != 1) begin
       miss($sformatf("%s: %0d reads, expected one", label, count));
     end else begin
-      check_read(first, cds, code, tint_pin, label);
+      check_read(first, cds, codes, tint_pin, label);
       if (reset_sample[first] - release_time > WakeLimit)
         miss($sformatf("%s: reset sample %0.0f ns after the release", label, reset_sample[first] - release_time));
       if (reset_sample[first] - release_time > worst_wake) worst_wake = reset_sample[first] - release_time;
@@ -492,17 +603,20 @@ module ctia_seq_tb;
     int      first, count;
     string   label;
     bit      cds[3]      = '{1'b1, 1'b0, 1'b1};
-    int      code[3]     = '{3, 1, 2};
+    range_t  codes[3];
     int      tint_pin[3] = '{9, 5, 600};
 
     label = $sformatf("%s release at phase %0d ns, start held over it", pin_name(by_pd), phase);
+    codes[0] = ranges_for(2'd3);
+    codes[1] = ranges_for(2'd1);
+    codes[2] = ranges_for(2'd2);
 
     @(posedge clk);
     #(Period / 2 + 3);
     power_down(by_pd, label);
     @(posedge clk);
     @(posedge clk);
-    iph   = 1.0e-9;
+    for (int c = 0; c < Channels; c++) iph[c] = (1.0 + 0.5 * c) * 1.0e-9;
     first = reads;
 
     fork
@@ -514,11 +628,11 @@ module ctia_seq_tb;
         #(Hold);
         start = 1'b1;
         for (int i = 0; i < 3; i++) begin
-          set_pins(cds[i], code[i], tint_pin[i]);
+          set_pins(cds[i], codes[i], tint_pin[i]);
           #(Period);
         end
         start = 1'b0;
-        set_pins(1'b0, 2'd0, 7);
+        set_pins(1'b0, shifted(codes[1], 2'd3), 7);
       end
     join
 
@@ -527,10 +641,10 @@ module ctia_seq_tb;
 
     if (count != 1) begin
       miss($sformatf("%s: %0d reads, expected one", label, count));
-    end else if (read_matches(first, cds[1], code[1], tint_pin[1])) begin
-      check_read(first, cds[1], code[1], tint_pin[1], label);
-    end else if (phase == 0 && read_matches(first, cds[0], code[0], tint_pin[0])) begin
-      check_read(first, cds[0], code[0], tint_pin[0], label);
+    end else if (read_matches(first, cds[1], codes[1], tint_pin[1])) begin
+      check_read(first, cds[1], codes[1], tint_pin[1], label);
+    end else if (phase == 0 && read_matches(first, cds[0], codes[0], tint_pin[0])) begin
+      check_read(first, cds[0], codes[0], tint_pin[0], label);
     end else begin
       miss($sformatf("%s: read with CDS %b, sel3..1 %b and a window of %0.0f ns is not the settings of one edge",
                      label, cds_seen[first], sel_seen[first], signal_sample[first] - reset_sample[first]));
@@ -539,37 +653,40 @@ module ctia_seq_tb;
 
   // PINS MOVED DURING THE WAKE COUNT
   task automatic pins_moved_in_wake(input bit cds, input logic [1:0] code, input int tint_pin);
-    int    first;
-    string label;
+    int     first;
+    string  label;
+    range_t codes;
 
-    label = $sformatf("pins moved during wake-up after a start with CDS %b, range %0d, tint %0d", cds, code, tint_pin);
+    codes = ranges_for(code);
+    label = $sformatf("pins moved during wake-up after a start with CDS %b, range %0s, tint %0d", cds,
+                      range_text(codes), tint_pin);
 
     @(posedge clk);
     #(Period / 2 + 3);
     power_down(1'b1, label);
     repeat (2) @(posedge clk);
-    iph   = current_for(0.5, code, tint_pin);
+    set_light(0.5, codes, tint_pin);
     first = reads;
     #(Period / 2);
     power_up(1'b1);
 
     @(posedge clk);
     #(Hold);
-    set_pins(cds, code, tint_pin);
+    set_pins(cds, codes, tint_pin);
     start = 1'b1;
     @(posedge clk);
     #(Hold);
     start = 1'b0;
 
     for (int i = 1; i <= 20 + effective(tint_pin); i++) begin
-      set_pins(cds ^ i[0], code + i[1:0], tint_pin + 3 * i);
+      set_pins(cds ^ i[0], shifted(codes, i[1:0]), tint_pin + 3 * i);
       @(posedge clk);
       #(Hold);
     end
 
     #(5 * Period);
     if (reads - first != 1) miss($sformatf("%s: %0d reads, expected one", label, reads - first));
-    else                    check_read(first, cds, code, tint_pin, label);
+    else                    check_read(first, cds, codes, tint_pin, label);
   endtask
 
   // POWER-DOWN DURING A READ
@@ -580,12 +697,14 @@ module ctia_seq_tb;
     realtime start_edge;
     int      first, done;
     string   label;
+    range_t  codes;
 
     label = $sformatf("%s asserted in cycle %0d of a read with CDS %b", pin_name(by_pd), k, cds);
 
     settle_idle();
-    iph = current_for(0.4, 2'd1, 8);
-    pulse_start(cds, 2'd1, 8, start_edge);
+    codes = ranges_for(2'd1);
+    set_light(0.4, codes, 8);
+    pulse_start(cds, codes, 8, start_edge);
     #(k * Period + 333 - Hold);
     first = reads;
     done  = completed;
@@ -616,7 +735,7 @@ module ctia_seq_tb;
     power_up(by_pd);
     first = reads;
 
-    set_pins(1'b1, 2'd2, 6);
+    set_pins(1'b1, ranges_for(2'd2), 6);
     start = 1'b1;
     @(posedge clk);
     #(Hold);
@@ -633,10 +752,12 @@ module ctia_seq_tb;
   // Both pins asserted, released one after the other. A start while the second
   // is still asserted is dropped, and one after both releases is served.
   task automatic release_in_turn(input bit pd_first);
-    int    first;
-    string label;
+    int     first;
+    string  label;
+    range_t codes;
 
     label = pd_first ? "pd released before rst_n" : "rst_n released before pd";
+    codes = ranges_for(2'd3);
 
     @(posedge clk);
     #(Period / 2 + 3);
@@ -649,11 +770,11 @@ module ctia_seq_tb;
     if (pd_first) pd = 1'b0;
     else          rst_n = 1'b1;
     first = reads;
-    iph   = current_for(0.3, 2'd3, 10);
+    set_light(0.3, codes, 10);
 
     @(posedge clk);
     #(Hold);
-    set_pins(1'b0, 2'd2, 20);
+    set_pins(1'b0, shifted(codes, 2'd3), 20);
     start = 1'b1;
     repeat (2) @(posedge clk);
     #(Hold);
@@ -665,16 +786,16 @@ module ctia_seq_tb;
 
     @(posedge clk);
     #(Hold);
-    set_pins(1'b1, 2'd3, 10);
+    set_pins(1'b1, codes, 10);
     start = 1'b1;
     @(posedge clk);
     #(Hold);
     start = 1'b0;
-    set_pins(1'b0, 2'd0, 4);
+    set_pins(1'b0, shifted(codes, 2'd1), 4);
 
     #(WakeLimit + 20 * Period);
     if (reads - first != 1) miss($sformatf("%s: %0d reads, expected one", label, reads - first));
-    else                    check_read(first, 1'b1, 2'd3, 10, label);
+    else                    check_read(first, 1'b1, codes, 10, label);
   endtask
 
   // STARTS DURING AND AFTER A READ
@@ -684,20 +805,22 @@ module ctia_seq_tb;
     realtime start_edge;
     int      first;
     string   label;
+    range_t  codes;
 
     label = $sformatf("start in cycle %0d of a read", k);
 
     settle_idle();
-    iph = current_for(0.3, 2'd2, 8);
-    pulse_start(1'b1, 2'd2, 8, start_edge);
+    codes = ranges_for(2'd2);
+    set_light(0.3, codes, 8);
+    pulse_start(1'b1, codes, 8, start_edge);
     first = reads;
     #((k - 1) * Period);
-    pulse_start(1'b0, 2'd3, 30, start_edge);
-    set_pins(1'b0, 2'd0, 4);
+    pulse_start(1'b0, shifted(codes, 2'd1), 30, start_edge);
+    set_pins(1'b0, shifted(codes, 2'd2), 4);
 
     #(30 * Period);
     if (reads - first != 1) miss($sformatf("%s: %0d reads, expected one", label, reads - first));
-    else                    check_read(first, 1'b1, 2'd2, 8, label);
+    else                    check_read(first, 1'b1, codes, 8, label);
   endtask
 
   // A start m cycles after eor rose clears eor on its edge and begins a read.
@@ -705,12 +828,15 @@ module ctia_seq_tb;
     realtime start_edge, second;
     int      first;
     string   label;
+    range_t  codes[2];
 
     label = $sformatf("start %0d cycles after eor", m);
 
     settle_idle();
-    iph = current_for(0.2, 2'd0, 8);
-    pulse_start(1'b1, 2'd0, 8, start_edge);
+    codes[0] = ranges_for(2'd0);
+    codes[1] = ranges_for(2'd1);
+    set_light(0.2, codes[0], 8);
+    pulse_start(1'b1, codes[0], 8, start_edge);
     first = reads;
     @(posedge eor);
     #(Hold);
@@ -718,7 +844,7 @@ module ctia_seq_tb;
       @(posedge clk);
       #(Hold);
     end
-    pulse_start(1'b0, 2'd1, 5, second);
+    pulse_start(1'b0, codes[1], 5, second);
 
     #(Period / 2);
     if (eor !== 1'b0) miss({label, ": eor still high after the start"});
@@ -728,7 +854,7 @@ module ctia_seq_tb;
     if (reads - first != 2) begin
       miss($sformatf("%s: %0d reads, expected two", label, reads - first));
     end else begin
-      check_read(first + 1, 1'b0, 2'd1, 5, label);
+      check_read(first + 1, 1'b0, codes[1], 5, label);
       if (!same_time(reset_sample[first + 1] - second, 3 * Period))
         miss($sformatf("%s: reset sample %0.0f ns after the start's edge, not three cycles", label,
                        reset_sample[first + 1] - second));
@@ -740,19 +866,21 @@ module ctia_seq_tb;
     realtime start_edge;
     int      first;
     string   label;
+    range_t  codes;
 
-    label = $sformatf("read with CDS %b, range %0d, tint %0d", cds, code, tint_pin);
+    codes = ranges_for(code);
+    label = $sformatf("read with CDS %b, range %0s, tint %0d", cds, range_text(codes), tint_pin);
 
-    iph   = current_for(swing, code, tint_pin);
+    set_light(swing, codes, tint_pin);
     first = reads;
-    pulse_start(cds, code, tint_pin, start_edge);
-    set_pins(!cds, ~code, 1023 - tint_pin);
+    pulse_start(cds, codes, tint_pin, start_edge);
+    set_pins(!cds, ~codes, 1023 - tint_pin);
     #((effective(tint_pin) + 6) * Period);
 
     if (reads - first != 1) begin
       miss($sformatf("%s: %0d reads, expected one", label, reads - first));
     end else begin
-      check_read(first, cds, code, tint_pin, label);
+      check_read(first, cds, codes, tint_pin, label);
       if (!same_time(reset_sample[first] - start_edge, 3 * Period))
         miss($sformatf("%s: reset sample %0.0f ns after the start's edge, not three cycles", label,
                        reset_sample[first] - start_edge));
@@ -773,6 +901,8 @@ module ctia_seq_tb;
 
   initial begin : main
     int index;
+
+    if (Channels < 1 || Channels > 2) $fatal(1, "ctia_seq_tb: %0d channels, the bench reads one or two", Channels);
 
     // Power-up with every flop unknown, then rst_n for the first pair and pd
     // for the second.
@@ -823,6 +953,7 @@ module ctia_seq_tb;
 
     $display("reads started: %0d, signal samples: %0d", reads, completed);
     $display("latest reset sample after a release: %0.0f ns", worst_wake);
+    $display("channels = %0d", Channels);
     $display("failures = %0d", failures);
     $display("reset_unknowns = %0d", reset_unknowns);
     $display("sequencer bench complete");

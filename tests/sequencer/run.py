@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import argparse
 import subprocess
 import sys
 from pathlib import Path
@@ -7,6 +8,7 @@ ROOT = Path(__file__).resolve().parents[2]
 SOURCES = ["rtl/ctia_seq.sv", "model/ctia_model.sv", "tests/sequencer/ctia_seq_tb.sv"]
 TOP = "ctia_seq_tb"
 PLUSARGS = ["+ctia_noise=0", "+ctia_seed=1"]
+CHANNELS = (1, 2)
 FIGURES = ("failures", "reset_unknowns")
 SENTINEL = "sequencer bench complete"
 SHOWN_MISSES = 100
@@ -16,8 +18,8 @@ class BenchError(Exception):
     pass
 
 
-def read_log(text):
-    """Figures of a bench log that ran to its end, else BenchError."""
+def read_log(text, channels=1):
+    """Figures of a bench log that ran to its end with the given channel count, else BenchError."""
     figures = {}
     misses = 0
     finished = False
@@ -29,7 +31,7 @@ def read_log(text):
             finished = True
             continue
         name, separator, value = line.partition(" = ")
-        if not separator or name not in FIGURES:
+        if not separator or name not in ("channels", *FIGURES):
             continue
         if finished:
             raise BenchError(f"{name} printed after the end of the bench")
@@ -41,12 +43,14 @@ def read_log(text):
 
     if not finished:
         raise BenchError("the bench did not run to its end")
-    missing = [name for name in FIGURES if name not in figures]
+    missing = [name for name in ("channels", *FIGURES) if name not in figures]
     if missing:
         raise BenchError("no figure for " + ", ".join(missing))
+    if figures["channels"] != channels:
+        raise BenchError(f"the bench ran {figures['channels']} channels, not {channels}")
     if misses != figures["failures"]:
         raise BenchError(f"{misses} miss lines against {figures['failures']} failures")
-    return figures
+    return {name: figures[name] for name in FIGURES}
 
 
 def run(command, log):
@@ -58,18 +62,31 @@ def run(command, log):
     return result.stdout
 
 
+def arguments(argv):
+    parser = argparse.ArgumentParser(prog="run.py", description="The sequencer bench and reset test in Icarus.")
+    parser.add_argument("build_folder", type=Path)
+    parser.add_argument("--channels", type=int, choices=CHANNELS, default=1)
+    return parser.parse_args(argv[1:])
+
+
+def compile_command(image, channels):
+    return ["iverilog", "-g2012", "-Wall", "-P", f"{TOP}.Channels={channels}", "-s", TOP, "-o", str(image),
+            *SOURCES]
+
+
 def main(argv):
-    if len(argv) != 2:
-        print("usage: run.py BUILD_FOLDER", file=sys.stderr)
-        return 2
-    folder = Path(argv[1]).resolve()
+    try:
+        options = arguments(argv)
+    except SystemExit as stop:
+        return stop.code
+    folder = options.build_folder.resolve()
     folder.mkdir(parents=True, exist_ok=True)
     image = folder / f"{TOP}.vvp"
 
     try:
-        run(["iverilog", "-g2012", "-Wall", "-s", TOP, "-o", str(image), *SOURCES], folder / "compile.log")
+        run(compile_command(image, options.channels), folder / "compile.log")
         text = run(["vvp", "-n", str(image), *PLUSARGS], folder / "sequencer.log")
-        figures = read_log(text)
+        figures = read_log(text, options.channels)
     except (BenchError, OSError) as error:
         print(f"sequencer: {error}", file=sys.stderr)
         return 1
