@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import argparse
 import os
 import re
 import shutil
@@ -12,7 +13,8 @@ CONFIG = FLOW / "config.mk"
 SDC = FLOW / "ctia_seq.sdc"
 STA = FLOW / "sta.tcl"
 CORES = 2
-VARIANT = "ctia"
+# The two-channel build has a variant of its own, so both can run at once.
+VARIANTS = {1: "ctia", 2: "ctia_dual"}
 # Each corner's figures take the worse of its two libraries
 CORNERS = {"slow": ("slow_hot", "slow_cold"), "fast": ("fast_cold", "fast_hot")}
 LIBRARIES = tuple(library for libraries in CORNERS.values() for library in libraries)
@@ -220,7 +222,41 @@ def figures(drc_report, route_log, reports):
     return result
 
 
+# NETLIST PORTS
+def port_widths(netlist):
+    """Bits of each port of the routed netlist's top module."""
+    widths = {}
+    for bus, names in re.findall(r"^\s*(?:input|output|inout)\s+(?:wire\s+)?(\[\d+:\d+\]\s*)?([^;]+);", netlist,
+                                 re.M):
+        width = 1
+        if bus:
+            high, low = map(int, re.findall(r"\d+", bus))
+            width = abs(high - low) + 1
+        for name in names.split(","):
+            widths[name.strip()] = width
+    if not widths:
+        raise FlowError("routed netlist: no ports")
+    return widths
+
+
+def check_channels(netlist, channels):
+    """The routed netlist must have the range and select ports of its channel count."""
+    widths = port_widths(netlist)
+    expected = {"range": 2 * channels, "sel1": channels, "sel2": channels, "sel3": channels}
+    for name, width in expected.items():
+        if widths.get(name) != width:
+            raise FlowError(f"routed netlist: {name} has {widths.get(name, 0)} bits, {channels} channels need {width}")
+
+
 # FLOW STEPS
+def make_variables(channels):
+    """Flow variables of one build. The one-channel build keeps the module's default parameter."""
+    variables = [f"FLOW_VARIANT={VARIANTS[channels]}"]
+    if channels != 1:
+        variables.append(f"VERILOG_TOP_PARAMS=Channels {channels}")
+    return variables
+
+
 def environment(name):
     value = os.environ.get(name)
     if not value or not Path(value).is_dir():
@@ -228,10 +264,10 @@ def environment(name):
     return value
 
 
-def orfs(out, arguments, log):
+def orfs(out, channels, arguments, log):
     home = environment("FLOW_HOME")
     command = ["make", "-f", f"{home}/Makefile", f"FLOW_HOME={home}", f"DESIGN_CONFIG={CONFIG}",
-               f"WORK_HOME={out / 'orfs'}", f"FLOW_VARIANT={VARIANT}", f"NUM_CORES={CORES}", *arguments]
+               f"WORK_HOME={out / 'orfs'}", *make_variables(channels), f"NUM_CORES={CORES}", *arguments]
 
     # The flow runs in the run folder, so that nothing it writes lands in $FLOW_HOME.
     with open(log, "w") as sink:
@@ -241,8 +277,8 @@ def orfs(out, arguments, log):
     return read(log)
 
 
-def settings(out, names):
-    text = orfs(out, ["-s", *(f"print-{name}" for name in names)], out / "settings.log")
+def settings(out, channels, names):
+    text = orfs(out, channels, ["-s", *(f"print-{name}" for name in names)], out / "settings.log")
     values = dict(re.findall(r"^(\w+): (.*)$", text, re.M))
     missing = [name for name in names if not values.get(name, "").strip()]
     if missing:
@@ -264,22 +300,31 @@ def timing(out, library, liberty, results):
     return read(report)
 
 
+def arguments(argv):
+    parser = argparse.ArgumentParser(prog="run.py", description="The sequencer through the OpenROAD flow.")
+    parser.add_argument("run_folder", type=Path)
+    parser.add_argument("--channels", type=int, choices=sorted(VARIANTS), default=1)
+    return parser.parse_args(argv[1:])
+
+
 def main(argv):
-    if len(argv) != 2:
-        print("usage: run.py RUN_FOLDER", file=sys.stderr)
-        return 2
-    out = Path(argv[1]).resolve()
+    try:
+        options = arguments(argv)
+    except SystemExit as stop:
+        return stop.code
+    out = options.run_folder.resolve()
     start = time.monotonic()
     try:
         environment("PDK_ROOT")
         out.mkdir(parents=True, exist_ok=True)
         shutil.rmtree(out / "orfs", ignore_errors=True)
 
-        orfs(out, ["finish"], out / "flow.log")
+        orfs(out, options.channels, ["finish"], out / "flow.log")
         names = [f"{library.upper()}_LIB_FILES" for library in LIBRARIES]
-        paths = settings(out, ("RESULTS_DIR", "REPORTS_DIR", "LOG_DIR", "CORNERS", *names))
+        paths = settings(out, options.channels, ("RESULTS_DIR", "REPORTS_DIR", "LOG_DIR", "CORNERS", *names))
         if sorted(paths["CORNERS"].split()) != sorted(LIBRARIES):
             raise FlowError(f"the flow repairs at {paths['CORNERS']}, not at the timed {', '.join(LIBRARIES)}")
+        check_channels(read(f"{paths['RESULTS_DIR']}/6_final.v"), options.channels)
         reports = {library: timing(out, library, paths[name], paths["RESULTS_DIR"])
                    for library, name in zip(LIBRARIES, names)}
         result = figures(read(f"{paths['REPORTS_DIR']}/5_route_drc.rpt"), read(f"{paths['LOG_DIR']}/5_2_route.log"),

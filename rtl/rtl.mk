@@ -13,8 +13,15 @@ $(RTL_BUILD):
 	mkdir -p $@
 
 # SEQUENCER BENCH AND RESET TEST
+# make sequencer runs both builds, one channel and two.
 SEQUENCER_BUILD ?= build/sequencer
+SEQUENCER_DUAL_BUILD ?= build/sequencer_dual
 
-.PHONY: sequencer
-sequencer:
+.PHONY: sequencer sequencer-one sequencer-dual
+sequencer: sequencer-one sequencer-dual
+
+sequencer-one:
 	$(or $(PYTHON),python3) tests/sequencer/run.py $(SEQUENCER_BUILD)
+
+sequencer-dual:
+	$(or $(PYTHON),python3) tests/sequencer/run.py $(SEQUENCER_DUAL_BUILD) --channels 2

@@ -2,7 +2,8 @@ from pathlib import Path
 
 import pytest
 
-from flow.run import FlowError, corner_figures, figures, main, read, route_drc
+from flow.run import (FlowError, arguments, check_channels, corner_figures, figures, main, make_variables,
+                      port_widths, read, route_drc)
 
 CASES = Path(__file__).parent / "cases" / "flow"
 
@@ -171,3 +172,93 @@ def test_missing_flow_home_prints_no_figure(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     assert main(["run.py", str(tmp_path / "run")]) != 0
     assert capsys.readouterr().out == ""
+
+
+# CHANNEL COUNT
+NETLIST_ONE = """\
+module ctia_seq (bias_en,
+    clk,
+    range,
+    sel1,
+    sel2,
+    sel3);
+ output bias_en;
+ input clk;
+ input [1:0] range;
+ output sel1;
+ output sel2;
+ output sel3;
+
+ wire _000_;
+ wire [1:0] range_q;
+endmodule
+"""
+
+NETLIST_TWO = (NETLIST_ONE.replace("input [1:0] range;", "input [3:0] range;")
+               .replace("output sel1;", "output [1:0] sel1;")
+               .replace("output sel2;", "output [1:0] sel2;")
+               .replace("output sel3;", "output [1:0] sel3;"))
+
+
+def test_one_channel_keeps_its_flow_variables():
+    assert make_variables(1) == ["FLOW_VARIANT=ctia"]
+
+
+def test_two_channels_set_the_parameter_in_a_variant_of_their_own():
+    assert make_variables(2) == ["FLOW_VARIANT=ctia_dual", "VERILOG_TOP_PARAMS=Channels 2"]
+
+
+def test_channel_argument():
+    assert arguments(["run.py", "build/flow"]).channels == 1
+    assert arguments(["run.py", "build/flow_dual", "--channels", "2"]).channels == 2
+
+
+@pytest.mark.parametrize("argv", [
+    ["run.py"],
+    ["run.py", "a", "b"],
+    ["run.py", "build", "--channels", "3"],
+    ["run.py", "build", "--channels", "two"],
+    ["run.py", "build", "--channels"],
+])
+def test_bad_arguments_run_nothing(argv, tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("FLOW_HOME", str(tmp_path / "nowhere"))
+    monkeypatch.chdir(tmp_path)
+    assert main(argv) == 2
+    assert capsys.readouterr().out == ""
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_ports_of_the_netlist():
+    assert port_widths(NETLIST_ONE) == {"bias_en": 1, "clk": 1, "range": 2, "sel1": 1, "sel2": 1, "sel3": 1}
+    assert port_widths(NETLIST_TWO)["range"] == 4
+
+
+def test_netlist_of_its_channel_count_passes():
+    check_channels(NETLIST_ONE, 1)
+    check_channels(NETLIST_TWO, 2)
+
+
+def test_netlist_of_another_channel_count_fails():
+    with pytest.raises(FlowError, match="range has 2 bits"):
+        check_channels(NETLIST_ONE, 2)
+    with pytest.raises(FlowError, match="range has 4 bits"):
+        check_channels(NETLIST_TWO, 1)
+    with pytest.raises(FlowError, match="sel2"):
+        check_channels(NETLIST_TWO.replace("output [1:0] sel2;", "output sel2;"), 2)
+
+
+def test_netlist_without_ports_fails():
+    with pytest.raises(FlowError):
+        check_channels("module ctia_seq ();\nendmodule\n", 1)
+
+
+def test_flow_receives_the_build(tmp_path, monkeypatch):
+    home = tmp_path / "orfs"
+    home.mkdir()
+    (home / "Makefile").write_text("finish:\n\t@echo \"$(FLOW_VARIANT)|$(VERILOG_TOP_PARAMS)\" > ../seen\n\tfalse\n")
+    monkeypatch.setenv("FLOW_HOME", str(home))
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    assert main(["run.py", str(tmp_path / "one")]) != 0
+    assert (tmp_path / "seen").read_text() == "ctia|\n"
+    assert main(["run.py", str(tmp_path / "two"), "--channels", "2"]) != 0
+    assert (tmp_path / "seen").read_text() == "ctia_dual|Channels 2\n"
