@@ -170,6 +170,16 @@ inputs, so the recovery and removal of the flops that see them are checked. In t
 263 cells on a die of 90.4 by 90.4 um in about two and a half minutes. Both corners use the flow's one extraction, at
 typical RC.
 
+A parameter sets the number of channels. The two-channel build, for the dual macro, latches a range a channel at the
+start and drives a set of selects a channel, while cds_en and tint are shared. The bench and its reset test run at one
+channel (sequencer) and at two (sequencer_dual). With two channels each channel's model has its own photocurrent, and each read
+puts the channels on unequal ranges that change from one start to the next. The flow takes the two-channel build as
+flow_dual, with the same corners, derate and constraints, and checks the range and select ports of the routed netlist.
+In a `signoff sim` run it routed with no violation in 287 cells on a die of 93.8 by 93.8 um in about two minutes, with
+0.272 ns of hold slack at the slow corner and 0.111 ns at the fast corner. The planted fault
+tests/faults/dual_range_swap.patch swaps the two channels' range selects, which fails 1082 checks of the two-channel
+bench and leaves the one-channel build unchanged.
+
 ### Noise and the CDS setting
 
 The noise is estimated from .noise runs at 125 C, path by path. One run per range takes every device's share of
@@ -233,7 +243,7 @@ same 1 kOhm pin resistance. The stability bench wires the blocks itself, with it
 from the ota output to the bank. The startup, holdsettle and follower benches test the bias, the hold pair and the
 followers alone with the blocks that they drive. core_ota and core_bank test the drawn cells alone. The model bench runs
 model_bank, model_follower, model_hold, model_offset, noise and inl through the corner's header and cells, and the model
-in Icarus. The sequencer and flow benches are command benches with no analog corner.
+in Icarus. The sequencer and flow benches, at one channel and at two, are command benches with no analog corner.
 
 The plots in doc/ are made by `make plots` from fresh runs at tt: one read (doc/read_tt.png), the transfer with its
 INL and the model (doc/transfer_tt.png), the noise density by path at 125 C (doc/noise_tt_125c.png), the noise of
@@ -265,8 +275,9 @@ Other targets, outside CI, with their records:
 | target | what it runs | record |
 |---|---|---|
 | `make layout` | the drawn core into build/layout | build/layout/*.gds |
-| `make sequencer` | the sequencer bench and reset test | printed |
+| `make sequencer` | the sequencer bench and reset test at one channel and at two (`make sequencer-one`, `make sequencer-dual` for one build) | printed |
 | `make flow` | the sequencer through the OpenROAD flow into build/flow | printed |
+| `make flow-dual` | the two-channel sequencer through the OpenROAD flow into build/flow_dual | printed |
 | `make crossings` | read and powerdown at slow_cold and fast_hot_low with vdda and vddd at opposite ends | doc/crossings.rst |
 | `make model-records` | the model bench at every corner, then the model's long records and one transistor dark read | doc/model_records.rst |
 | `make follower-junction` | the follower with the kit's p-well junction beside its estimate | printed |
