@@ -172,11 +172,11 @@ typical RC.
 
 A parameter sets the number of channels. The two-channel build, for the dual macro, latches a range a channel at the
 start and drives a set of selects a channel, while cds_en and tint are shared. The bench and its reset test run at one
-channel (sequencer) and at two (sequencer_dual). With two channels each channel's model has its own photocurrent, and each read
-puts the channels on unequal ranges that change from one start to the next. The flow takes the two-channel build as
-flow_dual, with the same corners, derate and constraints, and checks the range and select ports of the routed netlist.
-In a `signoff sim` run it routed with no violation in 287 cells on a die of 93.8 by 93.8 um in about two minutes, with
-0.272 ns of hold slack at the slow corner and 0.111 ns at the fast corner. The planted fault
+channel (sequencer) and at two (sequencer_dual). With two channels each channel's model has its own photocurrent, and
+each read puts the channels on unequal ranges that change from one start to the next. The flow takes the two-channel
+build as flow_dual, with the same corners, derate and constraints, and checks the range and select ports of the routed
+netlist. In a `signoff sim` run it routed with no violation in 287 cells on a die of 93.8 by 93.8 um in about two
+minutes, with 0.272 ns of hold slack at the slow corner and 0.111 ns at the fast corner. The planted fault
 tests/faults/dual_range_swap.patch swaps the two channels' range selects, which fails 1082 checks of the two-channel
 bench and leaves the one-channel build unchanged.
 
