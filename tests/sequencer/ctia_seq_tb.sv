@@ -234,7 +234,7 @@ module ctia_seq_tb #(
     return codes;
   endfunction
 
-  // Photocurrents for a swing on channel a, and for the rest of the swing on channel b.
+  // Photocurrents that move channel a by swing and channel b by 0.6 V less swing
   task automatic set_light(input real swing, input range_t codes, input int tint_pin);
     for (int c = 0; c < Channels; c++)
       iph[c] = current_for((c % 2) ? 0.6 - swing : swing, codes[2*c+:2], tint_pin);
