@@ -5,8 +5,9 @@
 // As in ctia_seq_cosim, the first node of each d_cosim list is the most
 // significant bit.
 //   din  = {tint[9:0], range_b[1:0], range_a[1:0], cds_en, start, pd, rst_n, clk}
-//   dout = {sum_park_b, eor, clamp_b, sel3_b, sel2_b, sel1_b, sel3_a, sel2_a, sel1_a,
-//           track_ref, samp_s, samp_r, rst_b, bias_en}
+//   dout = {~sum_park, eor, ~clamp, sel3[1], sel2[1], sel1[1], sel3[0], sel2[0], sel1[0],
+//           track_ref, samp_s, samp_r, ~rst, bias_en}
+// with channel a at index 0 and channel b at index 1 of each select.
 // rst, clamp and sum_park leave inverted for the same reason as there.
 module ctia_seq_dual_cosim (
     input  logic [18:0] din,
