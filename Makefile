@@ -4,7 +4,7 @@ CONFIG := signoff/ctia.toml
 # The layout scripts need KLayout's klayout.db module, which the design machines' $PYTHON_EXE has.
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all read test plots crossings follower-junction layout layout-devices model-records datasheet-rows clean
+.PHONY: all read read-dual test plots crossings follower-junction layout layout-devices model-records datasheet-rows clean
 all: rtl layout
 
 include rtl/rtl.mk
@@ -13,6 +13,9 @@ include flow/flow.mk
 # MAIN JOB
 read: rtl layout
 	$(SIGNOFF) sim $(CONFIG) read --corner tt
+
+read-dual: rtl layout
+	$(SIGNOFF) sim $(CONFIG) dual_read --corner tt
 
 # LAYOUT
 layout:

@@ -289,7 +289,7 @@ Other targets, outside CI, with their records:
 
 | folder | content |
 |---|---|
-| cells/ | one SPICE subcircuit a block: ctia_ls, ctia_bias, ctia_ota, ctia_bank, ctia_cds, ctia_sf, ctia_channel |
+| cells/ | one SPICE subcircuit a block: ctia_ls, ctia_bias, ctia_ota, ctia_bank, ctia_cds, ctia_sf, and the levels that wire them, ctia_slice, ctia_channel and ctia_dual |
 | layout/ | the klayout.db script that draws ctia_ota and ctia_bank |
 | rtl/ | the sequencer, its d_cosim wrapper and their make rules |
 | model/ | the real-number model and its sweep testbench |
