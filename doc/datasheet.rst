@@ -242,9 +242,12 @@ slow_hot_low). The model agreed with the transistor sweep within 0.049% of full 
 Offset and dark signal
 ~~~~~~~~~~~~~~~~~~~~~~
 
-With mismatch (10 samples at tt, tint 20) the dark CDS output had a mean of 0.4 mV and a sigma of 2.4 mV with CDS
-on, and a mean of 2.3 mV and a sigma of 2.8 mV with CDS off (dark_spread_cds_on and dark_spread_cds_off, extracted
-core). Most of the spread is the difference of the two followers' Vgs.
+With mismatch (10 samples at tt, tint 20) the dark CDS output had a mean of 0.4 mV and a sigma of 1.1 mV with CDS
+on, and a mean of 3.6 mV and a sigma of 1.2 mV with CDS off (dark_spread_cds_on and dark_spread_cds_off, extracted
+core, CI run). The run before the dual macro drew other samples from the same seeds, because the netlist then held
+fewer devices, and gave sigmas of 2.4 and 2.8 mV. Ten samples fix a sigma only to within about a quarter, so a
+sigma of 2.4 mV with CDS on and 2.8 mV with CDS off is the spread to expect. Most of the spread is the difference of
+the two followers' Vgs.
 
 The dark signal grows with tint at 125 C. At fast_hot the summing node takes in 48 pA on the 2 pF range (model_bank,
 extracted bank), which lowers vo, while hold_r falls at 9.45 V/s from the reset sample on (model_hold, schematic), which
@@ -360,9 +363,10 @@ Power
 The analog supply draws 170 uW at tt during back-to-back reads (power, extracted core), and 0.075 uA in power-down at
 1.98 V, ff, 125 C (pd_current, extracted core). The follower's p-well junction leakage is not in the power-down figure,
 because the junction stands in the schematic as its capacitance. The kit's junction model gives about 0.24 nA for
-each follower's well at fast_hot. The bias starts within 1.41 us of the release
-(startup, slow_hot_low), and within 1.83 us in 30 mismatch samples at every corner (startup_mismatch), both with the
-schematic bias driving the extracted amplifier.
+each follower's well at fast_hot. The bias starts within 1.58 us of the release
+(startup, slow_cold), and within 1.98 us in 30 mismatch samples at every corner (startup_mismatch), both with the
+schematic bias driving the extracted amplifier. The bias carries channel b's mirrors in the single channel too, and
+their gates on vbp slow the start by about 0.4 us.
 
 Sequencer
 ---------
@@ -375,6 +379,88 @@ sky130hd it routes with no violation in 263 cells, 44 of them flops, on a die of
 setup and hold slacks are positive at the slow and the fast corner with a 5% derate on cell and net delays (flow rows
 below). Each corner is timed at both temperature ends of its Liberty (ss at 1.60 V, ff at 1.95 V), on the flow's one
 extraction of typical RC.
+
+Dual macro
+----------
+
+ctia_dual reads two detectors together, for a measurement beside a reference or two colours. It holds one bias and two
+slices, each a whole channel without its bias, and the bias gives each channel its own four mirror branches on the
+shared vbp. One two-channel sequencer drives both slices with the same strobes, so both channels sample on the same
+edges. Each channel has its own range, latched at the start, while cds_en and tint are shared. Every pin of the single
+channel keeps its meaning, and the pins below replace iin, out_r, out_s and range.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Domain
+     - Description
+   * - iin_a, iin_b
+     - in
+     - analog, vdda
+     - the two summing nodes, each a detector cathode with its anode at vref
+   * - out_r_a, out_s_a, out_r_b, out_s_b
+     - out
+     - analog, vdda
+     - reset and signal outputs of each channel, one 5 pF ADC input each, held at ground in power-down
+   * - range_a[1:0], range_b[1:0]
+     - in
+     - vddd, synchronous to clk
+     - each channel's range, 0 to 3 select 2, 4, 6 or 8 pF, latched at the accepted start
+
+vref reaches each slice on its own wire from the pin. The figures below come from the CI run that the README names,
+with the amplifier and the bank extracted and the other blocks from their schematics (logic and flow rows from the
+sequencer in Icarus and its routed netlist).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - Worst corner
+   * - dual_function_a: channel a, 12 nA for 100 us on 2 pF
+     - 0.47 to 0.72 V
+     - 0.568 V
+     - 0.506 V slow_cold, 0.640 V fast_hot
+   * - dual_function_b: channel b, 48 nA for 100 us on 8 pF, same read
+     - 0.47 to 0.72 V
+     - 0.567 V
+     - 0.505 V slow_cold, 0.642 V fast_hot
+   * - dual_sum_low: lowest summing node against vref, pd release to reset sample
+     - at least -0.2 V
+     - -0.030 V
+     - -0.063 V slow_hot_low
+   * - dual_crosstalk_ab and dual_crosstalk_ba: the dark channel while the other takes 24 nA on 2 pF
+     - at most 60 uV
+     - 1.4 uV
+     - 1.4 uV tt
+   * - dual_gain_match: channel a against channel b on 2 pF, 10 mismatch samples
+     - at most 0.5%
+     - 0.032% worst sample
+     - (tt only)
+   * - dual_power: analog supply during reads of both channels
+     - at most 350 uW
+     - 330 uW
+     - (tt only)
+   * - dual_pd_current: analog supply in power-down
+     - at most 5 uA
+     - (fast_hot only)
+     - 0.149 uA
+   * - dual_sequencer_bench, dual_sequencer_reset
+     - 0
+     - 0, 0
+     - (logic)
+   * - dual_flow_violations, setup and hold slack at slow and fast (5% derate)
+     - 0, at least 0 ns
+     - 0; 394.7 and 0.272 ns slow, 397.5 and 0.111 ns fast
+     - (flow)
+
+The two-channel sequencer routes in 287 cells on a die of 93.8 by 93.8 um. Both channels wake together, and each
+draws its wake-up peak from vref at the same time, 178 uA a channel at tt and 217 uA at fast_hot (dual_read), so the
+system's reference must serve about twice the single channel's wake-up load. During a read each channel's mean vref
+current stays within a few nanoamperes, also while the other channel sits at its rail.
 
 Table of rows
 -------------

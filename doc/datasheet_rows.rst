@@ -44,9 +44,9 @@
    * - noise
      - output noise after CDS, 2 pF range, dark, 125 C (transistors, estimated from .noise)
      - <= 300
-     - 120.7
-     - 128.3
-     - 136.5
+     - 120.6
+     - 128
+     - 136
      - uV
      - extracted core
      - signoff run signoff/ctia.toml
@@ -107,7 +107,7 @@
    * - wake_error
      - first read after power-down release against a steady-state read, of 0.6 V full scale (transistors)
      - <= 0.1
-     - 0.0036
+     - 0.003583
      - 0.004233
      - 0.004917
      - % FS
@@ -143,17 +143,17 @@
    * - startup
      - bias current within 1% of its final value, after power-down release and after a supply ramp, the later of the two (transistors)
      - <= 10
-     - 0.862
-     - 0.9049
-     - 1.413
+     - 1.21
+     - 1.288
+     - 1.577
      - us
      - schematic bias into the extracted ota
      - signoff run signoff/ctia.toml
    * - dynamic_range
      - dynamic range on the 2 pF range, CDS on (model) (stretch, gates nothing)
      - >= 72
-     - 73.43
-     - 74.22
+     - 73.46
+     - 74.23
      - 77.14
      - dB
      - model
@@ -161,9 +161,9 @@
    * - gain_ratio
      - gain ratio of the 8 pF to the 2 pF range, distance from 4, untrimmed, under mismatch (transistors) (stretch, gates nothing); 10 mismatch samples
      - <= 0.3
-     - 0.0309
-     - 0.04085 (mean)
-     - 0.06112
+     - 0.039
+     - 0.05382 (mean)
+     - 0.0832
      - %
      - extracted core
      - signoff run signoff/ctia.toml
@@ -260,27 +260,27 @@
    * - noise_cds_off_2p
      - output noise without CDS, 2 pF range, dark, 125 C, reset noise frozen at release included (transistors, estimated from .noise) (stretch, gates nothing)
      - <= 300
-     - 179
-     - 196.2
-     - 213.9
+     - 178.9
+     - 196
+     - 213.7
      - uV
      - extracted core
      - signoff run signoff/ctia.toml
    * - noise_cds_on_8p
      - output noise after CDS, 8 pF range, dark, 125 C (transistors, estimated from .noise) (stretch, gates nothing)
      - <= 300
-     - 109.6
-     - 113.5
-     - 116.4
+     - 109.5
+     - 113.4
+     - 116.2
      - uV
      - extracted core
      - signoff run signoff/ctia.toml
    * - noise_cds_off_8p
      - output noise without CDS, 8 pF range, dark, 125 C (transistors, estimated from .noise) (stretch, gates nothing)
      - <= 300
-     - 121.6
-     - 123.5
-     - 131
+     - 121.5
+     - 123.4
+     - 130.9
      - uV
      - extracted core
      - signoff run signoff/ctia.toml
@@ -341,7 +341,7 @@
    * - park_low_read
      - lowest of vo and the summing node from power-down to the reset sample, 12 nA (transistors)
      - >= -0.1
-     - 0.6797
+     - 0.6809
      - 0.7015
      - 0.703
      - V
@@ -359,7 +359,7 @@
    * - park_low_wake
      - lowest of vo and the summing node from power-down to the reset sample, 120 nA through power-down (transistors)
      - >= -0.1
-     - 0.679
+     - 0.6802
      - 0.7015
      - 0.7029
      - V
@@ -377,18 +377,18 @@
    * - sum_low_read
      - lowest of the summing node against vref from the power-down release to the reset sample, 12 nA (transistors)
      - >= -0.2
-     - -0.06496
-     - -0.03128
-     - -0.03128
+     - -0.06387
+     - -0.03102
+     - -0.03102
      - V
      - extracted core
      - signoff run signoff/ctia.toml
    * - sum_low_wake
      - lowest of the summing node against vref from the power-down release to the reset sample, 120 nA through power-down (transistors)
      - >= -0.2
-     - -0.06568
-     - -0.03155
-     - -0.03155
+     - -0.06461
+     - -0.03129
+     - -0.03129
      - V
      - extracted core
      - signoff run signoff/ctia.toml
@@ -413,28 +413,163 @@
    * - startup_mismatch
      - bias start-up as the startup row, under mismatch at every corner (transistors); 30 mismatch samples
      - <= 10
-     - 0.7895
-     - 1.095 (mean)
-     - 1.829
+     - 1.051
+     - 1.326 (mean)
+     - 1.98
      - us
      - schematic bias into the extracted ota
      - signoff run signoff/ctia.toml
    * - dark_spread_cds_on
      - CDS output of a dark read with CDS on, mean and three sigma under mismatch, within 5% of full scale (transistors); 10 mismatch samples
      - >= -0.03 <= 0.03 (3sigma)
-     - -0.006972
-     - 0.0003826 (mean)
-     - 0.007737
+     - -0.002895
+     - 0.0003678 (mean)
+     - 0.00363
      - V
      - extracted core
      - signoff run signoff/ctia.toml
    * - dark_spread_cds_off
      - CDS output of a dark read with CDS off, mean and three sigma under mismatch, within 5% of full scale (transistors); 10 mismatch samples
      - >= -0.03 <= 0.03 (3sigma)
-     - -0.006191
-     - 0.002289 (mean)
-     - 0.01077
+     - -0.0001166
+     - 0.003552 (mean)
+     - 0.00722
      - V
+     - extracted core
+     - signoff run signoff/ctia.toml
+   * - dual_sequencer_bench
+     - failed checks of the self-checking sequencer bench around one model a channel, two-channel build with unequal ranges that change between reads (Icarus)
+     - <= 0
+     - 0
+     - 0
+     - 0
+     - 
+     - logic, Icarus
+     - signoff run signoff/ctia.toml
+   * - dual_sequencer_reset
+     - outputs unknown after reset in Icarus, two-channel build
+     - <= 0
+     - 0
+     - 0
+     - 0
+     - 
+     - logic, Icarus
+     - signoff run signoff/ctia.toml
+   * - dual_flow_violations
+     - routing, antenna, electrical and constraint violations left by the stock OpenROAD flow on the two-channel build
+     - <= 0
+     - 0
+     - 0
+     - 0
+     - 
+     - routed netlist, OpenROAD
+     - signoff run signoff/ctia.toml
+   * - dual_setup_slack_slow
+     - worst setup slack of the two-channel build at the slow corner with a 5% derate
+     - >= 0
+     - 394.7
+     - 394.7
+     - 394.7
+     - ns
+     - routed netlist, OpenROAD
+     - signoff run signoff/ctia.toml
+   * - dual_hold_slack_slow
+     - worst hold slack of the two-channel build at the slow corner with a 5% derate
+     - >= 0
+     - 0.2722
+     - 0.2722
+     - 0.2722
+     - ns
+     - routed netlist, OpenROAD
+     - signoff run signoff/ctia.toml
+   * - dual_setup_slack_fast
+     - worst setup slack of the two-channel build at the fast corner with a 5% derate
+     - >= 0
+     - 397.5
+     - 397.5
+     - 397.5
+     - ns
+     - routed netlist, OpenROAD
+     - signoff run signoff/ctia.toml
+   * - dual_hold_slack_fast
+     - worst hold slack of the two-channel build at the fast corner with a 5% derate
+     - >= 0
+     - 0.1114
+     - 0.1114
+     - 0.1114
+     - ns
+     - routed netlist, OpenROAD
+     - signoff run signoff/ctia.toml
+   * - dual_function_a
+     - channel a of the dual macro, 12 nA for 100 us on 2 pF, CDS on, read together with channel b (transistors)
+     - >= 0.47 <= 0.72
+     - 0.5058
+     - 0.5677
+     - 0.64
+     - V
+     - extracted core
+     - signoff run signoff/ctia.toml
+   * - dual_function_b
+     - channel b of the dual macro, 48 nA for 100 us on 8 pF, CDS on, read together with channel a (transistors)
+     - >= 0.47 <= 0.72
+     - 0.5054
+     - 0.5674
+     - 0.6422
+     - V
+     - extracted core
+     - signoff run signoff/ctia.toml
+   * - dual_sum_low
+     - lowest summing node of either channel against vref from the power-down release to the reset sample (transistors)
+     - >= -0.2
+     - -0.06253
+     - -0.03037
+     - -0.03037
+     - V
+     - extracted core
+     - signoff run signoff/ctia.toml
+   * - dual_crosstalk_ab
+     - move of channel b's dark CDS output when channel a goes from dark to 24 nA for 100 us on 2 pF (transistors)
+     - <= 60
+     - 1.2
+     - 1.4
+     - 1.4
+     - uV
+     - extracted core
+     - signoff run signoff/ctia.toml
+   * - dual_crosstalk_ba
+     - move of channel a's dark CDS output when channel b goes from dark to 24 nA for 100 us on 2 pF (transistors)
+     - <= 60
+     - 1.2
+     - 1.4
+     - 1.4
+     - uV
+     - extracted core
+     - signoff run signoff/ctia.toml
+   * - dual_gain_match
+     - gain of channel a against channel b on 2 pF, each a slope from a dark and a full-swing read, under mismatch (transistors); 10 mismatch samples
+     - <= 0.5
+     - 0.0003699
+     - 0.01618 (mean)
+     - 0.03201
+     - %
+     - extracted core
+     - signoff run signoff/ctia.toml
+   * - dual_power
+     - active power of the dual macro on the analog supply during reads of both channels at full scale (transistors)
+     - <= 350
+     - 330.2
+     - 330.2
+     - 330.2
+     - uW
+     - extracted core
+     - signoff run signoff/ctia.toml
+   * - dual_pd_current
+     - power-down current of the dual macro on the analog supply, from a transient (transistors)
+     - <= 5
+     - 0.1495
+     - 
+     - 0.1495
+     - uA
      - extracted core
      - signoff run signoff/ctia.toml
    * - bank_ratio

@@ -278,3 +278,18 @@ bank extracted and the follower from its schematic.
 - **The datasheet's table of rows gave every row of ctia.toml as the extracted core.** The holdsettle, follower and
   startup benches run a few blocks alone, with the holds, the followers and the bias from their schematics.
   doc/datasheet_rows.py now names the source of those rows.
+
+Dual macro
+----------
+
+The figures in this section come from ``signoff sim signoff/ctia.toml BENCH --corner C`` with the amplifier and the bank
+extracted, unless an entry names the CI run.
+
+- **The bias started later in the single channel too.** ctia_channel carries the same bias as the dual macro, and
+  channel b's ten mirror units put about 1.4 pF more gate on vbp, which the start-up has to charge. The startup row went
+  from 0.90 to 1.29 us at tt, and startup_mismatch from 1.83 to 1.98 us at worst (slow_cold), in the CI run. Both stay
+  far inside 10 us and the 10-cycle wake count, so the mirrors stay full size, matched to channel a's.
+- **The dark spread moved although no device on the signal path changed.** The CI run gave a CDS-on band of -2.9 to
+  3.6 mV (3 sigma, 10 samples at tt) against -7.0 to 7.7 mV before. The mismatch draws follow the netlist, and adding
+  channel b's mirrors alone to the older tree gave -5.2 to 4.7 mV at the same seeds (dark bench at tt, on a copy of the
+  tree). Ten samples fix a sigma only to within about a quarter, so the datasheet keeps the widest spread.

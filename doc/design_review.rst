@@ -269,7 +269,9 @@ from their schematics.
      - The fb switch of each switched unit is a T-switch whose middle node a long NMOS holds at vss while the unit is
        deselected. Both plates stay parked at vref, so a selected unit brings no charge into the loop.
      - own row overload_vref_current (0.0066 uA at fast_hot, at most 0.1 uA, every corner); bank_ratio on the
-       extracted bank (0.068% at worst); the dual crosstalk rows come with the dual macro
+       extracted bank (0.068% at worst); dual_crosstalk_ab and dual_crosstalk_ba, with the lit channel at its rail at
+       every corner (1.4 uV at worst both ways, at most 60 uV), each channel's vref current printed by the
+       dual_crosstalk bench
    * - R23
      - Holds drawn as interleaved units would couple hold_s to hold_r by 3 to 6 fF, against about 1.9 fF that breaks
        wake_error in the first read after wake-up.
@@ -300,4 +302,6 @@ from their schematics.
      - risk (logic checks of the dual macro)
      - The sequencer's bench and reset test run at one and two channels, with unequal ranges and a range change
        between reads, the flow takes the two-channel build, and one dual read puts the channels on 2 and 8 pF.
-     - comes with the two-channel sequencer and the dual macro
+     - sequencer_dual, the bench and reset test at two channels (0 failures, 0 unknown outputs), flow_dual (no violation, hold
+       slack 0.272 ns slow and 0.111 ns fast), dual_function_a and dual_function_b (0.505 to 0.642 V over the
+       corners); the planted fault dual_range_swap is caught by dual_function_a

@@ -49,7 +49,7 @@ netlist. The corners are:
 | function_typ: CDS output, 12 nA, 100 us, 2 pF | 0.55 to 0.61 V | 0.568 V | (tt only) | extracted core |
 | function: the same read at every corner | 0.47 to 0.72 V | 0.568 V | 0.506 V slow_cold, 0.640 V fast_hot | extracted core |
 | inl: 0 to 12 nA in 2 nA steps | at most 0.2% | 0.008% | 0.030% slow_hot_low | extracted core |
-| noise: after CDS, 2 pF, dark, 125 C | at most 300 uV | 128 uV | 137 uV fast_hot_low | extracted core, estimated from .noise |
+| noise: after CDS, 2 pF, dark, 125 C | at most 300 uV | 128 uV | 136 uV fast_hot_low | extracted core, estimated from .noise |
 | pm_2p | at least 50 deg | 85.0 | 84.5 fast_hot_low | extracted core |
 | pm_4p | at least 50 deg | 82.8 | 80.3 slow_hot_low | extracted core |
 | pm_6p | at least 50 deg | 82.2 | 79.0 slow_hot_low | extracted core |
@@ -60,9 +60,9 @@ netlist. The corners are:
 | power: analog supply during reads | at most 250 uW | 170 uW | (tt only) | extracted core |
 | pd_current: analog supply in power-down | at most 5 uA | (fast_hot only) | 0.075 uA fast_hot | extracted core |
 | model_agreement: model against transistors, 0 to 12 nA | at most 0.5% FS | 0.018% | 0.049% slow_cold | model against extracted core |
-| startup: bias within 1%, enable or supply ramp | at most 10 us | 0.90 us | 1.41 us slow_hot_low | schematic bias into the extracted ota |
-| dynamic_range (stretch): full scale over the model's noise, 2 pF, CDS on | at least 72 dB | 74.2 dB | 73.4 dB fast_hot_low | model |
-| gain_ratio (stretch): 8 pF against 2 pF, 10 mismatch samples | at most 0.3% | 0.061% worst sample | (tt only) | extracted core |
+| startup: bias within 1%, enable or supply ramp | at most 10 us | 1.29 us | 1.58 us slow_cold | schematic bias into the extracted ota |
+| dynamic_range (stretch): full scale over the model's noise, 2 pF, CDS on | at least 72 dB | 74.2 dB | 73.5 dB fast_hot_low | model |
+| gain_ratio (stretch): 8 pF against 2 pF, 10 mismatch samples | at most 0.3% | 0.083% worst sample | (tt only) | extracted core |
 | sequencer_bench: failed checks | 0 | 0 | (one run) | logic |
 | sequencer_reset: outputs unknown after reset | 0 | 0 | (one run) | logic |
 | flow_violations: routing, antenna, electrical and constraint | 0 | 0 | (one run) | flow |
@@ -82,8 +82,8 @@ The project adds rows of its own for cases found in review. Their figures from t
 | pd_vref_current: vref current in power-down after a CDS-off read | at most 0.1 uA | 0.0003 uA | 0.0050 uA fast_hot_low | extracted core |
 | wake_vref_current: vref current late in the wake count after it | at most 0.1 uA | 0.026 uA | 0.032 uA fast_hot | extracted core |
 | overload_vref_current: vref current in the last 10 us of a read at 24 nA, 100 us, 2 pF | at most 0.1 uA | 0.0065 uA | 0.0066 uA fast_hot | extracted core |
-| sum_low_read: lowest summing node against vref from the pd release to the reset sample, 12 nA | at least -0.2 V | -0.031 V | -0.065 V slow_hot_low | extracted core |
-| sum_low_wake: the same with 120 nA through power-down | at least -0.2 V | -0.032 V | -0.066 V slow_hot_low | extracted core |
+| sum_low_read: lowest summing node against vref from the pd release to the reset sample, 12 nA | at least -0.2 V | -0.031 V | -0.064 V slow_hot_low | extracted core |
+| sum_low_wake: the same with 120 nA through power-down | at least -0.2 V | -0.031 V | -0.065 V slow_hot_low | extracted core |
 | sum_low_pd: the same from pd asserted in the middle of a read to the next reset sample, 12 nA | at least -0.2 V | -0.103 V | -0.114 V fast_hot | extracted core |
 | pd_read_error: first read after that power-down against a steady read | at most 0.1% FS | 0.0042% | 0.0049% fast_hot_low | extracted core |
 | hold_droop: CDS output change from 2 to 20 us after eor | at most 60 uV | 15 uV | 37 uV slow_cold | extracted core |
@@ -94,23 +94,28 @@ The project adds rows of its own for cases found in review. Their figures from t
 | read_cds_off_8p: 48 nA, 100 us, 8 pF, CDS off | 0.47 to 0.72 V | 0.569 V | 0.507 V slow_cold, 0.643 V fast_hot | extracted core |
 | park_low_read: lowest vo and sum from power-down to the reset sample, 12 nA | at least -0.1 V | 0.702 V | 0.680 V slow_hot_low | extracted core |
 | park_high_read: highest vo and sum above vdda, 12 nA | at most 0.1 V | -1.042 V | -0.860 V fast_hot_low | extracted core |
-| park_low_wake: the same with 120 nA through power-down | at least -0.1 V | 0.702 V | 0.679 V slow_hot_low | extracted core |
+| park_low_wake: the same with 120 nA through power-down | at least -0.1 V | 0.702 V | 0.680 V slow_hot_low | extracted core |
 | park_high_wake: the same above vdda, 120 nA | at most 0.1 V | -1.041 V | -0.860 V fast_hot_low | extracted core |
-| startup_mismatch: startup row, 30 samples at every corner | at most 10 us | 1.11 us worst sample | 1.83 us slow_cold | schematic bias into the extracted ota |
-| dark_spread_cds_on: dark CDS output, mean and 3 sigma, 10 samples | -30 to 30 mV | -7.0 to 7.7 mV | (tt only) | extracted core |
-| dark_spread_cds_off: the same with CDS off | -30 to 30 mV | -6.2 to 10.8 mV | (tt only) | extracted core |
+| startup_mismatch: startup row, 30 samples at every corner | at most 10 us | 1.59 us worst sample | 1.98 us slow_cold | schematic bias into the extracted ota |
+| dark_spread_cds_on: dark CDS output, mean and 3 sigma, 10 samples | -30 to 30 mV | -2.9 to 3.6 mV | (tt only) | extracted core |
+| dark_spread_cds_off: the same with CDS off | -30 to 30 mV | -0.1 to 7.2 mV | (tt only) | extracted core |
 | noise_cds_off_2p (stretch) | at most 300 uV | 196 uV | 214 uV fast_hot | extracted core, estimated from .noise |
 | noise_cds_on_8p (stretch) | at most 300 uV | 113 uV | 116 uV fast_hot_low | extracted core, estimated from .noise |
 | noise_cds_off_8p (stretch) | at most 300 uV | 123 uV | 131 uV slow_hot_low | extracted core, estimated from .noise |
 
 With mismatch (dark bench, 10 samples at tt, extracted core), the dark CDS output has a mean of 0.4 mV and a sigma of
-2.4 mV with CDS on, and a mean of 2.3 mV and a sigma of 2.8 mV with CDS off. Most of the spread is the difference of the
-two followers' Vgs.
+1.1 mV with CDS on, and a mean of 3.6 mV and a sigma of 1.2 mV with CDS off. Most of the spread is the difference of the
+two followers' Vgs. The run before the dual macro gave sigmas of 2.4 and 2.8 mV at the same seeds. The draws follow
+the netlist: adding only channel b's bias mirrors, which carry no current in the single channel, to that older tree
+moved the CDS-on band from -7.0 to 7.7 mV to -5.2 to 4.7 mV (dark bench, `signoff sim` at tt on a copy of the tree).
+Ten samples fix a sigma only to within about a quarter, so the datasheet gives the widest of these as the spread to
+expect.
 
-Four planted faults ran in the same CI run, each on a copy of the tree, and each was caught by its row: the Miller
+Five planted faults ran in the same CI run, each on a copy of the tree, and each was caught by its row: the Miller
 capacitor returned to vss instead of the output, in the schematic and the drawn amplifier (pm_2p), the follower's body
 on ground, which moves the model's follower gain (function_typ), the reset decoded in the gap cycle after the signal
-sample (sequencer_bench), and a sum strap drawn beside fb in the bank (bank_ratio, in ctia_core.toml).
+sample (sequencer_bench), the two-channel sequencer's range selects swapped between the channels (dual_function_a), and
+a sum strap drawn beside fb in the bank (bank_ratio, in ctia_core.toml).
 
 ### Wake-up, parked units and linearity
 
@@ -175,10 +180,11 @@ start and drives a set of selects a channel, while cds_en and tint are shared. T
 channel (sequencer) and at two (sequencer_dual). With two channels each channel's model has its own photocurrent, and
 each read puts the channels on unequal ranges that change from one start to the next. The flow takes the two-channel
 build as flow_dual, with the same corners, derate and constraints, and checks the range and select ports of the routed
-netlist. In a `signoff sim` run it routed with no violation in 287 cells on a die of 93.8 by 93.8 um in about two
-minutes, with 0.272 ns of hold slack at the slow corner and 0.111 ns at the fast corner. The planted fault
-tests/faults/dual_range_swap.patch swaps the two channels' range selects, which fails 1082 checks of the two-channel
-bench and leaves the one-channel build unchanged.
+netlist. In the flow_dual bench of the CI run it routed with no violation in 287 cells on a die of 93.8 by 93.8 um in
+about two minutes, with 0.272 ns of hold slack at the slow corner and 0.111 ns at the fast corner. The planted fault
+tests/faults/dual_range_swap.patch swaps the two channels' range selects. The CI run catches it by the dual read
+(dual_function_a), and on a copy of the tree it also failed 1082 checks of the two-channel bench and left the
+one-channel build unchanged.
 
 ### Noise and the CDS setting
 
@@ -204,6 +210,76 @@ range grows, from 68 uV on 2 pF to 10 uV on 8 pF at tt. In the noise bench's per
 C), with CDS on the noise on 2 pF is 97 uV upstream of the holds (the input pair and the 25 kOhm band resistors lead)
 and 59 uV from each follower path. With CDS off the amplifier's noise at the signal sample (147 uV, most of it the 1/f
 noise of the pair and the loads) and the frozen reset charge (94 uV) dominate.
+
+## Dual macro
+
+ctia_dual reads two detectors together, for a measurement beside a reference or two colours. It holds one ctia_bias
+and two ctia_slice instances, each slice a whole channel without its bias (level shifters, amplifier, bank, CDS pair
+and both followers). The bias hands each channel its own four mirror branches on the shared vbp, so neither channel's
+load moves the other's currents. One two-channel sequencer drives both slices with the same strobes, so both samples
+of both channels fall on the same edges. Each channel has its own range, latched at the start, while cds_en and tint
+are shared. ctia_channel is now ctia_bias and one ctia_slice, with channel b's bias outputs tied to vdda, and keeps its
+pins.
+
+```
+                 ┌─────────────────────────── ctia_dual ────────────────────────────┐
+ iin_a ──────────┤ ctia_slice a (ls, ota, bank, cds, sf_r, sf_s)                      ├── out_r_a, out_s_a ─┤ 5 pF
+ vref ──┬─ 5 Ω ──┤ vref_a        ▲ ib_ota ib_out ib_sf_r ib_sf_s                       │
+        │        │ ctia_bias: beta multiplier, start-up, enable, two sets of mirrors   │
+        └─ 5 Ω ──┤ vref_b        ▼ ib_ota_b ib_out_b ib_sf_r_b ib_sf_s_b               │
+ iin_b ──────────┤ ctia_slice b                                                       ├── out_r_b, out_s_b ─┤ 5 pF
+                 └────────────────────────────────────────────────────────────────────┘
+ sequencer, two channels (vddd): bias_en rst samp_r samp_s track_ref clamp sum_park ─> both slices
+                                 sel_a1..3 ─> slice a, sel_b1..3 ─> slice b, eor
+```
+
+| pin | dir | description |
+|---|---|---|
+| iin_a, iin_b | in | the two summing nodes, each a detector cathode with its anode at vref |
+| out_r_a, out_s_a, out_r_b, out_s_b | out | reset and signal outputs, 5 pF ADC load each, at ground in power-down |
+| range_a[1:0], range_b[1:0] | in | each channel's range, latched at the start (sequencer pins) |
+| vdda, vddd, vss, vref, clk, rst_n, pd, start, cds_en, tint[9:0], eor | | as the single channel |
+
+vref reaches each slice on a wire of its own from the pin, drawn in the schematic as 5 Ohm and 40 fF, so the two
+channels share only the pin and the system's reference behind it. Every dual testbench takes each channel's vref
+current from its wire and prints it beside its figures.
+
+The rows of the dual macro, from the same CI run as the tables above:
+
+| row | limit | tt | worst corner | source |
+|---|---|---|---|---|
+| dual_function_a: channel a, 12 nA for 100 us on 2 pF, read together with channel b | 0.47 to 0.72 V | 0.568 V | 0.506 V slow_cold, 0.640 V fast_hot | extracted core |
+| dual_function_b: channel b, 48 nA for 100 us on 8 pF in the same read | 0.47 to 0.72 V | 0.567 V | 0.505 V slow_cold, 0.642 V fast_hot | extracted core |
+| dual_sum_low: lowest summing node of either channel against vref, pd release to reset sample | at least -0.2 V | -0.030 V | -0.063 V slow_hot_low | extracted core |
+| dual_crosstalk_ab: channel b's dark output, channel a from dark to 24 nA on 2 pF | at most 60 uV | 1.4 uV | 1.4 uV tt | extracted core |
+| dual_crosstalk_ba: channel a's dark output, channel b from dark to 24 nA on 2 pF | at most 60 uV | 1.4 uV | 1.4 uV tt | extracted core |
+| dual_gain_match: gain of channel a against channel b on 2 pF, 10 mismatch samples | at most 0.5% | 0.032% worst sample | (tt only) | extracted core |
+| dual_power: analog supply during reads of both channels | at most 350 uW | 330 uW | (tt only) | extracted core |
+| dual_pd_current: analog supply in power-down | at most 5 uA | (fast_hot only) | 0.149 uA fast_hot | extracted core |
+| dual_sequencer_bench: failed checks, two-channel build | 0 | 0 | (one run) | logic |
+| dual_sequencer_reset: outputs unknown after reset, two-channel build | 0 | 0 | (one run) | logic |
+| dual_flow_violations: two-channel build | 0 | 0 | (one run) | flow |
+| dual_setup_slack_slow, dual_hold_slack_slow (5% derate) | at least 0 ns | 394.7 ns, 0.272 ns | (one run) | flow |
+| dual_setup_slack_fast, dual_hold_slack_fast (5% derate) | at least 0 ns | 397.5 ns, 0.111 ns | (one run) | flow |
+
+Crosstalk is read on three copies of the macro that one sequencer drives in one transient, each with its own reference
+and 100 Ohm source. The first copy stays dark, and in the second channel a, in the third channel b, takes 24 nA for the
+read on 2 pF, which drives its output to the rail at every corner. The copies share every time step, so the dark
+channels differ only by what the lit channel gives them. Each dark channel moved by at
+most 1.4 uV, and the lit channel's mean vref current over the integration differed from the dark one's by at most 2.8
+nA (fast_hot_low), under 0.3 uV on the reference's 100 Ohm. The T-switched parked units keep a lit channel whose output
+sits at the rail from leaking into vref. Without them the plan's review estimated about 0.4 mV on the other channel.
+
+Both channels wake together, and each draws its wake-up peak from vref at the same time: 178 uA a channel at tt and
+217 uA at fast_hot, from the release to the signal sample (dual_read, extracted core). It is the second stage's sink
+drawing through the output park before the driver comes up, as in the single channel. The dual macro draws 330 uW at tt
+against 170 uW for the single channel. Channel b's mirrors add about 1.4 pF of gate to vbp, so the bias now starts in
+1.29 us at tt, and in 1.98 us at worst over 30 mismatch samples at every corner (startup rows), in the single channel as
+well, because ctia_channel carries the same bias. Before, it started in 0.90 and 1.83 us.
+
+One dual read at tt (wake-up and a 100 us read on both channels, 142 us of transient) takes 39.2 s of CPU, model
+loading included, taken with `/usr/bin/time ngspice -b` on the deck that the dual_read bench of the CI run wrote at tt.
+`make read-dual` runs it through `signoff sim`.
 
 ## Drawn core
 
@@ -231,7 +307,7 @@ doc/layout_core.png.
 One read at tt on the extracted core (wake-up and a 100 us read, 142 us of transient with the sequencer in d_cosim)
 takes 23.0 s of CPU, model loading included. This was taken with `/usr/bin/time ngspice -b` on the deck that the read
 bench of the CI run wrote at tt, with the transient cut after the first read. `.ci/run` on a clean clone
-with an empty HOME took 644 s of wall time on 8 cores, 549 s of it in the spec rows of ctia.toml and 54 s in its
+with an empty HOME took 1035 s of wall time on 8 cores, 848 s of it in the spec rows of ctia.toml and 150 s in its
 faults.
 
 ## Testbenches
@@ -244,6 +320,9 @@ from the ota output to the bank. The startup, holdsettle and follower benches te
 followers alone with the blocks that they drive. core_ota and core_bank test the drawn cells alone. The model bench runs
 model_bank, model_follower, model_hold, model_offset, noise and inl through the corner's header and cells, and the model
 in Icarus. The sequencer and flow benches, at one channel and at two, are command benches with no analog corner.
+The dual_read, dual_crosstalk, dual_gain and dual_power benches run the two-channel sequencer through d_cosim with
+ctia_dual. Every bench that makes reads takes its supplies, clock and shared pins from benches/bench_sources.inc, and
+its channel from benches/read_fixture.inc or benches/dual_fixture.inc.
 
 The plots in doc/ are made by `make plots` from fresh runs at tt: one read (doc/read_tt.png), the transfer with its
 INL and the model (doc/transfer_tt.png), the noise density by path at 125 C (doc/noise_tt_125c.png), the noise of
@@ -275,6 +354,7 @@ Other targets, outside CI, with their records:
 | target | what it runs | record |
 |---|---|---|
 | `make layout` | the drawn core into build/layout | build/layout/*.gds |
+| `make read-dual` | one read of the dual macro at tt on the extracted core | printed |
 | `make sequencer` | the sequencer bench and reset test at one channel and at two (`make sequencer-one`, `make sequencer-dual` for one build) | printed |
 | `make flow` | the sequencer through the OpenROAD flow into build/flow | printed |
 | `make flow-dual` | the two-channel sequencer through the OpenROAD flow into build/flow_dual | printed |
