@@ -157,12 +157,17 @@ def test_missing_library_fails():
 
 
 # FAILED STEPS
-def test_failed_flow_prints_no_figure(tmp_path, monkeypatch, capsys):
+def fake_flow(tmp_path, monkeypatch, recipe):
+    """A flow home whose finish target runs recipe, with the kit's variable set."""
     home = tmp_path / "orfs"
     home.mkdir()
-    (home / "Makefile").write_text("finish:\n\tfalse\n")
+    (home / "Makefile").write_text(f"finish:\n{recipe}")
     monkeypatch.setenv("FLOW_HOME", str(home))
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+
+
+def test_failed_flow_prints_no_figure(tmp_path, monkeypatch, capsys):
+    fake_flow(tmp_path, monkeypatch, "\tfalse\n")
     assert main(["run.py", str(tmp_path / "run")]) != 0
     assert capsys.readouterr().out == ""
 
@@ -253,11 +258,7 @@ def test_netlist_without_ports_fails():
 
 
 def test_flow_receives_the_build(tmp_path, monkeypatch):
-    home = tmp_path / "orfs"
-    home.mkdir()
-    (home / "Makefile").write_text("finish:\n\t@echo \"$(FLOW_VARIANT)|$(VERILOG_TOP_PARAMS)\" > ../seen\n\tfalse\n")
-    monkeypatch.setenv("FLOW_HOME", str(home))
-    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    fake_flow(tmp_path, monkeypatch, "\t@echo \"$(FLOW_VARIANT)|$(VERILOG_TOP_PARAMS)\" > ../seen\n\tfalse\n")
     assert main(["run.py", str(tmp_path / "one")]) != 0
     assert (tmp_path / "seen").read_text() == "ctia|\n"
     assert main(["run.py", str(tmp_path / "two"), "--channels", "2"]) != 0
