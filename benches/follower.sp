@@ -10,7 +10,8 @@ vclamp clamp 0 0
 
 * BIAS
 * The amplifier's two currents end in sources near their diode levels.
-xbias vdda vddd 0 bias_en ib_ota ib_out ib_sf_r ib_sf_s vdda vdda vdda vdda ctia_bias
+xls_bias vdda vddd 0 bias_en bias_en_a bias_en_ab ctia_ls
+xbias vdda 0 bias_en_a bias_en_ab ib_ota ib_out ib_sf_r ib_sf_s vdda vdda vdda vdda ctia_bias
 vota ib_ota 0 0.6
 vout ib_out 0 1.0
 
@@ -20,8 +21,8 @@ rin_r level_r in_r 1e15 noisy=0
 chold_r in_r 0 4p
 iout_r 0 out_r dc 0 ac 0
 vin_s in_s 0 dc 0.75 ac 1
-xsf_r vdda vddd 0 in_r out_r ib_sf_r clamp ctia_sf
-xsf_s vdda vddd 0 in_s out_s ib_sf_s clamp ctia_sf
+xsf_r vdda 0 in_r out_r ib_sf_r clamp ctia_sf
+xsf_s vdda 0 in_s out_s ib_sf_s clamp ctia_sf
 cadc_r out_r 0 5p
 cadc_s out_s 0 5p
 

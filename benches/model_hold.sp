@@ -26,15 +26,21 @@ rtr track_s track_ref 1k
 vo_dark vo_dark 0 0.75
 vo_bright vo_bright 0 pwl(0 0.75 6u 0.75 106u 1.35 107u 1.35 108u 0.75)
 
-xbias vdda vddd 0 bias_en ib_ota ib_out ib_sf_r ib_sf_s vdda vdda vdda vdda ctia_bias
-xcds_dark vdda vddd 0 vo_dark vref hold_r_dark hold_s_dark samp_r samp_s_dark track_ref clamp ctia_cds
-xcds_bright vdda vddd 0 vo_bright vref hold_r_bright hold_s_bright samp_r samp_s_bright track_ref clamp ctia_cds
+xls_bias vdda vddd 0 bias_en bias_en_a bias_en_ab ctia_ls
+xbias vdda 0 bias_en_a bias_en_ab ib_ota ib_out ib_sf_r ib_sf_s vdda vdda vdda vdda ctia_bias
+xls_sr vdda vddd 0 samp_r samp_r_a samp_r_ab ctia_ls
+xls_ss_dark vdda vddd 0 samp_s_dark samp_s_dark_a samp_s_dark_ab ctia_ls
+xls_ss_bright vdda vddd 0 samp_s_bright samp_s_bright_a samp_s_bright_ab ctia_ls
+xls_tr vdda vddd 0 track_ref track_a track_ab ctia_ls
+xls_cl vdda vddd 0 clamp clamp_a clamp_ab ctia_ls
+xcds_dark vdda 0 vo_dark vref hold_r_dark hold_s_dark samp_r_a samp_s_dark_a samp_s_dark_ab track_a clamp_a ctia_cds
+xcds_bright vdda 0 vo_bright vref hold_r_bright hold_s_bright samp_r_a samp_s_bright_a samp_s_bright_ab track_a clamp_a ctia_cds
 
 * FOLLOWER LOADS ON THE HOLDS
-xsf_rd vdda vddd 0 hold_r_dark out_rd ib_sf_r clamp ctia_sf
-xsf_sd vdda vddd 0 hold_s_dark out_sd ib_sf_s clamp ctia_sf
-xsf_rb vdda vddd 0 hold_r_bright out_rb ib_sf_r clamp ctia_sf
-xsf_sb vdda vddd 0 hold_s_bright out_sb ib_sf_s clamp ctia_sf
+xsf_rd vdda 0 hold_r_dark out_rd ib_sf_r clamp_a ctia_sf
+xsf_sd vdda 0 hold_s_dark out_sd ib_sf_s clamp_a ctia_sf
+xsf_rb vdda 0 hold_r_bright out_rb ib_sf_r clamp_a ctia_sf
+xsf_sb vdda 0 hold_s_bright out_sb ib_sf_s clamp_a ctia_sf
 cadc_rd out_rd 0 5p
 cadc_sd out_sd 0 5p
 cadc_rb out_rb 0 5p

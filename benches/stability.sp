@@ -49,12 +49,17 @@ xls_rst vdda vddd 0 rst rst_a rst_ab ctia_ls
 xls_sel1 vdda vddd 0 sel1 sel1_a sel1_ab ctia_ls
 xls_sel2 vdda vddd 0 sel2 sel2_a sel2_ab ctia_ls
 xls_sel3 vdda vddd 0 sel3 sel3_a sel3_ab ctia_ls
-xbias vdda vddd 0 bias_en ib_ota ib_out ib_sf_r ib_sf_s vdda vdda vdda vdda ctia_bias
+xls_bias vdda vddd 0 bias_en bias_en_a bias_en_ab ctia_ls
+xbias vdda 0 bias_en_a bias_en_ab ib_ota ib_out ib_sf_r ib_sf_s vdda vdda vdda vdda ctia_bias
 xota vdda 0 vref iin vo ib_ota ib_out enable enableb 0 ctia_ota
 xbank vdda 0 iin fb vref rst_a rst_ab sel1_a sel1_ab sel2_a sel2_ab sel3_a sel3_ab ctia_bank
-xcds vdda vddd 0 vo vref hold_r hold_s samp_r samp_s track_ref clamp ctia_cds
-xsf_r vdda vddd 0 hold_r out_r ib_sf_r clamp ctia_sf
-xsf_s vdda vddd 0 hold_s out_s ib_sf_s clamp ctia_sf
+xls_sr vdda vddd 0 samp_r samp_r_a samp_r_ab ctia_ls
+xls_ss vdda vddd 0 samp_s samp_s_a samp_s_ab ctia_ls
+xls_tr vdda vddd 0 track_ref track_a track_ab ctia_ls
+xls_cl vdda vddd 0 clamp clamp_a clamp_ab ctia_ls
+xcds vdda 0 vo vref hold_r hold_s samp_r_a samp_s_a samp_s_ab track_a clamp_a ctia_cds
+xsf_r vdda 0 hold_r out_r ib_sf_r clamp_a ctia_sf
+xsf_s vdda 0 hold_s out_s ib_sf_s clamp_a ctia_sf
 cw_iin iin 0 30f
 cw_vo vo 0 50f
 vloop vo fb dc 0 ac 0

@@ -8,15 +8,16 @@ rref vref_s vref 100
 ven en_s 0 pwl(0 0 10u 0 10.002u {vddd})
 ren en_s bias_en 1k
 
-xbias vdda vddd 0 bias_en b_ota b_out b_sf_r b_sf_s vdda vdda vdda vdda ctia_bias
+xls_bias vdda vddd 0 bias_en bias_en_a bias_en_ab ctia_ls
+xbias vdda 0 bias_en_a bias_en_ab b_ota b_out b_sf_r b_sf_s vdda vdda vdda vdda ctia_bias
 vm_ota b_ota ib_ota 0
 vm_out b_out ib_out 0
 vm_sf_r b_sf_r ib_sf_r 0
 vm_sf_s b_sf_s ib_sf_s 0
 xls_en vdda vddd 0 bias_en enable enableb ctia_ls
 xota vdda 0 vref vref vo ib_ota ib_out enable enableb 0 ctia_ota
-xsf_r vdda vddd 0 vref out_r ib_sf_r 0 ctia_sf
-xsf_s vdda vddd 0 vref out_s ib_sf_s 0 ctia_sf
+xsf_r vdda 0 vref out_r ib_sf_r 0 ctia_sf
+xsf_s vdda 0 vref out_s ib_sf_s 0 ctia_sf
 cvo vo 0 8p
 cadc_r out_r 0 5p
 cadc_s out_s 0 5p

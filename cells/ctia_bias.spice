@@ -1,7 +1,6 @@
-.subckt ctia_bias vdda vddd vss bias_en ib_ota ib_out ib_sf_r ib_sf_s ib_ota_b ib_out_b ib_sf_r_b ib_sf_s_b
+.subckt ctia_bias vdda vss bias_en bias_enb ib_ota ib_out ib_sf_r ib_sf_s ib_ota_b ib_out_b ib_sf_r_b ib_sf_s_b
 
-* CONTROL ENTRY
-Xls_en vdda vddd vss bias_en en_a en_ab ctia_ls
+* bias_en and bias_enb arrive on vdda, from a level shifter beside the bias.
 
 * CORE
 * K = 4 between Mn2 and Mn1 sets gm(Mn1) = 1/R, about 2.5 uA a branch at tt.
@@ -32,7 +31,7 @@ XMsfs_b ib_sf_s_b vbp vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=4 ad=1.16 as=1.16 
 * The pull-up gates sit on vbn, so the pull-up starves once the core runs. Their gate area couples
 * vbn up during a supply ramp, and a longer chain lets the start-up go before any current flows.
 * Mst2 copies Mn1 at about a tenth and decides when the start-up lets go.
-XMst0 sp en_ab vdda vdda sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1    ; enable switch of the pull-up
+XMst0 sp bias_enb vdda vdda sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1    ; enable switch of the pull-up
 XMst1a s1 vbn sp vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1   ; lvt so it still conducts with vbn at its top at slow_cold
 XMst1b s2 vbn s1 vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1   ; three 20 um devices (longest model bin) hold the static current
 XMst1c sx vbn s2 vdda sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1
@@ -40,9 +39,9 @@ XMst2 sx vbn vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=8 ad=0.12 as=0.12 pd=1.42 
 XMst3 vbp sx vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1        ; injector, small and long against leakage in power-down
 
 * POWER-DOWN
-XMoffp vbp en_a vdda vdda sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1  ; pmos gates to vdda
-XMoffn vbn en_ab vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1   ; nmos gates to vss
-XMoffs sx en_ab vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1   ; injector gate to vss
+XMoffp vbp bias_en vdda vdda sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1  ; pmos gates to vdda
+XMoffn vbn bias_enb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1   ; nmos gates to vss
+XMoffs sx bias_enb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1   ; injector gate to vss
 
 * WIRE ESTIMATES
 Cw_ota ib_ota vss 50f     ; route to the ota

@@ -1,10 +1,6 @@
-.subckt ctia_cds vdda vddd vss vo vref hold_r hold_s samp_r samp_s track_ref clamp
+.subckt ctia_cds vdda vss vo vref hold_r hold_s samp_r samp_s samp_sb track_ref clamp
 
-* CONTROL ENTRY
-Xls_sr vdda vddd vss samp_r samp_r_a samp_r_ab ctia_ls
-Xls_ss vdda vddd vss samp_s samp_s_a samp_s_ab ctia_ls
-Xls_tr vdda vddd vss track_ref track_a track_ab ctia_ls
-Xls_cl vdda vddd vss clamp clamp_a clamp_ab ctia_ls
+* Every control arrives on vdda, from the level shifters of the slice.
 
 * Both hold nodes carry the same devices (nmos sample gate, track switch, clamp), so that their junction and channel
 * leakage at 125 C drains them alike and cancels in out_s - out_r over the conversion window.
@@ -12,7 +8,7 @@ Xls_cl vdda vddd vss clamp clamp_a clamp_ab ctia_ls
 * SIGNAL SAMPLE
 * The gate is bootstrapped to vo plus about vdda, because between 0.9 and 1.2 V at slow_cold the nmos is held off by
 * body effect and an svt pmos is not yet on, while an lvt pmos leaks hold_s into vo after eor at 125 C.
-Xboot vdda vss vo boost samp_s_a samp_s_ab ctia_boot
+Xboot vdda vss vo boost samp_s samp_sb ctia_boot
 XMsn vo boost band_s vss sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 nf=1    ; about 1 kOhm at every level, Vgs near vdda
 XRbs band_s hold_s vss sky130_fd_pr__res_high_po w=0.35 l=26    ; 25 kOhm, with Csh a 1.6 MHz band at the sample
 XMsd vref vss hold_s vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1   ; never on, matches the track switch on hold_r
@@ -21,20 +17,20 @@ XCs2 hold_s vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 
 * RESET SAMPLE
 * NMOS only, because it samples near 0.75 V, and a vo held near the rail in overload cannot leak into hold_r.
-XMrn vo samp_r_a band_r vss sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 nf=1    ; as XMsn
+XMrn vo samp_r band_r vss sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 nf=1    ; as XMsn
 XRbr band_r hold_r vss sky130_fd_pr__res_high_po w=0.35 l=26    ; as XRbs
-XMtn vref track_a hold_r vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1   ; tracks vref with CDS off, small against leakage
+XMtn vref track_ref hold_r vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1   ; tracks vref with CDS off, small against leakage
 XCr1 hold_r vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 XCr2 hold_r vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 
 * CLAMPS
-XMcs hold_s clamp_a vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1   ; slow is fine, long against leakage
-XMcr hold_r clamp_a vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1
+XMcs hold_s clamp vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1   ; slow is fine, long against leakage
+XMcr hold_r clamp vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1
 
 * PARK
 * vo is held at vref while the clamp is high, so that in power-down the photocurrent flows into vref through the closed
 * reset and the ota wakes from its operating point. The switch is weak, so the ota outdrives it during the wake count.
-XMpk vo clamp_a vref vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1   ; about 90 kOhm, 10 mV at 120 nA
+XMpk vo clamp vref vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1   ; about 90 kOhm, 10 mV at 120 nA
 
 * WIRE ESTIMATES
 Cw_vo vo vss 100f       ; vo run from the ota to both hold switches

@@ -1,8 +1,11 @@
 .subckt ctia_dual vdda vddd vss vref iin_a iin_b out_r_a out_s_a out_r_b out_s_b bias_en rst samp_r samp_s
 + track_ref sel_a1 sel_a2 sel_a3 sel_b1 sel_b2 sel_b3 clamp sum_park
 
+* CONTROL ENTRY OF THE BIAS
+Xls_bias vdda vddd vss bias_en bias_en_a bias_en_ab ctia_ls
+
 * BLOCKS
-Xbias vdda vddd vss bias_en ib_ota_a ib_out_a ib_sf_r_a ib_sf_s_a ib_ota_b ib_out_b ib_sf_r_b ib_sf_s_b ctia_bias
+Xbias vdda vss bias_en_a bias_en_ab ib_ota_a ib_out_a ib_sf_r_a ib_sf_s_a ib_ota_b ib_out_b ib_sf_r_b ib_sf_s_b ctia_bias
 Xslice_a vdda vddd vss vref_a iin_a out_r_a out_s_a ib_ota_a ib_out_a ib_sf_r_a ib_sf_s_a bias_en rst samp_r samp_s
 + track_ref sel_a1 sel_a2 sel_a3 clamp sum_park ctia_slice
 Xslice_b vdda vddd vss vref_b iin_b out_r_b out_s_b ib_ota_b ib_out_b ib_sf_r_b ib_sf_s_b bias_en rst samp_r samp_s

@@ -1,7 +1,4 @@
-.subckt ctia_sf vdda vddd vss in out ib_sf clamp
-
-* CONTROL ENTRY
-Xls_cl vdda vddd vss clamp clamp_a clamp_ab ctia_ls
+.subckt ctia_sf vdda vss in out ib_sf clamp
 
 * FOLLOWER
 * The body sits on the source inside the deep n-well, so the gain has no body effect.
@@ -30,7 +27,7 @@ XRf2 rf1 sink vss sky130_fd_pr__res_high_po w=0.35 l=51
 XCf sink vss sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85    ; 5 pF
 
 * CLAMP
-XMcl out clamp_a vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1   ; holds the ADC input at ground in power-down
+XMcl out clamp vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1   ; holds the ADC input at ground in power-down
 
 * WIRE ESTIMATES
 Cw_out out vss 100f     ; route to the macro pin

@@ -58,3 +58,37 @@ def test_estimates_and_comments_pass():
     text = (".subckt cell a b\n* Vnot a source\nCw_a a vss 10f   ; wire\nRw_a a b 5   ; wire\nCpw a vdda 80f\n"
             "+ continued\n.ends cell\n")
     assert ideal_elements(text) == []
+
+
+# LEAVES
+# The drawn cells are leaves: besides kit devices they hold only subcircuits defined in their own file, so that each
+# is drawn once and the levels above only wire them.
+LEAVES = ("ctia_ls", "ctia_bias", "ctia_ota", "ctia_bank", "ctia_cds", "ctia_sf")
+
+
+def instantiated_cells(text):
+    """Names of the project's cells that a SPICE text instantiates."""
+    found = set()
+    for line in text.splitlines():
+        line = line.split(";")[0].strip()
+        if not line.lower().startswith("x"):
+            continue
+        words = [word for word in line.split() if "=" not in word]
+        if words[-1].startswith("ctia_"):
+            found.add(words[-1])
+    return found
+
+
+def defined_cells(text):
+    return {line.split()[1] for line in text.splitlines() if line.lower().startswith(".subckt")}
+
+
+@pytest.mark.parametrize("leaf", LEAVES)
+def test_leaf_instantiates_no_other_cell(leaf):
+    text = (CELLS / f"{leaf}.spice").read_text()
+    assert instantiated_cells(text) <= defined_cells(text)
+
+
+def test_a_level_shifter_inside_a_leaf_is_found():
+    text = ".subckt ctia_sf vdda vss in out\nXls vdda vddd vss a b c ctia_ls\n.ends ctia_sf\n"
+    assert instantiated_cells(text) - defined_cells(text) == {"ctia_ls"}

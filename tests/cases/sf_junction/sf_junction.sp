@@ -7,7 +7,8 @@ follower with the kit's p-well to deep n-well junction against the 220 fF estima
 * SUPPLIES AND CONTROLS
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
-vclamp clamp 0 pwl(0 {vddd} 2u {vddd} 2.002u 0)
+vclamp clamp_s 0 pwl(0 {vddd} 2u {vddd} 2.002u 0)
+xls_cl vdda vddd 0 clamp_s clamp clampb ctia_ls
 
 * A 1 MHz clock on its own load sets a time-step break at every edge, as in the read testbenches.
 vclk clk 0 pulse(0 {vddd} 0.5u 2n 2n 498n 1u)
@@ -21,7 +22,7 @@ vhold hold_s 0 pwl(0 0 5u 0 5.002u 0.75 20u 0.75 60u 1.35 80u 1.35 80.002u 0.75 
 rband_e hold_s in_e 26k     ; sample switch and band resistor
 chold_e in_e 0 4p           ; both hold units
 ibias_e vdda ib_e 1u
-xsf_e vdda vddd 0 in_e out_e ib_e clamp ctia_sf
+xsf_e vdda 0 in_e out_e ib_e clamp ctia_sf
 cadc_e out_e 0 5p
 
 * FOLLOWER WITH THE KIT'S JUNCTION
@@ -31,7 +32,7 @@ cadc_e out_e 0 5p
 rband_k hold_s in_k 26k
 chold_k in_k 0 4p
 ibias_k vdda ib_k 1u
-xsf_k vdda vddd 0 in_k out_k ib_k clamp ctia_sf
+xsf_k vdda 0 in_k out_k ib_k clamp ctia_sf
 xpw_k out_k vdda sky130_fd_pr__model__parasitic__diode_pw2dn area=100 perim=40   ; 10 by 10 um
 cadc_k out_k 0 5p
 
