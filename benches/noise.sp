@@ -11,8 +11,8 @@ rdet iin vref 1G
 cdet iin vref 1p
 
 * STATIC CONTROLS
-* Each control is vddd times its 0 or 1 setting, through the 1 kOhm pin resistance. The signal hold tracks vo, as it
-* does up to the signal sample, and hold_r tracks vref as it does with CDS off.
+* Each control is vddd times its 0 or 1 setting, through the 1 kOhm pin resistance. In the sampling runs the signal
+* hold tracks vo, as it does up to the signal sample, and hold_r tracks vref as it does with CDS off.
 vbias_on bias_on 0 1
 vrst_on rst_on 0 0
 vsr_on sr_on 0 0
@@ -69,12 +69,58 @@ vkcp kcp 0 0.7
 bfrozen frozen 0 v = v(xdut.xslice.vo) - v(iin) - v(kcp) * (v(iin) - v(vref))
 rfrozen frozen 0 1meg
 
+* HELD LEVELS
+* At conversion a hold floats after its sample. Each pin is an inductor, which sets the held level at the operating
+* point and is open at every frequency of the runs, so the follower's noise that Cgs and Cgd return onto the hold
+* stays in. A 1e15 Ohm resistor would not do, because the hold devices leak tens of pA at 125 C. The series resistor
+* is 1e15 Ohm while the hold is driven and 1 Ohm while it is pinned.
+vheld_s held_s 0 0.76
+vheld_r held_r 0 0.75
+lpin_s held_s pin_s 1e15
+lpin_r held_r pin_r 1e15
+rpin_s pin_s xdut.xslice.hold_s 1e15 noisy=0
+rpin_r pin_r xdut.xslice.hold_r 1e15 noisy=0
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 * Cp is the rest of the summing-node capacitance (detector, ota input, wiring), used for the charge frozen at release.
 let cp = 1.4e-12
+
+* CONVERSION, BOTH SAMPLES TAKEN
+* Both sample switches are open. With CDS on both holds float at their sampled levels, and with CDS off hold_s floats
+* while hold_r tracks vref. vo stays at the signal level, and the range does not reach the open holds.
+alter vss_on dc = 0
+alter vservo dc = 1
+alter vtarget dc = 0.76
+foreach cds 1 0
+  if $cds > 0
+    set mode = on
+    alter vtr_on dc = 0
+    alter rpin_r resistance = 1
+  else
+    set mode = off
+    alter vtr_on dc = 1
+    alter rpin_r resistance = 1e15
+  end
+  alter rpin_s resistance = 1
+  op
+  let level_v = v(xdut.xslice.vo)
+  set level_now = "$&level_v"
+  noise v(out_s, out_r) vref_src dec 20 1 1g 1
+  setplot previous
+  let level = onoise_spectrum * 0 + $level_now
+  let target = onoise_spectrum * 0 + 0.76
+  wrdata noise_convert_{$mode}.txt all
+  destroy all
+end
+
+* SAMPLING, BOTH HOLDS DRIVEN
+alter rpin_s resistance = 1e15
+alter rpin_r resistance = 1e15
+alter vss_on dc = 1
+alter vtr_on dc = 1
 
 foreach range 2 4 6 8
   let cint = $range * 1e-12
@@ -89,7 +135,7 @@ foreach range 2 4 6 8
   end
 
 * DARK READ, RESET OPEN, VO HELD JUST ABOVE THE RESET LEVEL
-* Every device's share of out_s - out_r is kept. Taken as a difference, the bias noise that both followers share cancels.
+* Every device's share of out_s - out_r is kept, for the paths upstream of the holds.
   alter vrst_on dc = 0
   alter vservo dc = 1
   alter vtarget dc = 0.76

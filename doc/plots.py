@@ -13,7 +13,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from measure.loop import loop_gain, read_probe  # noqa: E402
-from measure.noise import Breakdown, estimate, path_densities  # noqa: E402
+from measure.noise import conversion_densities, estimate, read_runs, sampling_densities  # noqa: E402
 from measure.table import read_table  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -74,18 +74,18 @@ def plot_read(path):
 def plot_noise(path):
     simulate("noise", "--at", "temp=125")
     folder = RUNS / "ctia.sim.noise" / "spec" / "noise" / "tt_temp_125.0"
-    open_run = Breakdown(folder / "noise_open_2p.txt")
-    paths = estimate(open_run, Breakdown(folder / "noise_reset_2p.txt"), 100e-6)
-    density = path_densities(open_run)
-    freq = open_run.freq
-    upstream = np.sqrt(density["amplifier"] ** 2 + density["detector"] ** 2)
+    runs = read_runs(folder, 2)
+    paths = estimate(*runs, 100e-6)
+    sampled, converted = sampling_densities(runs[0]), conversion_densities(runs[2])
+    freq = runs[0].freq
+    upstream = np.sqrt(sampled["amplifier"] ** 2 + sampled["detector"] ** 2)
     # Above 1/T the weight's mean of 2 is drawn, since the log grid samples its oscillation at random.
     weight = np.where(freq < 1e4, 4.0 * np.sin(np.pi * freq * 100e-6) ** 2, 2.0)
     figure, axis = plt.subplots(figsize=(8, 4.5))
     axis.loglog(freq, upstream, label="upstream of the holds")
     axis.loglog(freq, np.maximum(upstream * np.sqrt(weight), 1e-12), label="upstream, weighted by the CDS difference")
-    axis.loglog(freq, density["follower_s"], label="out_s follower path")
-    axis.loglog(freq, density["follower_r"], label="out_r follower path")
+    axis.loglog(freq, converted["follower_s"], label="out_s follower path, hold floating")
+    axis.loglog(freq, converted["follower_r"], label="out_r follower path, hold floating")
     axis.set_ylim(1e-9, 1e-4)
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("V/sqrt(Hz) at out_s - out_r")
@@ -179,8 +179,7 @@ def plot_noise_modes(path):
     ranges = (2, 4, 6, 8)
     on, off = [], []
     for capacitance in ranges:
-        paths = estimate(Breakdown(folder / f"noise_open_{capacitance}p.txt"),
-                         Breakdown(folder / f"noise_reset_{capacitance}p.txt"), 100e-6)
+        paths = estimate(*read_runs(folder, capacitance), 100e-6)
         on.append(np.sqrt(paths["cds_on"]) * 1e6)
         off.append(np.sqrt(paths["cds_off"]) * 1e6)
     figure, axis = plt.subplots(figsize=(6, 3.5))

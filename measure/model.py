@@ -169,9 +169,7 @@ def noise_parameters(folder):
     """CDS on and off output noise by range from the per-path .noise estimate, tint 100 us."""
     parameters = {}
     for capacitance in RANGES:
-        open_run = noise.Breakdown(folder / f"noise_open_{capacitance}p.txt")
-        reset_run = noise.Breakdown(folder / f"noise_reset_{capacitance}p.txt")
-        paths = noise.estimate(open_run, reset_run, WINDOW)
+        paths = noise.estimate(*noise.read_runs(folder, capacitance), WINDOW)
         parameters[f"sigma_on_{capacitance}p"] = math.sqrt(paths["cds_on"])
         parameters[f"sigma_off_{capacitance}p"] = math.sqrt(paths["cds_off"])
     return parameters

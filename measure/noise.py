@@ -10,14 +10,21 @@ LEVEL_TOLERANCE = 0.010  # the servo must hold vo within 10 mV of its target
 TOTAL_TOLERANCE = 0.01  # the device shares must add up to ngspice's total within 1% in power
 
 # PATHS BY DEVICE NAME
-# The open-reset run takes every device's share of out_s - out_r, so the bias noise that both followers share cancels
-# there. Each follower, its sink and its own bias mirror output are converted at the same instant as the other output
-# and are independent of it. The track switch that holds hold_r on vref counts only with CDS off. The detector is a
-# current into the summing node, integrated on Cint from reset release. Every other device is upstream of the holds.
+# The sampling runs take every device's share of out_s - out_r with the holds driven, as they are up to their samples.
+# They give the detector, a current into the summing node integrated on Cint from reset release, and every device
+# upstream of the holds, the sample switch and band resistor among them. The conversion runs take the same difference
+# with each hold as it is while the outputs are converted (CDS on, both holds floating; CDS off, hold_s floating and
+# hold_r tracking vref). They give each follower with its sink and its own bias mirror output, the track switch with
+# CDS off, and every other device that reaches an output then. The bias noise that both followers carry cancels in
+# the difference only while both holds are alike, so with CDS off a part of it is left and counted.
 FOLLOWER_S = (".xsf_s.", ".xbias.xmsfs.")
 FOLLOWER_R = (".xsf_r.", ".xbias.xmsfr.")
 TRACK = (".xcds.xmtn.", ".xcds.xls_tr.", "onoise_rtr")
 DETECTOR = ("onoise_rdet",)
+# A floating hold integrates the noise current of the devices that leak into it, the clamps above all. From the reset
+# sample to the conversion that moves it by at most 1.5 uV (fast_hot_low), but a .noise run counts it from 1 Hz as if
+# the hold had floated for a large part of a second (66 uV there), so the conversion runs leave these devices out.
+HOLD = (".xcds.",)
 
 
 def window_weight(f_low, f_high, window):
@@ -83,52 +90,68 @@ class Breakdown:
         return np.sqrt(np.sum(chosen, axis=0))
 
 
-def path_densities(run):
-    """Combined density of each path in the open-reset run."""
-    follower = lambda name: is_path(name, FOLLOWER_S + FOLLOWER_R)
+def sampling_densities(run):
+    """Combined density of each path upstream of the holds in a sampling run."""
     return {
         "detector": run.density(lambda name: is_path(name, DETECTOR)),
-        "amplifier": run.density(lambda name: not (follower(name) or is_path(name, TRACK + DETECTOR))),
+        "amplifier": run.density(lambda name: not is_path(name, FOLLOWER_S + FOLLOWER_R + TRACK + DETECTOR)),
+    }
+
+
+def conversion_densities(run):
+    """Combined density of each path at conversion in a conversion run."""
+    return {
         "follower_s": run.density(lambda name: is_path(name, FOLLOWER_S)),
         "follower_r": run.density(lambda name: is_path(name, FOLLOWER_R)),
         "track": run.density(lambda name: is_path(name, TRACK)),
+        "shared": run.density(lambda name: not is_path(name, FOLLOWER_S + FOLLOWER_R + TRACK + HOLD)),
     }
 
 
-def estimate(open_run, reset_run, window):
+def estimate(open_run, reset_run, convert_on, convert_off, window):
     """Both CDS modes, path by path, as V^2 of out_s - out_r.
 
     open_run is out_s - out_r with the reset open, the signal hold tracking vo and hold_r tracking vref; reset_run is
-    the charge that reset release freezes on the summing node (total only).
+    the charge that reset release freezes on the summing node (total only); convert_on and convert_off are out_s -
+    out_r with the holds as they are at conversion in each mode.
     """
-    if not open_run.devices:
-        raise MeasureError(f"{open_run.path}: no device shares")
-    density = path_densities(open_run)
-    upstream = np.sqrt(density["detector"] ** 2 + density["amplifier"] ** 2)
+    for run in (open_run, convert_on, convert_off):
+        if not run.devices:
+            raise MeasureError(f"{run.path}: no device shares")
+    sampled = sampling_densities(open_run)
+    upstream = np.sqrt(sampled["detector"] ** 2 + sampled["amplifier"] ** 2)
     freq = open_run.freq
     paths = {
         "upstream_on": integrate(freq, upstream, window),
-        "detector_off": integrate(freq, density["detector"], window),
-        "amplifier_off": integrate(freq, density["amplifier"]),
+        "detector_off": integrate(freq, sampled["detector"], window),
+        "amplifier_off": integrate(freq, sampled["amplifier"]),
         "frozen_off": integrate(reset_run.freq, reset_run.total),
-        "follower_s": integrate(freq, density["follower_s"]),
-        "follower_r": integrate(freq, density["follower_r"]),
-        "track_off": integrate(freq, density["track"]),
     }
-    paths["cds_on"] = paths["upstream_on"] + paths["follower_s"] + paths["follower_r"]
-    paths["cds_off"] = (paths["frozen_off"] + paths["detector_off"] + paths["amplifier_off"] + paths["follower_s"]
-                        + paths["follower_r"] + paths["track_off"])
+    for mode, run in (("on", convert_on), ("off", convert_off)):
+        for name, density in conversion_densities(run).items():
+            if name != "track" or mode == "off":
+                paths[f"{name}_{mode}"] = integrate(run.freq, density)
+    paths["cds_on"] = paths["upstream_on"] + paths["follower_s_on"] + paths["follower_r_on"] + paths["shared_on"]
+    paths["cds_off"] = (paths["frozen_off"] + paths["detector_off"] + paths["amplifier_off"] + paths["follower_s_off"]
+                        + paths["follower_r_off"] + paths["track_off"] + paths["shared_off"])
     return paths
 
 
-def leaders(run, window, count):
+def read_runs(folder, capacitance):
+    """The four runs that one range's estimate takes."""
+    return (Breakdown(folder / f"noise_open_{capacitance}p.txt"), Breakdown(folder / f"noise_reset_{capacitance}p.txt"),
+            Breakdown(folder / "noise_convert_on.txt"), Breakdown(folder / "noise_convert_off.txt"))
+
+
+def leaders(open_run, convert_on, window, count):
     """The devices with the largest share in the CDS-on estimate, for design work."""
     shares = {}
-    for name, density in run.devices.items():
-        if is_path(name, FOLLOWER_S + FOLLOWER_R):
-            shares[name] = integrate(run.freq, density)
-        elif not is_path(name, TRACK):
-            shares[name] = integrate(run.freq, density, window)
+    for name, density in open_run.devices.items():
+        if not is_path(name, FOLLOWER_S + FOLLOWER_R + TRACK):
+            shares[name] = integrate(open_run.freq, density, window)
+    for name, density in convert_on.devices.items():
+        if not is_path(name, TRACK + HOLD):
+            shares[name] = shares.get(name, 0.0) + integrate(convert_on.freq, density)
     return sorted(shares.items(), key=lambda item: -item[1])[:count]
 
 
@@ -137,16 +160,15 @@ def main(argv):
         raise SystemExit("usage: python3 -m measure.noise FOLDER WINDOW_S [--devices]")
     folder, window = Path(argv[1]), float(argv[2])
     for capacitance in RANGES:
-        open_run = Breakdown(folder / f"noise_open_{capacitance}p.txt")
-        reset_run = Breakdown(folder / f"noise_reset_{capacitance}p.txt")
-        paths = estimate(open_run, reset_run, window)
+        open_run, reset_run, convert_on, convert_off = read_runs(folder, capacitance)
+        paths = estimate(open_run, reset_run, convert_on, convert_off, window)
         for name, power in paths.items():
             print(f"{name}_{capacitance}p_uv = {np.sqrt(power) * 1e6:.3f}")
         print(f"level_{capacitance}p_v = {open_run.level:.4f}")
         if capacitance == 2:
             print(f"cds_uvrms = {np.sqrt(paths['cds_on']) * 1e6:.3f}")
             if len(argv) == 4:
-                for name, power in leaders(open_run, window, 15):
+                for name, power in leaders(open_run, convert_on, window, 15):
                     print(f"# {np.sqrt(power) * 1e6:8.2f} uV  {name}", file=sys.stderr)
 
 

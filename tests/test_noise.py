@@ -14,6 +14,8 @@ MIRROR_S = "onoise.m.xdut.xbias.xmsfs.msky130_fd_pr__pfet_01v8"
 FOLLOWER_R = "onoise.m.xdut.xslice.xsf_r.xmf.msky130_fd_pr__nfet_01v8_lvt"
 TRACK = "onoise.m.xdut.xslice.xcds.xmtn.msky130_fd_pr__nfet_01v8_lvt"
 BIAS = "onoise.m.xdut.xbias.xmn1.msky130_fd_pr__nfet_01v8"
+CLAMP_S = "onoise.m.xdut.xslice.xcds.xmcs.msky130_fd_pr__nfet_01v8"
+BAND_S = "onoise_r.xdut.xslice.xcds.xrbs.rbody"
 
 
 def white(level, corner):
@@ -69,31 +71,54 @@ def test_unsorted_frequencies_fail():
 
 
 def paths_of(tmp_path):
-    amplifier, detector = white(1e-7, 1e6), np.sqrt(1e-12) / FREQ
+    amplifier, detector, band = white(1e-7, 1e6), np.sqrt(1e-12) / FREQ, white(3e-8, 1e6)
     follower_s, follower_r, track = white(3e-8, 1e6), white(2e-8, 1e6), white(1e-8, 1e6)
     mirror, bias, frozen = white(1e-8, 1e5), white(5e-9, 1e6), white(2e-7, 1e5)
+    floating_s, floating_r, clamp, residue = white(4e-8, 1e6), white(3e-8, 1e6), np.sqrt(1e-12) / FREQ, white(6e-9, 1e6)
     open_run = Breakdown(write_run(tmp_path / "open.txt", {
-        UPSTREAM: amplifier, DETECTOR: detector, FOLLOWER_S: follower_s, MIRROR_S: mirror, FOLLOWER_R: follower_r,
-        TRACK: track, BIAS: bias}))
+        UPSTREAM: amplifier, DETECTOR: detector, BAND_S: band, FOLLOWER_S: follower_s, MIRROR_S: mirror,
+        FOLLOWER_R: follower_r, TRACK: track, BIAS: bias}))
     reset_run = Breakdown(write_run(tmp_path / "reset.txt", {}, total=frozen, generators=False))
-    return estimate(open_run, reset_run, WINDOW)
+    convert_on = Breakdown(write_run(tmp_path / "convert_on.txt", {
+        FOLLOWER_S: floating_s, MIRROR_S: mirror, FOLLOWER_R: floating_r, CLAMP_S: clamp}))
+    convert_off = Breakdown(write_run(tmp_path / "convert_off.txt", {
+        FOLLOWER_S: floating_s, MIRROR_S: mirror, FOLLOWER_R: follower_r, TRACK: track, BIAS: residue,
+        CLAMP_S: clamp}))
+    return estimate(open_run, reset_run, convert_on, convert_off, WINDOW)
 
 
 def test_each_path_takes_its_own_weighting(tmp_path):
     paths = paths_of(tmp_path)
     detector = 2 * np.pi ** 2 * 1e-12 * WINDOW
-    followers = (9e-16 + 1e-16 * 0.1) * 1e6 + 4e-16 * 1e6
-    upstream = 1e-8 + 25e-18 * 1e6
+    upstream = 1e-8 + 9e-16 * 1e6 + 25e-18 * 1e6
+    followers_on = (16e-16 + 1e-16 * 0.1) * 1e6 + 9e-16 * 1e6
+    followers_off = (16e-16 + 1e-16 * 0.1) * 1e6 + 4e-16 * 1e6
     assert paths["upstream_on"] == pytest.approx(2 * upstream + detector, rel=0.02)
-    assert paths["cds_on"] == pytest.approx(2 * upstream + detector + followers, rel=0.02)
-    off = 4e-14 * 1e5 + detector + upstream + followers + 1e-16 * 1e6
+    assert paths["cds_on"] == pytest.approx(2 * upstream + detector + followers_on, rel=0.02)
+    off = 4e-14 * 1e5 + detector + upstream + followers_off + 1e-16 * 1e6 + 36e-18 * 1e6
     assert paths["cds_off"] == pytest.approx(off, rel=0.02)
+
+
+def test_followers_come_from_the_floating_holds(tmp_path):
+    paths = paths_of(tmp_path)
+    assert paths["follower_s_on"] == pytest.approx((16e-16 + 1e-16 * 0.1) * 1e6, rel=0.02)
+    assert paths["follower_s_off"] == pytest.approx(paths["follower_s_on"])
+    assert paths["follower_r_on"] == pytest.approx(9e-16 * 1e6, rel=0.02)
+    assert paths["follower_r_off"] == pytest.approx(4e-16 * 1e6, rel=0.02)
+
+
+def test_hold_leakage_is_left_out_at_conversion(tmp_path):
+    paths = paths_of(tmp_path)
+    assert paths["shared_on"] == 0.0
+    assert paths["shared_off"] == pytest.approx(36e-18 * 1e6, rel=0.02)
 
 
 def test_track_switch_counts_only_without_cds(tmp_path):
     paths = paths_of(tmp_path)
     assert paths["track_off"] == pytest.approx(1e-16 * 1e6, rel=0.02)
-    assert paths["cds_on"] == pytest.approx(paths["upstream_on"] + paths["follower_s"] + paths["follower_r"])
+    assert "track_on" not in paths
+    assert paths["cds_on"] == pytest.approx(paths["upstream_on"] + paths["follower_s_on"] + paths["follower_r_on"]
+                                            + paths["shared_on"])
 
 
 def test_shares_that_miss_the_total_fail(tmp_path):
@@ -111,8 +136,10 @@ def write_folder(folder, scale):
     for capacitance in (2, 4, 6, 8):
         amplifier = white(scale * 1e-7 * 2 / capacitance, 1e6)
         write_run(folder / f"noise_open_{capacitance}p.txt",
-                  {UPSTREAM: amplifier, FOLLOWER_S: white(3e-8, 1e6), FOLLOWER_R: white(3e-8, 1e6)})
+                  {UPSTREAM: amplifier, FOLLOWER_S: white(1e-7, 1e6), FOLLOWER_R: white(1e-7, 1e6)})
         write_run(folder / f"noise_reset_{capacitance}p.txt", {}, total=white(1e-7, 1e5), generators=False)
+    for mode in ("on", "off"):
+        write_run(folder / f"noise_convert_{mode}.txt", {FOLLOWER_S: white(3e-8, 1e6), FOLLOWER_R: white(3e-8, 1e6)})
 
 
 def test_main_prints_every_range_in_both_modes(tmp_path, capsys):
@@ -135,5 +162,9 @@ def test_missing_or_garbled_run_fails(tmp_path):
         main(["noise", str(tmp_path), "100e-6"])
     write_folder(tmp_path, 1.0)
     (tmp_path / "noise_reset_8p.txt").unlink()
+    with pytest.raises(MeasureError):
+        main(["noise", str(tmp_path), "100e-6"])
+    write_folder(tmp_path, 1.0)
+    (tmp_path / "noise_convert_off.txt").unlink()
     with pytest.raises(MeasureError):
         main(["noise", str(tmp_path), "100e-6"])
