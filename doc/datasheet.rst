@@ -297,14 +297,21 @@ subtracted, which a dark read with the same tint and range gives.
 Noise and the CDS setting
 -------------------------
 
-The noise is estimated from .noise runs at 125 C, path by path (noise bench, extracted core). One run per range takes
-every device's share of out_s - out_r with the reset open, so the bias noise that both followers share cancels. Noise
-that enters before the holds takes the weighting of the mode. With CDS on it is the difference of two samples one
-window apart. With CDS off it is the charge that reset release freezes on the summing node, the detector current over
-the window, and the amplifier noise at the signal sample from 1 Hz, 1/f included. Each follower path counts in full
-from 1 Hz in both modes. Junction shot noise is not modelled by the kit in ngspice and is not included. The follower
-paths are taken with both holds driven, so the share of the follower's noise that returns onto a floating hold
-through its gate-source capacitance is left out, and the figures read a few microvolts low.
+The noise is estimated from .noise runs at 125 C, path by path, with the holds as they are when each path adds its noise
+(noise bench, ``signoff sim signoff/ctia.toml noise --corner C`` at each of the five corners, extracted core). One
+sampling run per range takes every device's share of out_s - out_r with the reset open, the signal hold tracking vo and
+hold_r tracking vref. Noise that enters before the holds takes the weighting of the mode from it. With CDS on it is the
+difference of two samples one window apart. With CDS off it is the charge that reset release freezes on the summing
+node, the detector current over the window, and the amplifier noise at the signal sample from 1 Hz, 1/f included. The
+kT/C of each sample comes from the sample switch and its band resistor in this run.
+
+Two conversion runs take the same difference with both sample switches open. With CDS on both holds float at their
+sampled levels, and with CDS off hold_s floats while hold_r tracks vref. Each follower path counts in full from 1 Hz
+from these runs, so the share of its noise that the follower's gate capacitance returns onto a floating hold is
+included, and so are the track switch with CDS off and the part of the common bias noise that no longer cancels between
+a floating and a tracking hold. The noise current of the devices on a floating hold (clamps, open switches) moves it by
+at most 1.5 uV over a read and is left out. Junction shot noise is not modelled by the kit in ngspice and is not
+included.
 
 .. list-table::
    :header-rows: 1
@@ -316,35 +323,35 @@ through its gate-source capacitance is left out, and the figures read a few micr
      - CDS off, worst corner
      - Recommended
    * - 2 pF
-     - 128 uV
-     - 196 uV
-     - 137 uV
+     - 130 uV
+     - 197 uV
+     - 138 uV
      - 214 uV
      - cds_en = 1
    * - 4 pF
-     - 118 uV
+     - 120 uV
      - 142 uV
-     - 123 uV
-     - 151 uV
+     - 125 uV
+     - 152 uV
      - cds_en = 1
    * - 6 pF
-     - 115 uV
-     - 129 uV
-     - 119 uV
+     - 117 uV
+     - 130 uV
+     - 121 uV
      - 137 uV
      - cds_en = 1
    * - 8 pF
-     - 113 uV
-     - 123 uV
-     - 116 uV
-     - 131 uV
+     - 115 uV
+     - 124 uV
+     - 118 uV
+     - 132 uV
      - cds_en = 1
 
 CDS on is the quieter setting on every range and corner, so we recommend cds_en = 1 on all four ranges. The margin
-shrinks from 68 uV on 2 pF to 10 uV on 8 pF at tt, because the frozen reset charge falls with the range while the
+shrinks from 67 uV on 2 pF to 9 uV on 8 pF at tt, because the frozen reset charge falls with the range while the
 amplifier's 1/f noise, which only CDS removes, does not. The dynamic range on 2 pF with CDS on, full scale over the
-model's noise at the corner's own temperature, is 74.2 dB at tt and at least 73.4 dB (dynamic_range, model,
-fast_hot_low).
+model's noise at the corner's own temperature, is 74.1 dB at tt and at least 73.3 dB (dynamic_range, model bench,
+``signoff sim signoff/ctia.toml model --corner C``, fast_hot_low).
 
 .. image:: noise_modes_tt_125c.png
 

@@ -270,11 +270,22 @@ bank extracted and the follower from its schematic.
 - **A W 200 by L 0.7 follower coupled 12.6% of any move of out back onto a held sample** through its gate-source
   capacitance, against 2.3% before (follower bench, sf_hold_coupling), and wake_error rose sixfold to 0.0077% at
   fast_hot. W 140 by L 0.6 keeps the coupling at 8.2%.
-- **The noise bench does not see that coupling.** It takes each follower path with both holds driven, so the share of
-  the follower's noise that returns onto a floating hold is left out. The W 140 follower lowered the bench's follower
+- **The noise bench did not see that coupling.** It took each follower path with both holds driven, so the share of
+  the follower's noise that returns onto a floating hold was left out. The W 140 follower lowered the bench's follower
   path from 62.2 to 59.4 uV at tt, 125 C, while a development .noise of out_s - out_r with both holds floating gave
-  76.2 against 74.9 uV, which holds the holds' own kT/C as well. The bench's noise figures are therefore a few
-  microvolts low, and signoff/pending lists the gap.
+  76.2 against 74.9 uV. The bench now takes the follower paths from two conversion runs with the sample switches open,
+  both holds floating with CDS on and hold_s floating with CDS off. Below about 300 kHz the follower path is then 8.5%
+  higher at tt, but above the 1.6 MHz band of the sample the driven hold had been floating anyway. The path rose only
+  to 61.1 uV and noise from 128.0 to 129.9 uV (noise bench, tt). The development figure also held the noise current of
+  the clamps into each floating hold, 38.6 uV a hold at tt when counted from 1 Hz. Over the 120 us from the reset
+  sample to the conversion that current moves the hold by 0.8 uV at tt and 1.4 uV at fast_hot_low, so the conversion
+  runs leave the devices on the holds out.
+- **A floating hold pinned through 1e15 Ohm sat at 0.128 V at fast_hot_low (a development copy of the noise bench).**
+  The pin that the follower bench uses for its lone hold had to carry the 34 pA that each hold of the channel leaks at
+  125 C, so the conversion run's operating point was far from the held level. Each hold is now pinned by a 1e15 H
+  inductor, a short at the operating point and open from well below 1 Hz, in series with a resistor of 1 Ohm while the
+  hold floats and 1e15 Ohm while it is driven. With the pins opened that way, the sampling runs give the same figures
+  as before.
 - **The datasheet's table of rows gave every row of ctia.toml as the extracted core.** The holdsettle, follower and
   startup benches run a few blocks alone, with the holds, the followers and the bias from their schematics.
   doc/datasheet_rows.py now names the source of those rows.

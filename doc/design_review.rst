@@ -156,7 +156,8 @@ the five locked corners.
        after the holds, were treated as if CDS cancelled them. The CDS-off figure used the same weighting.
      - binding (noise, method), stretch (dynamic_range)
      - measure.noise estimates each mode path by path from per-device .noise spectra: upstream of the holds with the
-       mode's weighting, each follower path unweighted from 1 Hz, the bias noise common to both followers left out.
+       mode's weighting, each follower path unweighted from 1 Hz with its hold as it is at conversion (floating after
+       its sample, or tracking vref for hold_r with CDS off).
        A 25 kOhm resistor at each sample sets a 1.6 MHz noise band, and the ota loads are W 16 by L 4 against the
        1/f noise that CDS off keeps.
      - noise bench, both modes on every range (CDS on 131 uV at tt and 139 uV at fast_hot_low on 2 pF); tests/

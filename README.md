@@ -49,7 +49,7 @@ netlist. The corners are:
 | function_typ: CDS output, 12 nA, 100 us, 2 pF | 0.55 to 0.61 V | 0.568 V | (tt only) | extracted core |
 | function: the same read at every corner | 0.47 to 0.72 V | 0.568 V | 0.506 V slow_cold, 0.640 V fast_hot | extracted core |
 | inl: 0 to 12 nA in 2 nA steps | at most 0.2% | 0.008% | 0.030% slow_hot_low | extracted core |
-| noise: after CDS, 2 pF, dark, 125 C | at most 300 uV | 128 uV | 136 uV fast_hot_low | extracted core, estimated from .noise |
+| noise: after CDS, 2 pF, dark, 125 C | at most 300 uV | 130 uV | 138 uV fast_hot_low | extracted core, estimated from .noise (noise bench, see below) |
 | pm_2p | at least 50 deg | 85.0 | 84.5 fast_hot_low | extracted core |
 | pm_4p | at least 50 deg | 82.8 | 80.3 slow_hot_low | extracted core |
 | pm_6p | at least 50 deg | 82.2 | 79.0 slow_hot_low | extracted core |
@@ -61,13 +61,18 @@ netlist. The corners are:
 | pd_current: analog supply in power-down | at most 5 uA | (fast_hot only) | 0.075 uA fast_hot | extracted core |
 | model_agreement: model against transistors, 0 to 12 nA | at most 0.5% FS | 0.018% | 0.049% slow_cold | model against extracted core |
 | startup: bias within 1%, enable or supply ramp | at most 10 us | 1.29 us | 1.58 us slow_cold | schematic bias into the extracted ota |
-| dynamic_range (stretch): full scale over the model's noise, 2 pF, CDS on | at least 72 dB | 74.2 dB | 73.5 dB fast_hot_low | model |
+| dynamic_range (stretch): full scale over the model's noise, 2 pF, CDS on | at least 72 dB | 74.1 dB | 73.3 dB fast_hot_low | model (model bench, see below) |
 | gain_ratio (stretch): 8 pF against 2 pF, 10 mismatch samples | at most 0.3% | 0.083% worst sample | (tt only) | extracted core |
 | sequencer_bench: failed checks | 0 | 0 | (one run) | logic |
 | sequencer_reset: outputs unknown after reset | 0 | 0 | (one run) | logic |
 | flow_violations: routing, antenna, electrical and constraint | 0 | 0 | (one run) | flow |
 | setup_slack_slow, hold_slack_slow (5% derate) | at least 0 ns | 394.7 ns, 0.441 ns | (one run) | flow |
 | setup_slack_fast, hold_slack_fast (5% derate) | at least 0 ns | 397.5 ns, 0.085 ns | (one run) | flow |
+
+The noise rows and dynamic_range were taken again after the noise bench began to take each follower path from a
+floating hold. Their figures come from `signoff sim signoff/ctia.toml noise --corner C` and `signoff sim
+signoff/ctia.toml model --corner C` at each of the five corners, with the same mix of extracted core and schematics.
+Before the change the CI run gave noise 128 uV at tt and 136 uV at fast_hot_low, and dynamic_range 74.2 and 73.5 dB.
 
 The extracted bank reads about 4% high, which lowers every output by the same amount against the schematic (read bench
 at tt: 0.568 V on the extracted core in the CI run against 0.592 V with every block from its schematic in
@@ -99,9 +104,9 @@ The project adds rows of its own for cases found in review. Their figures from t
 | startup_mismatch: startup row, 30 samples at every corner | at most 10 us | 1.59 us worst sample | 1.98 us slow_cold | schematic bias into the extracted ota |
 | dark_spread_cds_on: dark CDS output, mean and 3 sigma, 10 samples | -30 to 30 mV | -2.9 to 3.6 mV | (tt only) | extracted core |
 | dark_spread_cds_off: the same with CDS off | -30 to 30 mV | -0.1 to 7.2 mV | (tt only) | extracted core |
-| noise_cds_off_2p (stretch) | at most 300 uV | 196 uV | 214 uV fast_hot | extracted core, estimated from .noise |
-| noise_cds_on_8p (stretch) | at most 300 uV | 113 uV | 116 uV fast_hot_low | extracted core, estimated from .noise |
-| noise_cds_off_8p (stretch) | at most 300 uV | 123 uV | 131 uV slow_hot_low | extracted core, estimated from .noise |
+| noise_cds_off_2p (stretch) | at most 300 uV | 197 uV | 214 uV fast_hot | extracted core, estimated from .noise (noise bench, as noise above) |
+| noise_cds_on_8p (stretch) | at most 300 uV | 115 uV | 118 uV fast_hot_low | extracted core, estimated from .noise (noise bench, as noise above) |
+| noise_cds_off_8p (stretch) | at most 300 uV | 124 uV | 132 uV slow_hot_low | extracted core, estimated from .noise (noise bench, as noise above) |
 
 With mismatch (dark bench, 10 samples at tt, extracted core), the dark CDS output has a mean of 0.4 mV and a sigma of
 1.1 mV with CDS on, and a mean of 3.6 mV and a sigma of 1.2 mV with CDS off. Most of the spread is the difference of the
@@ -188,28 +193,39 @@ one-channel build unchanged.
 
 ### Noise and the CDS setting
 
-The noise is estimated from .noise runs at 125 C, path by path. One run per range takes every device's share of
-out_s - out_r with the reset open, so the bias noise that both followers share cancels. Noise that enters before the
-holds takes the weighting of the mode: with CDS on, the difference of two samples one window apart; with CDS off, the
-charge that reset release freezes on the summing node (from a second run with the reset closed), the detector current
-integrated over the window, and the amplifier noise at the signal sample counted in full from 1 Hz, 1/f included. Each
-follower path counts in full from 1 Hz in both modes. Junction shot noise is not modelled by the kit in ngspice and is
-not in these figures. The bench takes each follower path with both holds driven, so the share of the follower's noise
-that returns onto a floating hold through its gate-source capacitance is left out, and the figures read a few
-microvolts low (signoff/pending, design notes).
+The noise is estimated from .noise runs at 125 C, path by path, and each path is taken with the holds as they are
+when it adds its noise. One sampling run per range takes every device's share of out_s - out_r with the reset open, the
+signal hold tracking vo and hold_r tracking vref. Noise that enters before the holds takes the weighting of the mode
+from it: with CDS on, the difference of two samples one window apart; with CDS off, the charge that reset release
+freezes on the summing node (from a second run with the reset closed), the detector current integrated over the
+window, and the amplifier noise at the signal sample counted in full from 1 Hz, 1/f included. The kT/C of each sample
+comes from the sample switch and its band resistor in this run.
+
+Two conversion runs take the same difference with both sample switches open. With CDS on both holds float at their
+sampled levels, and with CDS off hold_s floats while hold_r tracks vref. Each follower path counts in full from 1 Hz
+from these runs, so the share of its noise that the follower's gate capacitance returns onto a floating hold is
+included. The track switch with CDS off comes from them too, as does the part of the bias noise common to both followers
+that no longer cancels between a floating and a tracking hold (6 uV at tt). For .op each floating hold is pinned by a
+1e15 H inductor from a source at its held level, because the hold devices leak tens of pA at 125 C. The devices on the
+holds (clamps, open switches) are left out of these runs, since their noise current only integrates on a floating hold.
+It moves a hold by at most 1.5 uV from the reset sample to the conversion (fast_hot_low), while a run from 1 Hz would
+count 66 uV of it. Junction shot noise is not modelled by the kit in ngspice and is not in these figures.
+
+The table comes from `signoff sim signoff/ctia.toml noise --corner C` at each of the five corners (extracted core).
 
 | range | CDS on, tt | CDS off, tt | CDS on, worst corner | CDS off, worst corner | recommended |
 |---|---|---|---|---|---|
-| 2 pF | 128 uV | 196 uV | 137 uV | 214 uV | cds_en = 1 |
-| 4 pF | 118 uV | 142 uV | 123 uV | 151 uV | cds_en = 1 |
-| 6 pF | 115 uV | 129 uV | 119 uV | 137 uV | cds_en = 1 |
-| 8 pF | 113 uV | 123 uV | 116 uV | 131 uV | cds_en = 1 |
+| 2 pF | 130 uV | 197 uV | 138 uV | 214 uV | cds_en = 1 |
+| 4 pF | 120 uV | 142 uV | 125 uV | 152 uV | cds_en = 1 |
+| 6 pF | 117 uV | 130 uV | 121 uV | 137 uV | cds_en = 1 |
+| 8 pF | 115 uV | 124 uV | 118 uV | 132 uV | cds_en = 1 |
 
 CDS on is quieter on every range at every corner, so we recommend cds_en = 1 on all four ranges. The gap closes as the
-range grows, from 68 uV on 2 pF to 10 uV on 8 pF at tt. In the noise bench's per-path estimate (extracted core, tt, 125
+range grows, from 67 uV on 2 pF to 9 uV on 8 pF at tt. In the noise bench's per-path estimate (extracted core, tt, 125
 C), with CDS on the noise on 2 pF is 97 uV upstream of the holds (the input pair and the 25 kOhm band resistors lead)
-and 59 uV from each follower path. With CDS off the amplifier's noise at the signal sample (147 uV, most of it the 1/f
-noise of the pair and the loads) and the frozen reset charge (94 uV) dominate.
+and 61 uV from each follower path, against 59 uV when the bench took it with the hold driven. With CDS off the
+amplifier's noise at the signal sample (147 uV, most of it the 1/f noise of the pair and the loads) and the frozen reset
+charge (94 uV) dominate.
 
 ## Dual macro
 
@@ -330,8 +346,8 @@ both modes on every range (doc/noise_modes_tt_125c.png), the wake-up (doc/wake_t
 (doc/timing.png), the loop gain (doc/loop_tt.png) and the drawn core (doc/layout_core.png). doc/datasheet.rst is the
 datasheet, with the table of every row (doc/datasheet_rows.rst, written by `make datasheet-rows` after `make test`).
 
-[signoff/pending](signoff/pending) holds no row of the specification. It lists one gap of the project's own: the noise
-bench takes the follower paths with both holds driven (design notes, Follower range).
+[signoff/pending](signoff/pending) lists what is not built yet. It holds no row of the specification and is empty
+now.
 
 ## Use
 
