@@ -2,7 +2,7 @@ follower: small-signal gain of the follower at its lowest and highest level, int
 * The bias block feeds both followers as in the channel. The reset follower's input floats on a 4 pF hold, as after a
 * sample, to show how much of a move of out its gate-source capacitance couples back onto the held level.
 
-vdda vdda 0 {vdd}
+vdda vdda 0 dc {vdd} ac 0
 vddd vddd 0 {vddd}
 vbias bias_s 0 {vddd}
 rbias bias_s bias_en 1k
@@ -21,8 +21,8 @@ rin_r level_r in_r 1e15 noisy=0
 chold_r in_r 0 4p
 iout_r 0 out_r dc 0 ac 0
 vin_s in_s 0 dc 0.75 ac 1
-xsf_r vdda 0 in_r out_r ib_sf_r clamp ctia_sf
-xsf_s vdda 0 in_s out_s ib_sf_s clamp ctia_sf
+xsf_r vdda 0 in_r out_r ib_sf_r sink clamp vdda vdda vdda ctia_sf
+xsf_s vdda 0 in_s out_s ib_sf_s sink clamp vdda vdda vdda ctia_sf
 cadc_r out_r 0 5p
 cadc_s out_s 0 5p
 
@@ -60,5 +60,20 @@ alter iout_r ac = 1u
 ac lin 1 1k 1k
 let sf_hold_coupling = mag(v(in_r)) / mag(v(out_r))
 print sf_hold_coupling
+destroy all
+
+* SUPPLY ONTO A HELD LEVEL
+* vdda carries the AC drive alone. The reset follower's hold floats, so its move is what the supply couples onto it
+* through the follower, at the reset level and at the top of the swing.
+alter iout_r ac = 0
+alter vdda ac = 1
+ac lin 1 5k 5k
+let sf_supply_low_pct = 100 * mag(v(in_r))
+print sf_supply_low_pct
+destroy all
+alter vin_r dc = 1.43
+ac lin 1 5k 5k
+let sf_supply_high_pct = 100 * mag(v(in_r))
+print sf_supply_high_pct
 .endc
 .end

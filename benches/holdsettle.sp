@@ -26,8 +26,8 @@ xls_ss vdda vddd 0 samp_s samp_s_a samp_s_ab ctia_ls
 xls_tr vdda vddd 0 track_ref track_a track_ab ctia_ls
 xls_cl vdda vddd 0 clamp clamp_a clamp_ab ctia_ls
 xcds vdda 0 vo vref hold_r hold_s samp_r_a samp_s_a samp_s_ab track_a clamp_a ctia_cds
-xsf_s vdda 0 hold_s out_s ib_s 0 ctia_sf
-xsf_r vdda 0 hold_r out_r ib_r 0 ctia_sf
+xsf_s vdda 0 hold_s out_s ib_s sink 0 vdda samp_s_ab vdda ctia_sf
+xsf_r vdda 0 hold_r out_r ib_r sink 0 vdda samp_r_ab track_ab ctia_sf
 ib_s vdda ib_s 1u
 ib_r vdda ib_r 1u
 cadc_s out_s 0 5p

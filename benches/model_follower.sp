@@ -15,8 +15,8 @@ xbias vdda 0 bias_en_a bias_en_ab ib_ota ib_out ib_sf_r ib_sf_s vdda vdda vdda v
 * FOLLOWERS
 vin_r in_r 0 0.75
 vin_s in_s 0 0.75
-xsf_r vdda 0 in_r out_r ib_sf_r clamp ctia_sf
-xsf_s vdda 0 in_s out_s ib_sf_s clamp ctia_sf
+xsf_r vdda 0 in_r out_r ib_sf_r sink clamp vdda vdda vdda ctia_sf
+xsf_s vdda 0 in_s out_s ib_sf_s sink clamp vdda vdda vdda ctia_sf
 cadc_r out_r 0 5p
 cadc_s out_s 0 5p
 

@@ -37,10 +37,10 @@ xcds_dark vdda 0 vo_dark vref hold_r_dark hold_s_dark samp_r_a samp_s_dark_a sam
 xcds_bright vdda 0 vo_bright vref hold_r_bright hold_s_bright samp_r_a samp_s_bright_a samp_s_bright_ab track_a clamp_a ctia_cds
 
 * FOLLOWER LOADS ON THE HOLDS
-xsf_rd vdda 0 hold_r_dark out_rd ib_sf_r clamp_a ctia_sf
-xsf_sd vdda 0 hold_s_dark out_sd ib_sf_s clamp_a ctia_sf
-xsf_rb vdda 0 hold_r_bright out_rb ib_sf_r clamp_a ctia_sf
-xsf_sb vdda 0 hold_s_bright out_sb ib_sf_s clamp_a ctia_sf
+xsf_rd vdda 0 hold_r_dark out_rd ib_sf_r sink_dark clamp_a clamp_ab samp_r_ab track_ab ctia_sf
+xsf_sd vdda 0 hold_s_dark out_sd ib_sf_s sink_dark clamp_a clamp_ab samp_s_dark_ab vdda ctia_sf
+xsf_rb vdda 0 hold_r_bright out_rb ib_sf_r sink_bright clamp_a clamp_ab samp_r_ab track_ab ctia_sf
+xsf_sb vdda 0 hold_s_bright out_sb ib_sf_s sink_bright clamp_a clamp_ab samp_s_bright_ab vdda ctia_sf
 cadc_rd out_rd 0 5p
 cadc_sd out_sd 0 5p
 cadc_rb out_rb 0 5p

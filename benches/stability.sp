@@ -58,8 +58,8 @@ xls_ss vdda vddd 0 samp_s samp_s_a samp_s_ab ctia_ls
 xls_tr vdda vddd 0 track_ref track_a track_ab ctia_ls
 xls_cl vdda vddd 0 clamp clamp_a clamp_ab ctia_ls
 xcds vdda 0 vo vref hold_r hold_s samp_r_a samp_s_a samp_s_ab track_a clamp_a ctia_cds
-xsf_r vdda 0 hold_r out_r ib_sf_r clamp_a ctia_sf
-xsf_s vdda 0 hold_s out_s ib_sf_s clamp_a ctia_sf
+xsf_r vdda 0 hold_r out_r ib_sf_r sink clamp_a clamp_ab samp_r_ab track_ab ctia_sf
+xsf_s vdda 0 hold_s out_s ib_sf_s sink clamp_a clamp_ab samp_s_ab vdda ctia_sf
 cw_iin iin 0 30f
 cw_vo vo 0 50f
 vloop vo fb dc 0 ac 0

@@ -16,8 +16,8 @@ vm_sf_r b_sf_r ib_sf_r 0
 vm_sf_s b_sf_s ib_sf_s 0
 xls_en vdda vddd 0 bias_en enable enableb ctia_ls
 xota vdda 0 vref vref vo ib_ota ib_out enable enableb 0 ctia_ota
-xsf_r vdda 0 vref out_r ib_sf_r 0 ctia_sf
-xsf_s vdda 0 vref out_s ib_sf_s 0 ctia_sf
+xsf_r vdda 0 vref out_r ib_sf_r sink 0 vdda vdda vdda ctia_sf
+xsf_s vdda 0 vref out_s ib_sf_s sink 0 vdda vdda vdda ctia_sf
 cvo vo 0 8p
 cadc_r out_r 0 5p
 cadc_s out_s 0 5p

@@ -1,27 +1,43 @@
-.subckt ctia_sf vdda vss in out ib_sf clamp
+.subckt ctia_sf vdda vss in out ib_sf sink clamp clampb sampb trackb
 
 * FOLLOWER
-* The body sits on the source inside the deep n-well, so the gain has no body effect.
-* At slow_hot_low the bias gives the sink 20 uA and a Vdsat of 0.25 V. With the follower at W 140 its Vgs leaves out at
-* 0.36 V at the reset level there (follower bench, schematic), 0.11 V above the sink's Vdsat.
-XMf vdda in out out sky130_fd_pr__nfet_01v8_lvt W=140 L=0.6 ad=40.6 as=40.6 pd=280.6 ps=280.6 nf=1   ; wide for the least Vgs, long against DIBL at the top of the swing
+* The body sits on the source inside the deep n-well, so the gain has no body effect. The follower is narrow enough
+* that its Vgs leaves the cascode room at the top of the swing at slow_cold, and the wider sink below keeps its Vdsat
+* under the output at the reset level at slow_hot_low.
+XMf drain in out out sky130_fd_pr__nfet_01v8_lvt W=60 L=0.9 ad=17.4 as=17.4 pd=120.58 ps=120.58 nf=1   ; Vds of 0.22 V at the top of the swing at slow_cold, long against its 1/f noise
 * The kit's pw2dn diode puts about 3 pOhm of series resistance on out, and the rounding across it moves out by tens of
-* mV under trapezoidal and Gear steps alike. The p-well to deep n-well junction therefore stands here as a capacitance,
-* above the kit's 71 to 132 fF, and its leakage (0.24 nA at fast_hot) is left out.
-Cpw out vdda 220f       ; junction estimate, p-well of 300 um2 under the follower
+* mV under trapezoidal and Gear steps alike. The p-well to deep n-well junctions therefore stand here as capacitances,
+* and their leakage is left out.
+Cpw out vdda 220f       ; junction estimate, p-well under the follower, kept at its former size
+Cpw_drain drain vdda 300f     ; junction estimate, p-well of about 400 um2 under the cascode
+
+* DRAIN CASCODE
+* The follower's gate-drain capacitance would put about 0.9% of any vdda ripple onto the floating hold. The cascode
+* holds the drain a Vgs under a gate that keeps the level vdda had at the end of the last sample, so the drain stays
+* still while the hold floats. The gate is set again while the hold is driven (clamp, sample, and track with CDS off),
+* because the drain's step when the follower turns on from an empty hold would otherwise pull it about 70 mV under
+* vdda through the cascode's Cgs. Its body sits on its source in a p-well of its own, and at vdda 1.62 V its Vgs sets
+* the follower's headroom.
+XMc vdda cgate drain drain sky130_fd_pr__nfet_01v8_lvt W=600 L=0.15 ad=174 as=174 pd=1200.58 ps=1200.58 nf=1   ; wide and short for the least Vgs
+XMcs_cl cgate clampb vdda vdda sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1   ; small, so its off leakage only follows vdda's mean
+XMcs_sa cgate sampb vdda vdda sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1
+XMcs_tr cgate trackb vdda vdda sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1
+XCc cgate vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47    ; 2 pF, about 15 times the cascode's Cgd
+
 * The deep n-well diode has the same kind of resistance. It stays, because vss and vdda come from ideal sources in
 * every testbench, which hold both of its ends.
 XDdn vss vdda sky130_fd_pr__model__parasitic__diode_ps2dn area=430 perim=84   ; deep n-well to substrate
 
 * SINK
-XMd ib_sf ib_sf vss vss sky130_fd_pr__nfet_01v8 W=1.4 L=4 ad=0.41 as=0.41 pd=3.38 ps=3.38 nf=1      ; takes 1 uA from the bias
-XMs1 out sink vss vss sky130_fd_pr__nfet_01v8 W=14 L=4 ad=4.06 as=4.06 pd=28.58 ps=28.58 nf=1     ; 10 uA, long for output resistance
+XMd ib_sf ib_sf vss vss sky130_fd_pr__nfet_01v8 W=2.8 L=4 ad=0.81 as=0.81 pd=6.18 ps=6.18 nf=1      ; takes 1 uA from the bias, a tenth of the sink
+XMs1 out sink vss vss sky130_fd_pr__nfet_01v8 W=28 L=4 ad=8.12 as=8.12 pd=56.58 ps=56.58 nf=1     ; 10 uA, wide for a low Vdsat, long for output resistance
 
 * SINK GATE FILTER
 * The mirror multiplies the current noise of its diode and of the bias by ten, and the outputs carry it as 1/gm of the
 * follower. A 320 kHz pole on the sink gate keeps most of it out of the CDS band, and its 0.6 us time constant lets the
 * kick that a sample step couples onto the gate die away before eor. The gate follows the bias alone, so the filter
-* charges while the wake count runs.
+* charges while the wake count runs. The slice joins the sink gates of its reset and signal followers, so that the
+* mirror's noise and the kick of one output's step reach both outputs alike and cancel in out_s - out_r.
 XRf1 ib_sf rf1 vss sky130_fd_pr__res_high_po w=0.35 l=51    ; two segments, about 100 kOhm
 XRf2 rf1 sink vss sky130_fd_pr__res_high_po w=0.35 l=51
 XCf sink vss sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85    ; 5 pF

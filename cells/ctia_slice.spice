@@ -18,8 +18,8 @@ Xls_cl vdda vddd vss clamp clamp_a clamp_ab ctia_ls
 Xota vdda vss vref iin vo ib_ota ib_out enable enableb park_a ctia_ota
 Xbank vdda vss iin vo vref rst_a rst_ab sel1_a sel1_ab sel2_a sel2_ab sel3_a sel3_ab ctia_bank
 Xcds vdda vss vo vref hold_r hold_s samp_r_a samp_s_a samp_s_ab track_a clamp_a ctia_cds
-Xsf_r vdda vss hold_r out_r ib_sf_r clamp_a ctia_sf
-Xsf_s vdda vss hold_s out_s ib_sf_s clamp_a ctia_sf
+Xsf_r vdda vss hold_r out_r ib_sf_r sink clamp_a clamp_ab samp_r_ab track_ab ctia_sf
+Xsf_s vdda vss hold_s out_s ib_sf_s sink clamp_a clamp_ab samp_s_ab vdda ctia_sf
 
 * WIRE ESTIMATES
 Cw_iin iin vss 30f     ; pad to the bank's summing node

@@ -22,7 +22,7 @@ vhold hold_s 0 pwl(0 0 5u 0 5.002u 0.75 20u 0.75 60u 1.35 80u 1.35 80.002u 0.75 
 rband_e hold_s in_e 26k     ; sample switch and band resistor
 chold_e in_e 0 4p           ; both hold units
 ibias_e vdda ib_e 1u
-xsf_e vdda 0 in_e out_e ib_e clamp ctia_sf
+xsf_e vdda 0 in_e out_e ib_e sink_e clamp clampb vdda vdda ctia_sf
 cadc_e out_e 0 5p
 
 * FOLLOWER WITH THE KIT'S JUNCTION
@@ -32,7 +32,7 @@ cadc_e out_e 0 5p
 rband_k hold_s in_k 26k
 chold_k in_k 0 4p
 ibias_k vdda ib_k 1u
-xsf_k vdda 0 in_k out_k ib_k clamp ctia_sf
+xsf_k vdda 0 in_k out_k ib_k sink_k clamp clampb vdda vdda ctia_sf
 xpw_k out_k vdda sky130_fd_pr__model__parasitic__diode_pw2dn area=100 perim=40   ; 10 by 10 um
 cadc_k out_k 0 5p
 
