@@ -3,28 +3,15 @@ wake: a read started at the power-down release edge against the steady read afte
 .include $ROOT/benches/seq_io.inc
 .include $ROOT/benches/read_fixture.inc
 .param tint = 100
-
-* PINS
-* start rises with the pd release, so the sequencer must keep it through synchronisation and wake-up.
-vrstn rstn_s 0 {vddd}
-vpd pd_s 0 pwl(0 {vddd} 2u {vddd} 2.002u 0)
-vstart start_s 0 pwl(0 0 2u 0 2.002u {vddd} 3u {vddd} 3.002u 0 140u 0 140.002u {vddd} 141u {vddd} 141.002u 0)
-* The pins move to 8 pF without CDS during wake-up and back before the second start. The first read must keep the
-* settings latched with its start pulse.
-vcds cds_s 0 pwl(0 {vddd} 8u {vddd} 8.002u 0 125u 0 125.002u {vddd})
-vrange1 range1_s 0 pwl(0 0 8u 0 8.002u {vddd} 125u {vddd} 125.002u 0)
-vrange0 range0_s 0 pwl(0 0 8u 0 8.002u {vddd} 125u {vddd} 125.002u 0)
-
-* PHOTOCURRENT
-* Ten times full scale through power-down and the start of the wake count, then 12 nA from 10 us before the reset
-* sample, while the reset is still closed.
-iph iin vref pwl(0 120n 7u 120n 7.1u 12n)
+.param cds_first = 1
+.include $ROOT/benches/wake_pins.inc
 
 .control
 set num_threads=1
 * Gear, because trapezoidal steps leave a charge error on the bootstrapped sample gate.
 option method=gear
 save v(pd) v(iin) v(vref) v(vdda) v(xdut.xslice.vo) v(out_r) v(out_s) v(samp_r) v(eor)
+save v(clamp) v(rst) v(samp_s) i(vref_src) @iph[current] @rdet[i] @cdet[i]
 tran 20n 266u 0 50n
 
 meas tran t_release when v(pd)=0.8 fall=1
@@ -63,5 +50,26 @@ let reset_sample_us = 1e6 * (t_reset_sample - t_release)
 let first_read_err_pct = 100 * abs(first_read_v - steady_read_v) / 0.6
 print reset_sample_us first_read_err_pct first_read_v steady_read_v
 print park_low_v park_over_v vo_min vo_max sum_min sum_max sum_low_v
+
+* LOAD ON VREF
+* The channel's current at its vref pin, drawn reads positive: the reference's current with the detector's return
+* taken out. The wake-up window ends at the first signal sample, and from the end of the wake count the peak is taken
+* apart from the amplifier's start. The steady read runs from its reset release to its eor.
+let iref = @iph[current] - i(vref_src) + @rdet[i] + @cdet[i]
+meas tran t_signal_sample when v(samp_s)=0.8 fall=1
+meas tran t_awake when v(clamp)=0.8 fall=1
+let t_ready = t_awake - 0.1u
+meas tran t_release2 when v(rst)=0.8 fall=2
+meas tran iref_wake_max max iref from=$&t_release to=$&t_signal_sample
+meas tran iref_wake_q integ iref from=$&t_release to=$&t_signal_sample
+meas tran iref_ready_max max iref from=$&t_ready to=$&t_signal_sample
+meas tran iref_read avg iref from=$&t_release2 to=$&t_eor2
+meas tran iref_read_max max iref from=$&t_release2 to=$&t_eor2
+let vref_peak_ua = 1e6 * iref_wake_max
+let vref_charge_pc = 1e12 * iref_wake_q
+let vref_ready_peak_ua = 1e6 * iref_ready_max
+let vref_read_na = 1e9 * iref_read
+let vref_read_peak_ua = 1e6 * iref_read_max
+print vref_peak_ua vref_charge_pc vref_ready_peak_ua vref_read_na vref_read_peak_ua
 .endc
 .end

@@ -312,17 +312,20 @@ faults.
 
 ## Testbenches
 
-The read, inl, wake, pd_read, power, powerdown, overload, overload_vref, ratio and dark benches run the sequencer
-through d_cosim on Icarus, driving every switch through the level shifters, and use Gear integration. The stability and
-noise benches are small-signal runs, in which no logic can act, so their controls come from static sources through the
-same 1 kOhm pin resistance. The stability bench wires the blocks itself, with its loop probe in its own copy of the wire
-from the ota output to the bank. The startup, holdsettle and follower benches test the bias, the hold pair and the
-followers alone with the blocks that they drive. core_ota and core_bank test the drawn cells alone. The model bench runs
-model_bank, model_follower, model_hold, model_offset, noise and inl through the corner's header and cells, and the model
-in Icarus. The sequencer and flow benches, at one channel and at two, are command benches with no analog corner.
-The dual_read, dual_crosstalk, dual_gain and dual_power benches run the two-channel sequencer through d_cosim with
-ctia_dual. Every bench that makes reads takes its supplies, clock and shared pins from benches/bench_sources.inc, and
-its channel from benches/read_fixture.inc or benches/dual_fixture.inc.
+The read, inl, wake, wake_cds_off, pd_read, power, powerdown, overload, overload_vref, ratio and dark benches run the
+sequencer through d_cosim on Icarus, driving every switch through the level shifters, and use Gear integration. The
+stability and noise benches are small-signal runs, in which no logic can act, so their controls come from static
+sources through the same 1 kOhm pin resistance. The stability bench wires the blocks itself, with its loop probe in its
+own copy of the wire from the ota output to the bank. The startup, holdsettle and follower benches test the bias, the
+hold pair and the followers alone with the blocks that they drive. core_ota and core_bank test the drawn cells alone.
+The model bench runs model_bank, model_follower, model_hold, model_offset, noise and inl through the corner's header
+and cells, and the model in Icarus. The sequencer and flow benches, at one channel and at two, are command benches with
+no analog corner.
+The dual_read, dual_crosstalk, dual_gain, dual_power, dual_wake and dual_wake_cds_off benches run the two-channel
+sequencer through d_cosim with ctia_dual. Every bench that makes reads takes its supplies, clock and shared pins from
+benches/bench_sources.inc, and its channel from benches/read_fixture.inc or benches/dual_fixture.inc. The wake benches
+of each macro differ only in the CDS setting of the first read and share their pins through benches/wake_pins.inc or
+benches/dual_wake_pins.inc.
 
 The plots in doc/ are made by `make plots` from fresh runs at tt: one read (doc/read_tt.png), the transfer with its
 INL and the model (doc/transfer_tt.png), the noise density by path at 125 C (doc/noise_tt_125c.png), the noise of
