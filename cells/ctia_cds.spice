@@ -19,7 +19,11 @@ XCs2 hold_s vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 * NMOS only, because it samples near 0.75 V, and a vo held near the rail in overload cannot leak into hold_r.
 XMrn vo samp_r band_r vss sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 nf=1    ; as XMsn
 XRbr band_r hold_r vss sky130_fd_pr__res_high_po w=0.35 l=26    ; as XRbs
-XMtn vref track_ref hold_r vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1   ; tracks vref with CDS off, small against leakage
+* hold_r leaves its clamp at ground for vref when the wake count ends, unless a CDS read is pending, so the track
+* path carries a resistor that keeps the 0.75 V step from drawing a spike from vref. It sits on the vref side of the
+* switch, so that hold_r carries the same devices as hold_s.
+XRtr vref track_r vss sky130_fd_pr__res_high_po w=0.35 l=149    ; 150 kOhm, at most 6 uA at the step and settled within 0.005% FS by the earliest eor
+XMtn track_r track_ref hold_r vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1   ; tracks vref with CDS off, small against leakage
 XCr1 hold_r vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 XCr2 hold_r vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 

@@ -235,6 +235,21 @@ unless an entry says schematic.
   sink's gate did not change the dip.
 - **The timing diagram's testbench stopped compiling.** doc/timing_tb.sv connects the sequencer with ``.*``, which
   found no signal for the new sum_park output. It now declares sum_park and shows it in the diagram.
+- **hold_r drew a step from vref when the wake count ended.** Unless a CDS read is pending, track_ref rises as the
+  clamp falls, and the bare track switch charged hold_r's 4 pF from ground to vref. A first read with CDS off drew
+  180 uA from vref at tt and 222 uA at fast_hot (wake_cds_off bench). The 177 uA a channel of the dual_read bench at tt
+  came from the same step, because its start follows the wake count, and not from the amplifier's start, which draws
+  100 uA a channel (dual_wake bench). The track path now has a 150 kOhm res_high_po on the vref side of the switch, so
+  hold_r keeps the same devices as hold_s. From the end of the wake count to the first signal sample, vref now gives at
+  most 15.5 uA at tt and 19.2 uA at fast_hot with CDS off, against 10.9 and 14.3 uA with CDS on, which come from the
+  park switch opening on the same clock edge. The 40 kOhm of the first estimate falls to about 36 kOhm at low R and
+  125 C and would draw 21 uA on its own. At the shortest tint eor comes 9 us after track_ref rises, and out_r was then
+  26 uV from its steady level at slow_cold (a development copy of the wake_cds_off bench at tint 4).
+- **The track resistor lets the hold's kT/C through to out_r with CDS off.** It puts hold_r's band below the
+  follower's, so the noise bench's track path rose from 25.3 to 35.6 uV at tt, 125 C, and noise_cds_off_8p from 123.4
+  to 126.4 uV. The bench drives hold_r through the track path in both modes, so the follower's noise that now returns
+  onto the hold also raised the CDS-on figure from 128.0 to 128.6 uV. The CDS-off outputs did not move
+  (read_cds_off_8p 0.56872 V at tt and 0.50713 V at slow_cold, read bench).
 
 Parked bank units
 -----------------

@@ -12,11 +12,12 @@ TOTAL_TOLERANCE = 0.01  # the device shares must add up to ngspice's total withi
 # PATHS BY DEVICE NAME
 # The open-reset run takes every device's share of out_s - out_r, so the bias noise that both followers share cancels
 # there. Each follower, its sink and its own bias mirror output are converted at the same instant as the other output
-# and are independent of it. The track switch that holds hold_r on vref counts only with CDS off. The detector is a
-# current into the summing node, integrated on Cint from reset release. Every other device is upstream of the holds.
+# and are independent of it. The track switch and its resistor, which hold hold_r on vref, count only with CDS off. The
+# detector is a current into the summing node, integrated on Cint from reset release. Every other device is upstream of
+# the holds.
 FOLLOWER_S = (".xsf_s.", ".xbias.xmsfs.")
 FOLLOWER_R = (".xsf_r.", ".xbias.xmsfr.")
-TRACK = (".xcds.xmtn.", ".xcds.xls_tr.", "onoise_rtr")
+TRACK = (".xcds.xmtn.", ".xcds.xrtr.", ".xcds.xls_tr.", "onoise_rtr")
 DETECTOR = ("onoise_rdet",)
 
 

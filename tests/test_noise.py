@@ -13,6 +13,7 @@ FOLLOWER_S = "onoise.m.xdut.xslice.xsf_s.xmf.msky130_fd_pr__nfet_01v8_lvt"
 MIRROR_S = "onoise.m.xdut.xbias.xmsfs.msky130_fd_pr__pfet_01v8"
 FOLLOWER_R = "onoise.m.xdut.xslice.xsf_r.xmf.msky130_fd_pr__nfet_01v8_lvt"
 TRACK = "onoise.m.xdut.xslice.xcds.xmtn.msky130_fd_pr__nfet_01v8_lvt"
+TRACK_RESISTOR = "onoise_r.xdut.xslice.xcds.xrtr.rbody"
 BIAS = "onoise.m.xdut.xbias.xmn1.msky130_fd_pr__nfet_01v8"
 
 
@@ -94,6 +95,15 @@ def test_track_switch_counts_only_without_cds(tmp_path):
     paths = paths_of(tmp_path)
     assert paths["track_off"] == pytest.approx(1e-16 * 1e6, rel=0.02)
     assert paths["cds_on"] == pytest.approx(paths["upstream_on"] + paths["follower_s"] + paths["follower_r"])
+
+
+def test_track_resistor_counts_only_without_cds(tmp_path):
+    amplifier, track = white(1e-7, 1e6), white(1e-8, 1e6)
+    open_run = Breakdown(write_run(tmp_path / "open.txt", {UPSTREAM: amplifier, TRACK_RESISTOR: track}))
+    reset_run = Breakdown(write_run(tmp_path / "reset.txt", {}, total=white(2e-7, 1e5), generators=False))
+    paths = estimate(open_run, reset_run, WINDOW)
+    assert paths["track_off"] == pytest.approx(1e-16 * 1e6, rel=0.02)
+    assert paths["cds_on"] == pytest.approx(paths["upstream_on"], rel=1e-9)
 
 
 def test_shares_that_miss_the_total_fail(tmp_path):
