@@ -20,19 +20,31 @@ iph iin vref 0
 set num_threads=1
 * Gear, because trapezoidal steps leave a charge error on the bootstrapped sample gate.
 option method=gear
-save v(out_r) v(out_s) v(eor)
+save v(out_r) v(out_s) v(eor) v(rst) i(vref_src) @iph[current] @rdet[i] @cdet[i]
 tran 20n 108u 0 50n
 
+* The channel's current at its vref pin over each read, from its reset release to its eor, drawn reads positive.
+let iref = @iph[current] - i(vref_src) + @rdet[i] + @cdet[i]
 foreach read 1 2
   meas tran t_eor when v(eor)=0.8 rise=$read
   let t_valid = t_eor + 20u
   meas tran out_s_v find v(out_s) at=$&t_valid
   meas tran out_r_v find v(out_r) at=$&t_valid
   let dark_{$read} = out_s_v - out_r_v
+  meas tran t_read when v(rst)=0.8 fall=$read
+  meas tran iref_mean avg iref from=$&t_read to=$&t_eor
+  meas tran iref_max max iref from=$&t_read to=$&t_eor
+  let vref_mean_{$read} = 1e9 * iref_mean
+  let vref_peak_{$read} = 1e6 * iref_max
 end
 
 let cds_on_v = dark_1
 let cds_off_v = dark_2
+let vref_cds_on_na = vref_mean_1
+let vref_cds_off_na = vref_mean_2
+let vref_peak_cds_on_ua = vref_peak_1
+let vref_peak_cds_off_ua = vref_peak_2
 print cds_on_v cds_off_v
+print vref_cds_on_na vref_cds_off_na vref_peak_cds_on_ua vref_peak_cds_off_ua
 .endc
 .end
