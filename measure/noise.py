@@ -15,11 +15,11 @@ TOTAL_TOLERANCE = 0.01  # the device shares must add up to ngspice's total withi
 # upstream of the holds, the sample switch and band resistor among them. The conversion runs take the same difference
 # with each hold as it is while the outputs are converted (CDS on, both holds floating; CDS off, hold_s floating and
 # hold_r tracking vref). They give each follower with its sink and its own bias mirror output, the track switch with
-# CDS off, and every other device that reaches an output then. The bias noise that both followers carry cancels in
+# CDS off with its resistor, and every other device that reaches an output then. The bias noise that both followers carry cancels in
 # the difference only while both holds are alike, so with CDS off a part of it is left and counted.
 FOLLOWER_S = (".xsf_s.", ".xbias.xmsfs.")
 FOLLOWER_R = (".xsf_r.", ".xbias.xmsfr.")
-TRACK = (".xcds.xmtn.", ".xcds.xls_tr.", "onoise_rtr")
+TRACK = (".xcds.xmtn.", ".xcds.xrtr.", ".xcds.xls_tr.", "onoise_rtr")
 DETECTOR = ("onoise_rdet",)
 # A floating hold integrates the noise current of the devices that leak into it, the clamps above all. From the reset
 # sample to the conversion that moves it by at most 1.5 uV (fast_hot_low), but a .noise run counts it from 1 Hz as if
