@@ -4,7 +4,7 @@ CONFIG := signoff/ctia.toml
 # The layout scripts need KLayout's klayout.db module, which the design machines' $PYTHON_EXE has.
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all read read-dual test plots crossings follower-junction layout layout-devices model-records datasheet-rows clean
+.PHONY: all read read-dual test plots crossings psrr-sweep follower-junction layout layout-devices model-records datasheet-rows clean
 all: rtl layout
 
 include rtl/rtl.mk
@@ -42,6 +42,12 @@ plots: rtl layout
 # Read and powerdown with vdda and vddd at opposite ends, at slow_cold and fast_hot_low, into doc/crossings.rst.
 crossings: rtl
 	$(PYTHON) doc/crossings.py
+
+# Supply rejection at tt from 1 kHz to 3 MHz, with the ripple on vdda and on vddd, into doc/psrr_sweep.csv and
+# doc/psrr_sweep.png. 49 single reads, about 7 minutes on 3 cores.
+JOBS ?= 3
+psrr-sweep: rtl layout
+	$(PYTHON) doc/psrr_sweep.py --jobs $(JOBS)
 
 # The follower with the kit's p-well to deep n-well junction beside one with its estimate, into build/sf_junction.
 JUNCTION_CORNERS := tt slow_cold fast_hot

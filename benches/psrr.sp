@@ -3,7 +3,7 @@ psrr: dark read on 2 pF with CDS, 10 mV on vdda at freq with the samples on its 
 .include $ROOT/benches/seq_io.inc
 .include $ROOT/benches/ripple_fixture.inc
 .param tint = 100
-.param freq = 105k
+.param freq = 105e3
 
 * PINS
 vrstn rstn_s 0 {vddd}
@@ -20,7 +20,8 @@ vripple_peak vdda_peak vdda sin(0 10m {freq} 0 0 {90 - 360 * freq * t_reset})
 vripple_quad vdda_quad vdda sin(0 10m {freq} 0 0 {-360 * freq * t_reset})
 
 * SEQUENCER AND THREE COPIES
-* The copies share every time step, so they differ only by what the ripple gives them.
+* The three reads are copies on one sequencer, because d_cosim runs one transient in an ngspice process. They share
+* every time step, so they differ only by what the ripple gives them.
 xseq vddd 0 clk rst_n pd start cds_en range1 range0 tint9 tint8 tint7 tint6 tint5 tint4 tint3 tint2 tint1 tint0
 + bias_en rst samp_r samp_s track_ref sel1 sel2 sel3 clamp sum_park eor ctia_seq_io
 xref vdda vddd bias_en rst samp_r samp_s track_ref sel1 sel2 sel3 clamp sum_park out_r out_s ctia_ripple_bench
@@ -31,8 +32,10 @@ xquad vdda_quad vddd bias_en rst samp_r samp_s track_ref sel1 sel2 sel3 clamp su
 
 .control
 set num_threads=1
-* Gear, because trapezoidal steps leave a charge error on the bootstrapped sample gate.
-option method=gear
+* Gear, because trapezoidal steps leave a charge error on the bootstrapped sample gate. reltol 1e-4, because at the
+* default the dark output moved by up to 20 uV from one time grid to another; the change then agrees within 1 uV with
+* reltol 1e-5, and between single reads and copies.
+option method=gear reltol=1e-4
 save v(samp_r) v(samp_s) v(eor) v(vdda) v(vdda_peak) v(vdda_quad)
 save v(out_r) v(out_s) v(out_r_peak) v(out_s_peak) v(out_r_quad) v(out_s_quad)
 tran 20n 142u 0 50n

@@ -3,7 +3,7 @@ psrr_read: one dark read on 2 pF with CDS, a sine of ripple_a on vdda and of rip
 .include $ROOT/benches/seq_io.inc
 .include $ROOT/benches/ripple_fixture.inc
 .param tint = 100
-.param freq = 105k
+.param freq = 105e3
 .param ripple_a = 0
 .param ripple_d = 0
 .param lag = 90
@@ -29,8 +29,10 @@ xbench vdda_ripple vddd_ripple bias_en rst samp_r samp_s track_ref sel1 sel2 sel
 
 .control
 set num_threads=1
-* Gear, because trapezoidal steps leave a charge error on the bootstrapped sample gate.
-option method=gear
+* Gear, because trapezoidal steps leave a charge error on the bootstrapped sample gate. reltol 1e-4, because at the
+* default the dark output moved by up to 20 uV from one time grid to another; the change then agrees within 1 uV with
+* reltol 1e-5, and between single reads and copies.
+option method=gear reltol=1e-4
 save v(samp_r) v(samp_s) v(eor) v(vdda) v(vddd) v(vdda_ripple) v(vddd_ripple) v(out_r) v(out_s)
 tran 20n 142u 0 50n
 

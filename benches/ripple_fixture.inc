@@ -4,7 +4,8 @@
 
 * SAMPLE INSTANT
 * Falling edge of samp_r at 0.8 V in a ripple-free read at tt (t_reset_sample of the read bench). The sequencer and the
-* clock fix it, so each sine's phase is set from it. The corners move it by a few ns.
+* clock fix it, so each sine's phase is set from it. The corners move it by a few ns, under 0.2 degrees at 1 MHz, and
+* the decks print the ripple at both samples to show where it sat.
 .param t_reset = 19.5045u
 
 * RANGE PINS
