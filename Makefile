@@ -44,7 +44,7 @@ crossings: rtl
 	$(PYTHON) doc/crossings.py
 
 # Supply rejection at tt from 1 kHz to 3 MHz, with the ripple on vdda and on vddd, into doc/psrr_sweep.csv and
-# doc/psrr_sweep.png. 49 single reads, about 7 minutes on 3 cores.
+# doc/psrr_sweep.png. 49 single reads, about 10 minutes on 3 cores.
 JOBS ?= 3
 psrr-sweep: rtl layout
 	$(PYTHON) doc/psrr_sweep.py --jobs $(JOBS)

@@ -33,8 +33,8 @@ xquad vdda_quad vddd bias_en rst samp_r samp_s track_ref sel1 sel2 sel3 clamp su
 .control
 set num_threads=1
 * Gear, because trapezoidal steps leave a charge error on the bootstrapped sample gate. reltol 1e-4, because at the
-* default the dark output moved by up to 20 uV from one time grid to another; the change then agrees within 1 uV with
-* reltol 1e-5, and between single reads and copies.
+* default the rejection at 1.005 MHz read 2 dB low at slow_hot_low and the dark output moved by up to 20 uV from one
+* time grid to another. At 1e-4 the figures agree within 0.1 dB with reltol 1e-5 or with a 10 ns step.
 option method=gear reltol=1e-4
 save v(samp_r) v(samp_s) v(eor) v(vdda) v(vdda_peak) v(vdda_quad)
 save v(out_r) v(out_s) v(out_r_peak) v(out_s_peak) v(out_r_quad) v(out_s_quad)

@@ -29,9 +29,9 @@ xbench vdda_ripple vddd_ripple bias_en rst samp_r samp_s track_ref sel1 sel2 sel
 
 .control
 set num_threads=1
-* Gear, because trapezoidal steps leave a charge error on the bootstrapped sample gate. reltol 1e-4, because at the
-* default the dark output moved by up to 20 uV from one time grid to another; the change then agrees within 1 uV with
-* reltol 1e-5, and between single reads and copies.
+* Gear, because trapezoidal steps leave a charge error on the bootstrapped sample gate. reltol 1e-4, because separate
+* reads share no time grid, and at the default the dark output moved by up to 20 uV from one read to another. At 1e-4
+* the change at 5 kHz agrees within 1 uV with reltol 1e-5 and with the copies of the psrr bench.
 option method=gear reltol=1e-4
 save v(samp_r) v(samp_s) v(eor) v(vdda) v(vddd) v(vdda_ripple) v(vddd_ripple) v(out_r) v(out_s)
 tran 20n 142u 0 50n

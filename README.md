@@ -211,6 +211,34 @@ C), with CDS on the noise on 2 pF is 97 uV upstream of the holds (the input pair
 and 59 uV from each follower path. With CDS off the amplifier's noise at the signal sample (147 uV, most of it the 1/f
 noise of the pair and the loads) and the frozen reset charge (94 uV) dominate.
 
+### Supply rejection
+
+The psrr bench takes a dark read on 2 pF with CDS on and tint 100, with a 10 mV sine on vdda at (k + 1/2)/tint, so
+that the two samples sit half a period apart. Three copies of the channel, each with its own vref, share one sequencer
+and every time step. One runs from the clean supply, one has the sine's opposite peaks on its two samples and one has
+the opposite zero crossings there. The rejection is 20 log10(20 mV / dCDS), where dCDS is the root sum of squares of
+the two rippled copies' changes of out_s - out_r against the clean one, because the peaks alone would miss the part of
+the response in quadrature. Our own stretch rows ask for at least 40, 34 and 20 dB, and none is met yet.
+
+| ripple on vdda | limit | tt | slow_cold | fast_hot | fast_hot_low | slow_hot_low |
+|---|---|---|---|---|---|---|
+| 5 kHz | at least 40 dB | 31.8 | 26.2 | 31.3 | 25.4 | 25.2 |
+| 105 kHz | at least 34 dB | 25.3 | 21.6 | 26.7 | 23.6 | 23.8 |
+| 1.005 MHz | at least 20 dB | 9.2 | 8.4 | 10.5 | 10.1 | 11.4 |
+
+These figures come from `signoff sim signoff/ctia.toml psrr --corner C` at each corner on the extracted core, not from
+a CI run. At 105 kHz and tt the output moves by 0.39 mV in phase with the ripple and by 1.02 mV in quadrature. The
+decks run at reltol 1e-4. At the default of 1e-3 the rejection at 1.005 MHz read up to 2 dB low (9.3 against 11.4 dB
+at slow_hot_low, where reltol 1e-5 and a 10 ns step both give 11.4 dB), and the dark output moved by up to 20 uV from
+one time grid to another. One run of the psrr bench (three copies, 142 us) takes about 2 minutes at each frequency.
+
+`make psrr-sweep` runs single reads of the psrr_read bench from 1 kHz to 3 MHz at tt, with the ripple on vdda and then
+on vddd, into doc/psrr_sweep.csv and doc/psrr_sweep.png (extracted core). On vdda the rejection falls from 42 dB at
+1 kHz to 31.8 dB at 5 kHz, stays above 30 dB up to 35 kHz, and falls with the loop gain to 9.2 dB at 1.005 MHz
+and 8.2 dB at 1.5 and 2 MHz. Above 5 kHz every frequency is (k + 1/2)/tint, where the CDS difference is largest. At 5 kHz, 105 kHz and 1.005 MHz the single reads agree
+with the psrr bench within 0.1 dB. A 10 mV ripple on vddd moves the output by under 1 uV at every frequency, which is
+the resolution of separate reads, so its rejection is at least 86 dB.
+
 ## Dual macro
 
 ctia_dual reads two detectors together, for a measurement beside a reference or two colours. It holds one ctia_bias
@@ -322,7 +350,9 @@ model_bank, model_follower, model_hold, model_offset, noise and inl through the 
 in Icarus. The sequencer and flow benches, at one channel and at two, are command benches with no analog corner.
 The dual_read, dual_crosstalk, dual_gain and dual_power benches run the two-channel sequencer through d_cosim with
 ctia_dual. Every bench that makes reads takes its supplies, clock and shared pins from benches/bench_sources.inc, and
-its channel from benches/read_fixture.inc or benches/dual_fixture.inc.
+its channel from benches/read_fixture.inc or benches/dual_fixture.inc. The psrr and psrr_read benches take theirs
+from benches/ripple_fixture.inc, which puts a sine in series above a clean supply. psrr_read makes one read a run, so
+that a ripple on vddd reaches the sequencer's buffers too, and only `make psrr-sweep` uses it.
 
 The plots in doc/ are made by `make plots` from fresh runs at tt: one read (doc/read_tt.png), the transfer with its
 INL and the model (doc/transfer_tt.png), the noise density by path at 125 C (doc/noise_tt_125c.png), the noise of
@@ -358,6 +388,7 @@ Other targets, outside CI, with their records:
 | `make sequencer` | the sequencer bench and reset test at one channel and at two (`make sequencer-one`, `make sequencer-dual` for one build) | printed |
 | `make flow` | the sequencer through the OpenROAD flow into build/flow | printed |
 | `make flow-dual` | the two-channel sequencer through the OpenROAD flow into build/flow_dual | printed |
+| `make psrr-sweep` | supply rejection at tt from 1 kHz to 3 MHz, ripple on vdda and on vddd, on 3 cores (JOBS) | doc/psrr_sweep.csv, doc/psrr_sweep.png |
 | `make crossings` | read and powerdown at slow_cold and fast_hot_low with vdda and vddd at opposite ends | doc/crossings.rst |
 | `make model-records` | the model bench at every corner, then the model's long records and one transistor dark read | doc/model_records.rst |
 | `make follower-junction` | the follower with the kit's p-well junction beside its estimate | printed |
