@@ -181,15 +181,15 @@ the amplifier start, and a weak switch keeps vo at vref for the rest of it. A st
 the wake count is kept with its settings and served when the count ends, and only pd or rst_n drops it.
 
 The summing node, which is the detector's cathode, stays close to vref through every start and stop of the amplifier.
-From the release to the reset sample it fell at most 66 mV below vref with 120 nA through power-down (sum_low_wake,
-slow_hot_low) and 65 mV with 12 nA (sum_low_read, slow_hot_low), and from a pd in the middle of a read to the next
+From the release to the reset sample it fell at most 65 mV below vref with 120 nA through power-down (sum_low_wake,
+slow_hot_low) and 64 mV with 12 nA (sum_low_read, slow_hot_low), and from a pd in the middle of a read to the next
 reset sample at most 114 mV (sum_low_pd, fast_hot), all on the extracted core. At 0.2 V of forward bias a 1 pF
 detector carries well under a nanoampere.
 
 The reset sample of a start given at the release edge fell 15.5 us after the release at every corner (wake_sample,
-extracted core), and that read differed from the next steady read by at most 0.0049% of full scale (wake_error,
-fast_hot_low). A read started at the release after a pd that cut a read in its middle differed from a steady read by
-at most 0.0049% (pd_read_error, fast_hot_low). In the sequencer bench (logic, ``make sequencer``) the latest reset sample
+extracted core), and that read differed from the next steady read by at most 0.0038% of full scale (wake_error,
+fast_hot). A read started at the release after a pd that cut a read in its middle differed from a steady read by
+at most 0.0038% (pd_read_error, fast_hot). In the sequencer bench (logic, ``make sequencer``) the latest reset sample
 over every release phase and start position was 16.0 us after the release.
 
 .. image:: wake_tt.png
@@ -230,11 +230,11 @@ conversion, and offset the pedestal of the two samples. With CDS off, hold_r hol
 release leaves on the bank adds q_off / Cint inside the bracket. The model carries exactly these terms, and
 doc/model_records.rst lists their values at every corner.
 
-Full scale is 12 nA for 100 us on 2 pF. Its CDS output was 0.568 V at tt, 0.506 V at slow_cold (high MIM) and 0.640 V
+Full scale is 12 nA for 100 us on 2 pF. Its CDS output was 0.567 V at tt, 0.505 V at slow_cold (high MIM) and 0.641 V
 at fast_hot (low MIM) (function and function_typ, extracted core). The INL over 0 to 12 nA in 2 nA steps was at most
-0.030% of span (inl, extracted core, slow_hot_low) and 0.008% at tt. The follower's small-signal gain at the reset
-level is within 0.35% of its gain at the top of the swing at every corner (follower_gain_spread, schematic,
-slow_hot_low). The model agreed with the transistor sweep within 0.049% of full scale at every corner
+0.024% of span (inl, extracted core, slow_hot_low) and 0.010% at tt. The follower's small-signal gain at the reset
+level is within 0.31% of its gain at the top of the swing at every corner (follower_gain_spread, schematic,
+slow_cold). The model agreed with the transistor sweep within 0.054% of full scale at every corner
 (model_agreement, model against extracted core, slow_cold).
 
 .. image:: transfer_tt.png
@@ -242,8 +242,8 @@ slow_hot_low). The model agreed with the transistor sweep within 0.049% of full 
 Offset and dark signal
 ~~~~~~~~~~~~~~~~~~~~~~
 
-With mismatch (10 samples at tt, tint 20) the dark CDS output had a mean of 0.4 mV and a sigma of 1.1 mV with CDS
-on, and a mean of 3.6 mV and a sigma of 1.2 mV with CDS off (dark_spread_cds_on and dark_spread_cds_off, extracted
+With mismatch (10 samples at tt, tint 20) the dark CDS output had a mean of 0.1 mV and a sigma of 1.1 mV with CDS
+on, and a mean of 2.6 mV and a sigma of 1.3 mV with CDS off (dark_spread_cds_on and dark_spread_cds_off, extracted
 core, CI run). The run before the dual macro drew other samples from the same seeds, because the netlist then held
 fewer devices, and gave sigmas of 2.4 and 2.8 mV. Ten samples fix a sigma only to within about a quarter, so a
 sigma of 2.4 mV with CDS on and 2.8 mV with CDS off is the spread to expect. Most of the spread is the difference of
@@ -298,7 +298,7 @@ Noise and the CDS setting
 -------------------------
 
 The noise is estimated from .noise runs at 125 C, path by path, with the holds as they are when each path adds its noise
-(noise bench, ``signoff sim signoff/ctia.toml noise --corner C`` at each of the five corners, extracted core). One
+(noise bench of the CI run, extracted core). One
 sampling run per range takes every device's share of out_s - out_r with the reset open, the signal hold tracking vo and
 hold_r tracking vref. Noise that enters before the holds takes the weighting of the mode from it. With CDS on it is the
 difference of two samples one window apart. With CDS off it is the charge that reset release freezes on the summing
@@ -323,28 +323,28 @@ included.
      - CDS off, worst corner
      - Recommended
    * - 2 pF
-     - 130 uV
-     - 197 uV
-     - 138 uV
-     - 214 uV
+     - 125 uV
+     - 196 uV
+     - 134 uV
+     - 215 uV
      - cds_en = 1
    * - 4 pF
+     - 115 uV
+     - 141 uV
      - 120 uV
-     - 142 uV
-     - 125 uV
-     - 152 uV
+     - 151 uV
      - cds_en = 1
    * - 6 pF
-     - 117 uV
-     - 130 uV
-     - 121 uV
+     - 112 uV
+     - 128 uV
+     - 116 uV
      - 137 uV
      - cds_en = 1
    * - 8 pF
-     - 115 uV
-     - 124 uV
-     - 118 uV
-     - 132 uV
+     - 110 uV
+     - 123 uV
+     - 113 uV
+     - 131 uV
      - cds_en = 1
 
 CDS on is the quieter setting on every range and corner, so we recommend cds_en = 1 on all four ranges. The margin
@@ -367,13 +367,103 @@ was at least 78.9 degrees on every range at 0.75, 1.05 and 1.43 V, and 68.2 degr
 Power
 -----
 
-The analog supply draws 170 uW at tt during back-to-back reads (power, extracted core), and 0.075 uA in power-down at
-1.98 V, ff, 125 C (pd_current, extracted core). The follower's p-well junction leakage is not in the power-down figure,
-because the junction stands in the schematic as its capacitance. The kit's junction model gives about 0.24 nA for
-each follower's well at fast_hot. The bias starts within 1.58 us of the release
+The analog supply draws 167 uW at tt during back-to-back reads (power, extracted core), and 0.043 uA in power-down at
+1.98 V, ff, 125 C (pd_current, extracted core). The p-well junction leakage of each follower and its cascode is not in the power-down
+figure, because the junctions stand in the schematic as capacitances. The kit's junction model gave about 0.24 nA for a
+follower's well of 300 um2 at fast_hot. The bias starts within 1.58 us of the release
 (startup, slow_cold), and within 1.98 us in 30 mismatch samples at every corner (startup_mismatch), both with the
 schematic bias driving the extracted amplifier. The bias carries channel b's mirrors in the single channel too, and
 their gates on vbp slow the start by about 0.4 us.
+
+Load on vref
+------------
+
+The reference is the system's. The table gives the channel's own current at its vref pin, with the detector's return
+left out, from the CI run (extracted core). A negative mean is current that the channel returns into vref. The wake-up
+figures run from the pd release to the first signal sample.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - tt
+     - fast_hot
+     - Bench
+   * - wake-up peak, CDS on / off
+     - 108.5 / 108.5 uA
+     - 122.4 / 122.4 uA
+     - wake, wake_cds_off
+   * - wake-up charge, CDS on / off
+     - 82.0 / 85.1 pC
+     - 57.9 / 60.6 pC
+     - wake, wake_cds_off
+   * - peak from the end of the wake count, CDS on / off
+     - 10.7 / 15.6 uA
+     - 13.8 / 19.4 uA
+     - wake, wake_cds_off
+   * - dual macro, wake-up peak of each channel, CDS on or off
+     - 100.4 uA
+     - 110.4 uA
+     - dual_wake, dual_wake_cds_off
+   * - steady 12 nA read, mean / peak
+     - -0.24 nA / 7.5 uA
+     - 1.35 nA / 7.7 uA
+     - wake, second read
+   * - late in the wake count
+     - 0.026 uA
+     - 0.032 uA
+     - powerdown (wake_vref_current)
+   * - power-down
+     - 0.0003 uA
+     - 0.0050 uA
+     - powerdown (pd_vref_current)
+
+The wake-up peak lasts a few microseconds. It is the amplifier's second-stage sink, whose gate the park joins to vo,
+drawing through the park before the driver is up, and at slow_hot_low it is 55 uA. The peak of a steady read is a spike
+of a few nanoseconds at the signal sample's edge. A reference for this macro must hold its level through these loads
+within its own settling before the reset sample, 15.5 us after the release.
+
+Supply rejection
+----------------
+
+A ripple on vdda that reaches the amplifier output or a hold at the two sample instants enters out_s - out_r in full.
+The rejection below is 20 log10(20 mV / dCDS) for a 10 mV sine on vdda in a dark read on 2 pF with CDS on and tint 100,
+where dCDS is the root sum of squares of the changes in two reads, one with the samples on the sine's opposite peaks
+and one a quarter period later (psrr bench, CI run, extracted core).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ripple on vdda
+     - tt
+     - slow_cold
+     - fast_hot
+     - fast_hot_low
+     - slow_hot_low
+   * - 5 kHz
+     - 41.5 dB
+     - 30.1 dB
+     - 40.1 dB
+     - 29.0 dB
+     - 28.7 dB
+   * - 105 kHz
+     - 26.0 dB
+     - 22.4 dB
+     - 28.0 dB
+     - 25.4 dB
+     - 25.8 dB
+   * - 1.005 MHz
+     - 9.0 dB
+     - 8.1 dB
+     - 10.3 dB
+     - 10.0 dB
+     - 11.2 dB
+
+The curve comes from ``make psrr-sweep`` at tt (single reads, extracted core). A 10 mV ripple on vddd moved the output
+by under 1 uV at every frequency, so its rejection is at least 86 dB. Above about 100 kHz the amplifier's output
+follows vdda, divided by the loop gain, and a supply ripple at 0.1 to 3 MHz must be filtered before vdda.
+
+.. image:: psrr_sweep.png
 
 Sequencer
 ---------
@@ -429,32 +519,32 @@ sequencer in Icarus and its routed netlist).
      - Worst corner
    * - dual_function_a: channel a, 12 nA for 100 us on 2 pF
      - 0.47 to 0.72 V
-     - 0.568 V
-     - 0.506 V slow_cold, 0.640 V fast_hot
+     - 0.567 V
+     - 0.505 V slow_cold, 0.641 V fast_hot
    * - dual_function_b: channel b, 48 nA for 100 us on 8 pF, same read
      - 0.47 to 0.72 V
      - 0.567 V
-     - 0.505 V slow_cold, 0.642 V fast_hot
+     - 0.504 V slow_cold, 0.643 V fast_hot
    * - dual_sum_low: lowest summing node against vref, pd release to reset sample
      - at least -0.2 V
      - -0.030 V
      - -0.063 V slow_hot_low
    * - dual_crosstalk_ab and dual_crosstalk_ba: the dark channel while the other takes 24 nA on 2 pF
      - at most 60 uV
-     - 1.4 uV
-     - 1.4 uV tt
+     - 1.3 uV
+     - 1.4 uV fast_hot
    * - dual_gain_match: channel a against channel b on 2 pF, 10 mismatch samples
      - at most 0.5%
      - 0.032% worst sample
      - (tt only)
    * - dual_power: analog supply during reads of both channels
      - at most 350 uW
-     - 330 uW
+     - 325 uW
      - (tt only)
    * - dual_pd_current: analog supply in power-down
      - at most 5 uA
      - (fast_hot only)
-     - 0.149 uA
+     - 0.086 uA
    * - dual_sequencer_bench, dual_sequencer_reset
      - 0
      - 0, 0
@@ -465,8 +555,9 @@ sequencer in Icarus and its routed netlist).
      - (flow)
 
 The two-channel sequencer routes in 287 cells on a die of 93.8 by 93.8 um. Both channels wake together, and each
-draws its wake-up peak from vref at the same time, 178 uA a channel at tt and 217 uA at fast_hot (dual_read), so the
-system's reference must serve about twice the single channel's wake-up load. During a read each channel's mean vref
+draws its wake-up peak from vref at the same time, 100.4 uA a channel at tt and 110.4 uA at fast_hot with CDS on or
+off (dual_wake and dual_wake_cds_off), so the system's reference must serve about twice the single channel's wake-up
+load. During a read each channel's mean vref
 current stays within a few nanoamperes, also while the other channel sits at its rail.
 
 Table of rows

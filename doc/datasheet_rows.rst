@@ -17,36 +17,36 @@
    * - function_typ
      - CDS output of one read, 12 nA for 100 us on the 2 pF range, CDS on (transistors)
      - >= 0.55 <= 0.61
-     - 0.5677
-     - 0.5677
-     - 0.5677
+     - 0.5675
+     - 0.5675
+     - 0.5675
      - V
      - extracted core
      - signoff run signoff/ctia.toml
    * - function
      - CDS output of one read, 12 nA for 100 us on the 2 pF range, CDS on, untrimmed MIM corner included (transistors)
      - >= 0.47 <= 0.72
-     - 0.5058
-     - 0.5677
-     - 0.64
+     - 0.5046
+     - 0.5675
+     - 0.6407
      - V
      - extracted core
      - signoff run signoff/ctia.toml
    * - inl
      - INL of the CDS output, endpoint fit, 0 to 12 nA in 2 nA steps, one read a step, 2 pF, 100 us, CDS on (extracted core)
      - <= 0.2
-     - 0.00766
-     - 0.00766
-     - 0.02994
+     - 0.00957
+     - 0.00957
+     - 0.02366
      - %
      - extracted core
      - signoff run signoff/ctia.toml
    * - noise
      - output noise after CDS, 2 pF range, dark, 125 C (transistors, estimated from .noise)
      - <= 300
-     - 120.6
-     - 128
-     - 136
+     - 116.8
+     - 125
+     - 133.9
      - uV
      - extracted core
      - signoff run signoff/ctia.toml
@@ -63,15 +63,15 @@
      - loop phase margin, 4 pF range (extracted core)
      - >= 50
      - 80.3
-     - 82.84
-     - 82.84
+     - 82.83
+     - 82.83
      - deg
      - extracted core
      - signoff run signoff/ctia.toml
    * - pm_6p
      - loop phase margin, 6 pF range (extracted core)
      - >= 50
-     - 79.05
+     - 79.04
      - 82.25
      - 82.25
      - deg
@@ -80,7 +80,7 @@
    * - pm_8p
      - loop phase margin, 8 pF range (extracted core)
      - >= 50
-     - 78.86
+     - 78.85
      - 82.12
      - 82.12
      - deg
@@ -90,8 +90,8 @@
      - loop phase margin with the reset switch closed (extracted core)
      - >= 50
      - 68.19
-     - 78.65
-     - 78.65
+     - 78.64
+     - 78.64
      - deg
      - extracted core
      - signoff run signoff/ctia.toml
@@ -107,27 +107,27 @@
    * - wake_error
      - first read after power-down release against a steady-state read, of 0.6 V full scale (transistors)
      - <= 0.1
-     - 0.003583
-     - 0.004233
-     - 0.004917
+     - 0.002983
+     - 0.003417
+     - 0.0038
      - % FS
      - extracted core
      - signoff run signoff/ctia.toml
    * - power
      - active power on the analog supply during reads (transistors)
      - <= 250
-     - 169.7
-     - 169.7
-     - 169.7
+     - 167
+     - 167
+     - 167
      - uW
      - extracted core
      - signoff run signoff/ctia.toml
    * - pd_current
      - power-down current on the analog supply, from a transient (transistors)
      - <= 5
-     - 0.07502
+     - 0.04342
      - 
-     - 0.07502
+     - 0.04342
      - uA
      - extracted core
      - signoff run signoff/ctia.toml
@@ -136,7 +136,7 @@
      - <= 0.5
      - 0.0184
      - 0.0184
-     - 0.0493
+     - 0.0538
      - % FS
      - model against extracted core
      - signoff run signoff/ctia.toml
@@ -152,18 +152,18 @@
    * - dynamic_range
      - dynamic range on the 2 pF range, CDS on (model) (stretch, gates nothing)
      - >= 72
-     - 73.46
-     - 74.23
-     - 77.14
+     - 73.61
+     - 74.51
+     - 78.09
      - dB
      - model
      - signoff run signoff/ctia.toml
    * - gain_ratio
      - gain ratio of the 8 pF to the 2 pF range, distance from 4, untrimmed, under mismatch (transistors) (stretch, gates nothing); 10 mismatch samples
      - <= 0.3
-     - 0.039
-     - 0.05382 (mean)
-     - 0.0832
+     - 0.04414
+     - 0.05595 (mean)
+     - 0.07059
      - %
      - extracted core
      - signoff run signoff/ctia.toml
@@ -251,61 +251,61 @@
    * - hold_droop
      - change of the CDS output from 2 to 20 us after eor, the latest end of conversion (transistors)
      - <= 60
-     - 1
-     - 14.7
-     - 37.2
+     - 6.3
+     - 7.8
+     - 13.5
      - uV
      - extracted core
      - signoff run signoff/ctia.toml
    * - noise_cds_off_2p
      - output noise without CDS, 2 pF range, dark, 125 C, reset noise frozen at release included (transistors, estimated from .noise) (stretch, gates nothing)
      - <= 300
-     - 178.9
-     - 196
-     - 213.7
+     - 177.2
+     - 195.8
+     - 214.6
      - uV
      - extracted core
      - signoff run signoff/ctia.toml
    * - noise_cds_on_8p
      - output noise after CDS, 8 pF range, dark, 125 C (transistors, estimated from .noise) (stretch, gates nothing)
      - <= 300
-     - 109.5
+     - 105.2
+     - 109.8
      - 113.4
-     - 116.2
      - uV
      - extracted core
      - signoff run signoff/ctia.toml
    * - noise_cds_off_8p
      - output noise without CDS, 8 pF range, dark, 125 C (transistors, estimated from .noise) (stretch, gates nothing)
      - <= 300
-     - 121.5
-     - 123.4
-     - 130.9
+     - 118.9
+     - 122.8
+     - 131.5
      - uV
      - extracted core
      - signoff run signoff/ctia.toml
    * - read_cds_off_8p
      - output of one read without CDS, 48 nA for 100 us on the 8 pF range (transistors)
      - >= 0.47 <= 0.72
-     - 0.5071
-     - 0.5687
-     - 0.6431
+     - 0.506
+     - 0.5685
+     - 0.6438
      - V
      - extracted core
      - signoff run signoff/ctia.toml
    * - follower_gain_spread
      - small-signal gain of the follower at the reset level against the top of the swing, hold 0.75 and 1.43 V, into 5 pF (transistors)
      - <= 0.5
-     - 0.03716
-     - 0.03716
-     - 0.3465
+     - 0.005067
+     - 0.005067
+     - 0.3026
      - %
      - schematic bias and followers
      - signoff run signoff/ctia.toml
    * - hold_settle
      - signal hold settling error after two track cycles, 0.75 to 1.43 V in 50 mV steps from either end (transistors)
      - <= 0.01
-     - 6.667e-05
+     - 5e-05
      - 0.0001667
      - 0.0003333
      - % FS
@@ -314,27 +314,27 @@
    * - hold_injection
      - nonlinearity of the held level against vo from 0.75 to 1.43 V, pedestal included, endpoint fit (transistors)
      - <= 0.03
-     - 0.00066
-     - 0.0009
-     - 0.0013
+     - 0.0007
+     - 0.0007
+     - 0.01126
      - %
      - schematic holds and followers
      - signoff run signoff/ctia.toml
    * - overload_read
      - CDS output of an overloaded read, 24 nA for 1023 us on 2 pF, above any full-scale read (transistors)
      - >= 0.72
-     - 1.203
+     - 1.204
      - 
-     - 1.203
+     - 1.204
      - V
      - extracted core
      - signoff run signoff/ctia.toml
    * - overload_vref_current
      - current drawn from vref over the last 10 us before the signal sample of a read at 24 nA for 100 us on 2 pF, detector return taken out (transistors)
      - <= 0.1
-     - 0.004205
+     - 0.00421
      - 0.006531
-     - 0.006641
+     - 0.006645
      - uA
      - extracted core
      - signoff run signoff/ctia.toml
@@ -378,24 +378,42 @@
      - lowest of the summing node against vref from the power-down release to the reset sample, 12 nA (transistors)
      - >= -0.2
      - -0.06387
-     - -0.03102
-     - -0.03102
+     - -0.03103
+     - -0.03103
      - V
      - extracted core
      - signoff run signoff/ctia.toml
    * - sum_low_wake
      - lowest of the summing node against vref from the power-down release to the reset sample, 120 nA through power-down (transistors)
      - >= -0.2
-     - -0.06461
+     - -0.06459
      - -0.03129
      - -0.03129
      - V
      - extracted core
      - signoff run signoff/ctia.toml
+   * - wake_vref_peak_cds_on
+     - peak current sourced by vref from the power-down release to the first signal sample, first read with CDS on (transistors) (stretch, gates nothing)
+     - <= 20
+     - 55.4
+     - 108.5
+     - 122.4
+     - uA
+     - extracted core
+     - signoff run signoff/ctia.toml
+   * - wake_vref_peak_cds_off
+     - peak current sourced by vref from the power-down release to the first signal sample, first read with CDS off (transistors) (stretch, gates nothing)
+     - <= 20
+     - 55.4
+     - 108.5
+     - 122.4
+     - uA
+     - extracted core
+     - signoff run signoff/ctia.toml
    * - sum_low_pd
      - lowest of the summing node against vref from power-down asserted in the middle of a read to the next reset sample, 12 nA (transistors)
      - >= -0.2
-     - -0.1141
+     - -0.114
      - -0.1028
      - -0.04273
      - V
@@ -404,9 +422,9 @@
    * - pd_read_error
      - first read after a power-down that cut a read, against a steady-state read, of 0.6 V full scale (transistors)
      - <= 0.1
-     - 0.003567
-     - 0.004217
-     - 0.00485
+     - 0.002983
+     - 0.003533
+     - 0.0038
      - % FS
      - extracted core
      - signoff run signoff/ctia.toml
@@ -414,26 +432,26 @@
      - bias start-up as the startup row, under mismatch at every corner (transistors); 30 mismatch samples
      - <= 10
      - 1.051
-     - 1.326 (mean)
-     - 1.98
+     - 1.321 (mean)
+     - 1.978
      - us
      - schematic bias into the extracted ota
      - signoff run signoff/ctia.toml
    * - dark_spread_cds_on
      - CDS output of a dark read with CDS on, mean and three sigma under mismatch, within 5% of full scale (transistors); 10 mismatch samples
      - >= -0.03 <= 0.03 (3sigma)
-     - -0.002895
-     - 0.0003678 (mean)
-     - 0.00363
+     - -0.003328
+     - 9.709e-05 (mean)
+     - 0.003522
      - V
      - extracted core
      - signoff run signoff/ctia.toml
    * - dark_spread_cds_off
      - CDS output of a dark read with CDS off, mean and three sigma under mismatch, within 5% of full scale (transistors); 10 mismatch samples
      - >= -0.03 <= 0.03 (3sigma)
-     - -0.0001166
-     - 0.003552 (mean)
-     - 0.00722
+     - -0.001417
+     - 0.002624 (mean)
+     - 0.006665
      - V
      - extracted core
      - signoff run signoff/ctia.toml
@@ -503,18 +521,18 @@
    * - dual_function_a
      - channel a of the dual macro, 12 nA for 100 us on 2 pF, CDS on, read together with channel b (transistors)
      - >= 0.47 <= 0.72
-     - 0.5058
-     - 0.5677
-     - 0.64
+     - 0.5046
+     - 0.5675
+     - 0.6407
      - V
      - extracted core
      - signoff run signoff/ctia.toml
    * - dual_function_b
      - channel b of the dual macro, 48 nA for 100 us on 8 pF, CDS on, read together with channel a (transistors)
      - >= 0.47 <= 0.72
-     - 0.5054
-     - 0.5674
-     - 0.6422
+     - 0.5043
+     - 0.5672
+     - 0.6429
      - V
      - extracted core
      - signoff run signoff/ctia.toml
@@ -522,16 +540,52 @@
      - lowest summing node of either channel against vref from the power-down release to the reset sample (transistors)
      - >= -0.2
      - -0.06253
-     - -0.03037
-     - -0.03037
+     - -0.03036
+     - -0.03036
      - V
+     - extracted core
+     - signoff run signoff/ctia.toml
+   * - dual_wake_vref_peak_a_cds_on
+     - peak current sourced by vref into channel a of the dual macro from the power-down release to the first signal sample, CDS on (transistors) (stretch, gates nothing)
+     - <= 20
+     - 54.65
+     - 100.4
+     - 110.4
+     - uA
+     - extracted core
+     - signoff run signoff/ctia.toml
+   * - dual_wake_vref_peak_b_cds_on
+     - peak current sourced by vref into channel b of the dual macro from the power-down release to the first signal sample, CDS on (transistors) (stretch, gates nothing)
+     - <= 20
+     - 54.52
+     - 100.4
+     - 110.3
+     - uA
+     - extracted core
+     - signoff run signoff/ctia.toml
+   * - dual_wake_vref_peak_a_cds_off
+     - peak current sourced by vref into channel a of the dual macro from the power-down release to the first signal sample, CDS off (transistors) (stretch, gates nothing)
+     - <= 20
+     - 54.65
+     - 100.4
+     - 110.4
+     - uA
+     - extracted core
+     - signoff run signoff/ctia.toml
+   * - dual_wake_vref_peak_b_cds_off
+     - peak current sourced by vref into channel b of the dual macro from the power-down release to the first signal sample, CDS off (transistors) (stretch, gates nothing)
+     - <= 20
+     - 54.52
+     - 100.4
+     - 110.3
+     - uA
      - extracted core
      - signoff run signoff/ctia.toml
    * - dual_crosstalk_ab
      - move of channel b's dark CDS output when channel a goes from dark to 24 nA for 100 us on 2 pF (transistors)
      - <= 60
      - 1.2
-     - 1.4
+     - 1.3
      - 1.4
      - uV
      - extracted core
@@ -539,8 +593,8 @@
    * - dual_crosstalk_ba
      - move of channel a's dark CDS output when channel b goes from dark to 24 nA for 100 us on 2 pF (transistors)
      - <= 60
-     - 1.2
-     - 1.4
+     - 1.3
+     - 1.3
      - 1.4
      - uV
      - extracted core
@@ -548,28 +602,55 @@
    * - dual_gain_match
      - gain of channel a against channel b on 2 pF, each a slope from a dark and a full-swing read, under mismatch (transistors); 10 mismatch samples
      - <= 0.5
-     - 0.0003699
-     - 0.01618 (mean)
-     - 0.03201
+     - 0.0001057
+     - 0.01187 (mean)
+     - 0.032
      - %
      - extracted core
      - signoff run signoff/ctia.toml
    * - dual_power
      - active power of the dual macro on the analog supply during reads of both channels at full scale (transistors)
      - <= 350
-     - 330.2
-     - 330.2
-     - 330.2
+     - 324.9
+     - 324.9
+     - 324.9
      - uW
      - extracted core
      - signoff run signoff/ctia.toml
    * - dual_pd_current
      - power-down current of the dual macro on the analog supply, from a transient (transistors)
      - <= 5
-     - 0.1495
+     - 0.08629
      - 
-     - 0.1495
+     - 0.08629
      - uA
+     - extracted core
+     - signoff run signoff/ctia.toml
+   * - psrr_5k
+     - rejection of a 10 mV sine at 5 kHz on vdda in a dark read, 2 pF, CDS on, RSS of the reads with the samples on its peaks and on its zero crossings (transistors) (stretch, gates nothing)
+     - >= 40
+     - 28.69
+     - 41.54
+     - 41.54
+     - dB
+     - extracted core
+     - signoff run signoff/ctia.toml
+   * - psrr_105k
+     - rejection of a 10 mV sine at 105 kHz on vdda in a dark read, 2 pF, CDS on, RSS of the reads with the samples on its peaks and on its zero crossings (transistors) (stretch, gates nothing)
+     - >= 34
+     - 22.44
+     - 26.03
+     - 28.02
+     - dB
+     - extracted core
+     - signoff run signoff/ctia.toml
+   * - psrr_1m
+     - rejection of a 10 mV sine at 1.005 MHz on vdda in a dark read, 2 pF, CDS on, RSS of the reads with the samples on its peaks and on its zero crossings (transistors) (stretch, gates nothing)
+     - >= 20
+     - 8.128
+     - 9.003
+     - 11.19
+     - dB
      - extracted core
      - signoff run signoff/ctia.toml
    * - bank_ratio

@@ -153,6 +153,13 @@ Testbenches
   still drove the old enable port. It now wires a level shifter in front of the ota, as ctia_channel does.
 - **The dark bench read the same offset in both CDS modes.** The second read started 7.5 us after the first eor, so the
   first read was measured while hold_r tracked vref again. The second start now waits until 20 us after the first eor.
+- **A second transient in one ngspice process left the sequencer dead** (a development psrr deck). After a reset and a
+  second tran, ngspice warned of mismatched XSPICE and co-simulator input counts (17 against 0), and d_cosim drove no
+  output. The psrr bench therefore runs its clean, peak and zero-crossing reads as three copies of the channel on one
+  sequencer in one transient.
+- **At the default reltol of 1e-3 the rejection at 1.005 MHz read up to 2 dB low** (psrr bench, 9.3 against 11.4 dB at
+  slow_hot_low, where reltol 1e-5 and a 10 ns step both gave 11.4 dB), and the dark output moved by up to 20 uV from
+  one time grid to another. The psrr decks run at reltol 1e-4.
 
 Drawn core
 ----------
@@ -319,3 +326,42 @@ extracted, unless an entry names the CI run.
   3.6 mV (3 sigma, 10 samples at tt) against -7.0 to 7.7 mV before. The mismatch draws follow the netlist, and adding
   channel b's mirrors alone to the older tree gave -5.2 to 4.7 mV at the same seeds (dark bench at tt, on a copy of the
   tree). Ten samples fix a sigma only to within about a quarter, so the datasheet keeps the widest spread.
+
+Supply rejection
+----------------
+
+The figures in this section come from ``signoff sim signoff/ctia.toml BENCH --corner C`` with the amplifier and the bank
+extracted and the other blocks from their schematics. The follower bench prints the move of a floating hold for a
+ripple on vdda at 5 kHz (sf_supply_low_pct at the reset level, sf_supply_high_pct at 1.43 V).
+
+- **The follower put 0.88 to 1.01% of any vdda ripple onto its floating hold** (follower bench, every corner), through
+  the gate-drain capacitance of the W 140 device with its drain on vdda. A dark read then moved by about 0.4 mV for
+  20 mV of ripple at 5 kHz, most of the in-phase part of the 31.8 dB that the psrr bench gave at tt. The follower now
+  has a drain cascode whose gate is set to vdda while its hold is driven and then holds that level on 2 pF.
+- **A drain cascode left the W 140 follower no headroom at vdda 1.62 V.** A W 20 by L 0.5 cascode sat 0.52 V under its
+  gate at slow_hot_low, which left the follower 0.08 V of Vds at the top of the swing, and its gain there fell to 0.870
+  (follower_gain_spread 12.6% against 0.5%). W 300 by L 0.15, with its body on its source, gave 0.40% at slow_hot_low
+  and 0.89% at slow_cold, where the LVT threshold is highest. No gate can sit above vdda without a pump, so the
+  follower is now narrower (W 60 by L 0.9), and its larger Vgs puts out lower and gives the follower the room. The
+  cascode is W 600 by L 0.15, and the spread is at most 0.30% (slow_cold).
+- **The narrower follower took the sink out of saturation at the reset level.** At slow_hot_low the spread was 1.55%
+  with the W 14 sink, because out fell to 0.29 V. The sink is now W 28 by L 4 and its diode W 2.8 by L 4, a tenth of
+  it as before.
+- **The narrower follower and wider sink raised the noise from 128.0 to 134.2 uV** (noise row, tt, 125 C). Most of the
+  follower path was the 1/f noise of the sink's mirror diode. Lengthening the diode to L 8 beside the L 4 sink lowered
+  it, but the unequal lengths broke the mirror ratio, and the power read 156 uW against 167 uW with a diode of the
+  sink's length (power bench, tt).
+- **A W 56 by L 8 sink raised hold_droop to 361 uV at tt** against 60. The step of out_s at the signal sample kicked the
+  sink's gate through the sink's gate-drain capacitance by about 9 mV, and the kick decayed through the filter while the
+  ADC reads. The slice now joins the sink gates of its reset and signal followers, so the kick and the mirror's noise
+  reach both outputs alike and cancel in out_s - out_r. hold_droop is 7.7 uV at tt and 6.3 uV at slow_cold, and the
+  noise row 125.0 uV at tt.
+- **The cascode's gate lost 66 mV at the first signal sample after a wake-up** (a probe of the read bench at tt). The
+  signal follower is off until its hold leaves ground, and when it turns on its drain falls from 1.80 to 1.35 V, which
+  pulls the held gate down through the cascode's gate-source capacitance. The gate is now set to vdda again while the
+  hold is driven: by the clamp, by its own sample strobe, and for the reset follower by track_ref with CDS off.
+- **What the follower bought.** The supply's move of a floating hold fell to 0.014 to 0.064% (follower bench, every
+  corner). At tt the psrr bench gave 31.8, 25.3 and 9.2 dB at 5 kHz, 105 kHz and 1.005 MHz before the change and 41.5,
+  26.0 and 9.0 dB after it, and at the worst corner for 5 kHz (slow_hot_low) 25.2 dB before and 28.7 dB after. The in-phase change at 5 kHz fell from 511 to 160 uV (make psrr-sweep, tt). The rest at
+  5 kHz is the charge that vdda puts onto the summing node, and above 100 kHz the amplifier's own supply gain, which
+  the follower cannot reach.

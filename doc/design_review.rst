@@ -306,3 +306,80 @@ from their schematics.
      - sequencer_dual, the bench and reset test at two channels (0 failures, 0 unknown outputs), flow_dual (no violation, hold
        slack 0.272 ns slow and 0.111 ns fast), dual_function_a and dual_function_b (0.505 to 0.642 V over the
        corners); the planted fault dual_range_swap is caught by dual_function_a
+
+Review of the quiet wake-up and of the supply-rejection plan
+------------------------------------------------------------
+
+The channel after the quiet wake-up was reviewed by reading the changed amplifier, bank, follower and sequencer, by
+probing the wake bench for the current that vref sources, and by dark reads with a sine on vdda or vddd, with the
+extracted core and the other blocks from their schematics. The plan for supply rejection, the reference's load and
+overload was then reviewed by reading and hand calculation, and its findings were checked against probes where a probe
+could show them. R29, R32 and R33 come with the change to the amplifier and have no covering run yet. The figures in
+the last column come from the CI run named in the README, with the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run
+   * - R27
+     - While sum_park holds vo at vref after the release, the second stage's sink has its gate joined to vo and the
+       driver is still off, so the sink's current comes from vref through the park, about 116 uA at its peak and 83 pC
+       in the first 6 us at tt. The dual macro doubles it, and the datasheet gave no load on vref.
+     - datasheet, risk (a shared reference)
+     - The wake benches print the peak and the charge that vref gives from the release to the first signal sample,
+       with CDS on and off, for the single channel and for each channel of the dual macro, and the datasheet has a
+       table of the load on vref. The driver's share of the sink's current comes with the change to the amplifier.
+     - wake, wake_cds_off, dual_wake and dual_wake_cds_off at every corner, as stretch rows of at most 20 uA
+       (wake-up peak 108.5 uA at tt and 122.4 uA at fast_hot, both modes; dual 100.4 and 110.4 uA a
+       channel; not met yet)
+   * - R28
+     - No row or bench measured supply rejection. About 33 fF from vdda to the summing node, the followers'
+       gate-drain capacitance onto the floating holds and the amplifier's own supply gain carry a ripple on vdda into
+       out_s - out_r.
+     - datasheet, risk (an MCU's supply, switching regulators at 1 to 3 MHz)
+     - The psrr bench and its datasheet curve. The follower has a drain cascode whose gate holds the level that vdda
+       had at the last sample, so its drain no longer carries vdda onto the hold. The summing-node and amplifier paths
+       come with the change to the amplifier.
+     - psrr at every corner, as stretch rows of at least 40, 34 and 20 dB (41.5, 26.0 and 9.0 dB at tt; worst 28.7 dB at 5 kHz
+       slow_hot_low, 22.4 dB at 105 kHz and 8.1 dB at 1.005 MHz slow_cold; only 5 kHz at tt and fast_hot met); follower bench, supply's
+       move of a floating hold 0.014 to 0.064% against 0.88 to 1.01% before; make psrr-sweep
+   * - R29
+     - Once vo stops at its rail the loop no longer holds the summing node, and a read of 24 nA for 100 us on 2 pF takes
+       it 0.26 V below vref at the hot low-supply corners. The plan said that the summing node never leaves vref by
+       more than tens of millivolts.
+     - datasheet, risk (detector forward-biased in overload)
+     - The datasheet states the forward bias in overload, and an own row holds the recovery of the next read.
+     - comes with the change to the amplifier
+   * - R30
+     - Rejection reads with the two samples on opposite peaks see only the part of the response in phase with vdda,
+       while the amplifier's path is nearly in quadrature (0.39 mV in phase and 1.01 mV in quadrature at 105 kHz, tt).
+     - a planned row passes a bad design
+     - Each frequency is read twice, the second a quarter period later, and the rejection is taken from the root sum
+       of squares.
+     - psrr, three copies of the channel on one sequencer (clean, peaks, zero crossings) in one transient
+   * - R31
+     - In the first CDS-off read after a wake-up, track_ref connected hold_r, clamped to ground until then, to vref
+       through a bare switch: 180 uA from vref at tt and 222 uA at fast_hot. A vref row whose window ends at the reset
+       sample never sees it.
+     - a planned row passes a bad design (vref load)
+     - The wake benches run with CDS on and off, their window ending at the first signal sample. hold_r tracks vref
+       through 150 kOhm of poly on the vref side of its switch.
+     - wake_cds_off and dual_wake_cds_off (from the end of the wake count, 15.6 uA at tt and 19.4 uA at fast_hot with CDS off, against
+       180 and 222 uA before; read_cds_off_8p 0.506 to 0.644 V)
+   * - R32
+     - A common-gate return for the Miller current needs about three times the pair's transconductance to keep
+       pm_reset, about 10 uA or 18 uW at tt, which breaks the own power rows as a branch of its own.
+     - breaks a locked row (pm_reset) or own power rows
+     - pm_reset at every corner with the current inside the power rows before the return is chosen.
+     - comes with the change to the amplifier
+   * - R33
+     - Removing every PMOS diffusion from the summing node would leave the reset an NMOS switch, while the
+       specification names a CMOS reset switch with a half-size dummy.
+     - breaks the specification's block description
+     - The reset stays CMOS with its dummy, and only the range switches lose their PMOS on the summing node.
+     - comes with the change to the amplifier

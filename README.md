@@ -19,7 +19,9 @@ end-of-read flag, powers the channel down and times its wake-up. The channel run
 ```
 
 The amplifier (ctia_ota) and the bank (ctia_bank) form the drawn core. Every other block is a hand-written SPICE
-schematic with junction areas and estimated wire loads.
+schematic with junction areas and estimated wire loads. The six analog cells (ctia_ls, ctia_bias, ctia_ota, ctia_bank,
+ctia_cds and ctia_sf) are leaves that take their controls on vdda, and ctia_slice, ctia_channel and ctia_dual only wire
+them, with a level shifter from vddd for every control (tests/test_cells.py holds this).
 
 The wake-up keeps the detector out of forward bias. In power-down and for the first two cycles of the wake count the
 sequencer's sum_park strobe holds the amplifier output at vref through a strong switch, and the closed reset holds the
@@ -47,32 +49,30 @@ netlist. The corners are:
 | row | limit | tt | worst corner | source |
 |---|---|---|---|---|
 | function_typ: CDS output, 12 nA, 100 us, 2 pF | 0.55 to 0.61 V | 0.568 V | (tt only) | extracted core |
-| function: the same read at every corner | 0.47 to 0.72 V | 0.568 V | 0.506 V slow_cold, 0.640 V fast_hot | extracted core |
-| inl: 0 to 12 nA in 2 nA steps | at most 0.2% | 0.008% | 0.030% slow_hot_low | extracted core |
-| noise: after CDS, 2 pF, dark, 125 C | at most 300 uV | 130 uV | 138 uV fast_hot_low | extracted core, estimated from .noise (noise bench, see below) |
+| function: the same read at every corner | 0.47 to 0.72 V | 0.567 V | 0.505 V slow_cold, 0.641 V fast_hot | extracted core |
+| inl: 0 to 12 nA in 2 nA steps | at most 0.2% | 0.010% | 0.024% slow_hot_low | extracted core |
+| noise: after CDS, 2 pF, dark, 125 C | at most 300 uV | 125 uV | 134 uV fast_hot_low | extracted core, estimated from .noise (noise bench, see below) |
 | pm_2p | at least 50 deg | 85.0 | 84.5 fast_hot_low | extracted core |
 | pm_4p | at least 50 deg | 82.8 | 80.3 slow_hot_low | extracted core |
 | pm_6p | at least 50 deg | 82.2 | 79.0 slow_hot_low | extracted core |
 | pm_8p | at least 50 deg | 82.1 | 78.9 slow_hot_low | extracted core |
 | pm_reset: reset closed, 2 pF | at least 50 deg | 78.7 | 68.2 slow_hot_low | extracted core |
 | wake_sample: reset sample after pd release | at most 20 us | 15.5 us | 15.5 us | extracted core |
-| wake_error: first read against a steady read | at most 0.1% FS | 0.0042% | 0.0049% fast_hot_low | extracted core |
-| power: analog supply during reads | at most 250 uW | 170 uW | (tt only) | extracted core |
-| pd_current: analog supply in power-down | at most 5 uA | (fast_hot only) | 0.075 uA fast_hot | extracted core |
-| model_agreement: model against transistors, 0 to 12 nA | at most 0.5% FS | 0.018% | 0.049% slow_cold | model against extracted core |
+| wake_error: first read against a steady read | at most 0.1% FS | 0.0034% | 0.0038% fast_hot | extracted core |
+| power: analog supply during reads | at most 250 uW | 167 uW | (tt only) | extracted core |
+| pd_current: analog supply in power-down | at most 5 uA | (fast_hot only) | 0.043 uA fast_hot | extracted core |
+| model_agreement: model against transistors, 0 to 12 nA | at most 0.5% FS | 0.018% | 0.054% slow_cold | model against extracted core |
 | startup: bias within 1%, enable or supply ramp | at most 10 us | 1.29 us | 1.58 us slow_cold | schematic bias into the extracted ota |
-| dynamic_range (stretch): full scale over the model's noise, 2 pF, CDS on | at least 72 dB | 74.1 dB | 73.3 dB fast_hot_low | model (model bench, see below) |
-| gain_ratio (stretch): 8 pF against 2 pF, 10 mismatch samples | at most 0.3% | 0.083% worst sample | (tt only) | extracted core |
+| dynamic_range (stretch): full scale over the model's noise, 2 pF, CDS on | at least 72 dB | 74.5 dB | 73.6 dB fast_hot_low | model (model bench, see below) |
+| gain_ratio (stretch): 8 pF against 2 pF, 10 mismatch samples | at most 0.3% | 0.071% worst sample | (tt only) | extracted core |
 | sequencer_bench: failed checks | 0 | 0 | (one run) | logic |
 | sequencer_reset: outputs unknown after reset | 0 | 0 | (one run) | logic |
 | flow_violations: routing, antenna, electrical and constraint | 0 | 0 | (one run) | flow |
 | setup_slack_slow, hold_slack_slow (5% derate) | at least 0 ns | 394.7 ns, 0.441 ns | (one run) | flow |
 | setup_slack_fast, hold_slack_fast (5% derate) | at least 0 ns | 397.5 ns, 0.085 ns | (one run) | flow |
 
-The noise rows and dynamic_range were taken again after the noise bench began to take each follower path from a
-floating hold. Their figures come from `signoff sim signoff/ctia.toml noise --corner C` and `signoff sim
-signoff/ctia.toml model --corner C` at each of the five corners, with the same mix of extracted core and schematics.
-Before the change the CI run gave noise 128 uV at tt and 136 uV at fast_hot_low, and dynamic_range 74.2 and 73.5 dB.
+The noise bench takes each follower path from its hold as it is while the outputs are converted, both holds floating
+with CDS on and hold_s floating with CDS off.
 
 The extracted bank reads about 4% high, which lowers every output by the same amount against the schematic (read bench
 at tt: 0.568 V on the extracted core in the CI run against 0.592 V with every block from its schematic in
@@ -90,26 +90,26 @@ The project adds rows of its own for cases found in review. Their figures from t
 | sum_low_read: lowest summing node against vref from the pd release to the reset sample, 12 nA | at least -0.2 V | -0.031 V | -0.064 V slow_hot_low | extracted core |
 | sum_low_wake: the same with 120 nA through power-down | at least -0.2 V | -0.031 V | -0.065 V slow_hot_low | extracted core |
 | sum_low_pd: the same from pd asserted in the middle of a read to the next reset sample, 12 nA | at least -0.2 V | -0.103 V | -0.114 V fast_hot | extracted core |
-| pd_read_error: first read after that power-down against a steady read | at most 0.1% FS | 0.0042% | 0.0049% fast_hot_low | extracted core |
-| hold_droop: CDS output change from 2 to 20 us after eor | at most 60 uV | 15 uV | 37 uV slow_cold | extracted core |
+| pd_read_error: first read after that power-down against a steady read | at most 0.1% FS | 0.0035% | 0.0038% fast_hot | extracted core |
+| hold_droop: CDS output change from 2 to 20 us after eor | at most 60 uV | 8 uV | 14 uV fast_hot | extracted core |
 | hold_settle: signal hold after two track cycles, 0.75 to 1.43 V | at most 0.01% FS | 0.0002% | 0.0003% fast_hot | schematic (holds and followers) |
-| hold_injection: nonlinearity of the held level, pedestal included | at most 0.03% | 0.0009% | 0.0013% fast_hot_low | schematic (holds and followers) |
-| follower_gain_spread: follower gain at the reset level against the top of the swing | at most 0.5% | 0.037% | 0.35% slow_hot_low | schematic (bias and followers) |
-| overload_read: 24 nA for 1023 us on 2 pF | at least 0.72 V | (fast_hot only) | 1.203 V fast_hot | extracted core |
-| read_cds_off_8p: 48 nA, 100 us, 8 pF, CDS off | 0.47 to 0.72 V | 0.569 V | 0.507 V slow_cold, 0.643 V fast_hot | extracted core |
-| park_low_read: lowest vo and sum from power-down to the reset sample, 12 nA | at least -0.1 V | 0.702 V | 0.680 V slow_hot_low | extracted core |
+| hold_injection: nonlinearity of the held level, pedestal included | at most 0.03% | 0.0007% | 0.011% fast_hot | schematic (holds and followers) |
+| follower_gain_spread: follower gain at the reset level against the top of the swing | at most 0.5% | 0.005% | 0.30% slow_cold | schematic (bias and followers) |
+| overload_read: 24 nA for 1023 us on 2 pF | at least 0.72 V | (fast_hot only) | 1.204 V fast_hot | extracted core |
+| read_cds_off_8p: 48 nA, 100 us, 8 pF, CDS off | 0.47 to 0.72 V | 0.568 V | 0.506 V slow_cold, 0.644 V slow_hot_low | extracted core |
+| park_low_read: lowest vo and sum from power-down to the reset sample, 12 nA | at least -0.1 V | 0.702 V | 0.681 V slow_hot_low | extracted core |
 | park_high_read: highest vo and sum above vdda, 12 nA | at most 0.1 V | -1.042 V | -0.860 V fast_hot_low | extracted core |
 | park_low_wake: the same with 120 nA through power-down | at least -0.1 V | 0.702 V | 0.680 V slow_hot_low | extracted core |
 | park_high_wake: the same above vdda, 120 nA | at most 0.1 V | -1.041 V | -0.860 V fast_hot_low | extracted core |
 | startup_mismatch: startup row, 30 samples at every corner | at most 10 us | 1.59 us worst sample | 1.98 us slow_cold | schematic bias into the extracted ota |
-| dark_spread_cds_on: dark CDS output, mean and 3 sigma, 10 samples | -30 to 30 mV | -2.9 to 3.6 mV | (tt only) | extracted core |
-| dark_spread_cds_off: the same with CDS off | -30 to 30 mV | -0.1 to 7.2 mV | (tt only) | extracted core |
-| noise_cds_off_2p (stretch) | at most 300 uV | 197 uV | 214 uV fast_hot | extracted core, estimated from .noise (noise bench, as noise above) |
-| noise_cds_on_8p (stretch) | at most 300 uV | 115 uV | 118 uV fast_hot_low | extracted core, estimated from .noise (noise bench, as noise above) |
-| noise_cds_off_8p (stretch) | at most 300 uV | 124 uV | 132 uV slow_hot_low | extracted core, estimated from .noise (noise bench, as noise above) |
+| dark_spread_cds_on: dark CDS output, mean and 3 sigma, 10 samples | -30 to 30 mV | -3.3 to 3.5 mV | (tt only) | extracted core |
+| dark_spread_cds_off: the same with CDS off | -30 to 30 mV | -1.4 to 6.7 mV | (tt only) | extracted core |
+| noise_cds_off_2p (stretch) | at most 300 uV | 196 uV | 215 uV fast_hot | extracted core, estimated from .noise (noise bench, as noise above) |
+| noise_cds_on_8p (stretch) | at most 300 uV | 110 uV | 113 uV fast_hot_low | extracted core, estimated from .noise (noise bench, as noise above) |
+| noise_cds_off_8p (stretch) | at most 300 uV | 123 uV | 131 uV slow_hot_low | extracted core, estimated from .noise (noise bench, as noise above) |
 
-With mismatch (dark bench, 10 samples at tt, extracted core), the dark CDS output has a mean of 0.4 mV and a sigma of
-1.1 mV with CDS on, and a mean of 3.6 mV and a sigma of 1.2 mV with CDS off. Most of the spread is the difference of the
+With mismatch (dark bench, 10 samples at tt, extracted core), the dark CDS output has a mean of 0.1 mV and a sigma of
+1.1 mV with CDS on, and a mean of 2.6 mV and a sigma of 1.3 mV with CDS off. Most of the spread is the difference of the
 two followers' Vgs. The run before the dual macro gave sigmas of 2.4 and 2.8 mV at the same seeds. The draws follow
 the netlist: adding only channel b's bias mirrors, which carry no current in the single channel, to that older tree
 moved the CDS-on band from -7.0 to 7.7 mV to -5.2 to 4.7 mV (dark bench, `signoff sim` at tt on a copy of the tree).
@@ -142,20 +142,21 @@ most 27 mV below vref (read bench's second read on 8 pF, probed at the five corn
 parking the bottom plates at vss took it 0.15 V below (schematic, slow_cold).
 
 The first INL step came from the followers. At slow_hot_low the bias gives each follower sink 20 uA, and with out at
-0.30 V at the reset level the sink sat at the edge of saturation. The follower is now W 140 by L 0.6, so its lower Vgs
-puts out 0.11 V above the sink's Vdsat. The inl row (extracted core, CI run) and the follower's small-signal gain at
-hold 0.75 and 1.43 V into 5 pF (follower bench of the same run, schematic) are:
+0.30 V at the reset level the sink sat at the edge of saturation. A W 140 follower first mended it by its lower Vgs.
+The follower now has a drain cascode (below, Supply rejection), which takes headroom at the top of the swing, so it is
+W 60 by L 0.9 with a W 28 sink. The inl row (extracted core, CI run) and the follower bench of the same run
+(schematic bias and followers) are:
 
-| corner | inl | follower gain at 0.75 V | follower gain at 1.43 V | out at 0.75 V |
-|---|---|---|---|---|
-| tt | 0.008% | 0.9860 | 0.9856 | 0.337 V |
-| slow_cold | 0.009% | 0.9859 | 0.9851 | 0.266 V |
-| fast_hot | 0.011% | 0.9850 | 0.9854 | 0.426 V |
-| fast_hot_low | 0.022% | 0.9841 | 0.9832 | 0.423 V |
-| slow_hot_low | 0.030% | 0.9808 | 0.9842 | 0.364 V |
+| corner | inl | follower gain at 0.75 V | follower gain at 1.43 V | out at 0.75 V | supply onto a floating hold, 5 kHz |
+|---|---|---|---|---|---|
+| tt | 0.010% | 0.9853 | 0.9853 | 0.298 V | 0.033 to 0.038% |
+| slow_cold | 0.011% | 0.9836 | 0.9806 | 0.238 V | 0.014 to 0.030% |
+| fast_hot | 0.015% | 0.9857 | 0.9869 | 0.369 V | 0.060 to 0.063% |
+| fast_hot_low | 0.015% | 0.9851 | 0.9845 | 0.368 V | 0.051 to 0.064% |
+| slow_hot_low | 0.024% | 0.9824 | 0.9837 | 0.311 V | 0.014 to 0.028% |
 
-Before the change inl was 0.101% at slow_hot_low, with a follower gain of 0.968 at the reset level against 0.984 at
-the top.
+Before the W 140 follower inl was 0.101% at slow_hot_low, with a follower gain of 0.968 at the reset level against
+0.984 at the top. Before the cascode a ripple on vdda moved a floating hold by 0.88 to 1.01% of its size.
 
 ### The model
 
@@ -211,19 +212,20 @@ holds (clamps, open switches) are left out of these runs, since their noise curr
 It moves a hold by at most 1.5 uV from the reset sample to the conversion (fast_hot_low), while a run from 1 Hz would
 count 66 uV of it. Junction shot noise is not modelled by the kit in ngspice and is not in these figures.
 
-The table comes from `signoff sim signoff/ctia.toml noise --corner C` at each of the five corners (extracted core).
+The table comes from the noise bench of the CI run named above (extracted core).
 
 | range | CDS on, tt | CDS off, tt | CDS on, worst corner | CDS off, worst corner | recommended |
 |---|---|---|---|---|---|
-| 2 pF | 130 uV | 197 uV | 138 uV | 214 uV | cds_en = 1 |
-| 4 pF | 120 uV | 142 uV | 125 uV | 152 uV | cds_en = 1 |
-| 6 pF | 117 uV | 130 uV | 121 uV | 137 uV | cds_en = 1 |
-| 8 pF | 115 uV | 124 uV | 118 uV | 132 uV | cds_en = 1 |
+| 2 pF | 125 uV | 196 uV | 134 uV | 215 uV | cds_en = 1 |
+| 4 pF | 115 uV | 141 uV | 120 uV | 151 uV | cds_en = 1 |
+| 6 pF | 112 uV | 128 uV | 116 uV | 137 uV | cds_en = 1 |
+| 8 pF | 110 uV | 123 uV | 113 uV | 131 uV | cds_en = 1 |
 
 CDS on is quieter on every range at every corner, so we recommend cds_en = 1 on all four ranges. The gap closes as the
-range grows, from 67 uV on 2 pF to 9 uV on 8 pF at tt. In the noise bench's per-path estimate (extracted core, tt, 125
+range grows, from 71 uV on 2 pF to 13 uV on 8 pF at tt. In the noise bench's per-path estimate (extracted core, tt, 125
 C), with CDS on the noise on 2 pF is 97 uV upstream of the holds (the input pair and the 25 kOhm band resistors lead)
-and 61 uV from each follower path, against 59 uV when the bench took it with the hold driven. With CDS off the
+and 56 uV from each follower path. The reset and signal followers share their sink's gate, so the noise of the
+sink's mirror reaches both outputs alike and cancels in out_s - out_r. With CDS off the
 amplifier's noise at the signal sample (147 uV, most of it the 1/f noise of the pair and the loads) and the frozen reset
 charge (94 uV) dominate.
 
@@ -234,26 +236,58 @@ that the two samples sit half a period apart. Three copies of the channel, each 
 and every time step. One runs from the clean supply, one has the sine's opposite peaks on its two samples and one has
 the opposite zero crossings there. The rejection is 20 log10(20 mV / dCDS), where dCDS is the root sum of squares of
 the two rippled copies' changes of out_s - out_r against the clean one, because the peaks alone would miss the part of
-the response in quadrature. Our own stretch rows ask for at least 40, 34 and 20 dB, and none is met yet.
+the response in quadrature. Our own stretch rows ask for at least 40, 34 and 20 dB. The figures come from the CI run
+named above (extracted core), and the figures before the follower's cascode from `signoff sim signoff/ctia.toml psrr
+--corner C` on the tree before it.
 
 | ripple on vdda | limit | tt | slow_cold | fast_hot | fast_hot_low | slow_hot_low |
 |---|---|---|---|---|---|---|
-| 5 kHz | at least 40 dB | 31.8 | 26.2 | 31.3 | 25.4 | 25.2 |
-| 105 kHz | at least 34 dB | 25.3 | 21.6 | 26.7 | 23.6 | 23.8 |
-| 1.005 MHz | at least 20 dB | 9.2 | 8.4 | 10.5 | 10.1 | 11.4 |
+| 5 kHz | at least 40 dB | 41.5 | 30.1 | 40.1 | 29.0 | 28.7 |
+| 105 kHz | at least 34 dB | 26.0 | 22.4 | 28.0 | 25.4 | 25.8 |
+| 1.005 MHz | at least 20 dB | 9.0 | 8.1 | 10.3 | 10.0 | 11.2 |
+| 5 kHz, before the cascode | | 31.8 | 26.2 | 31.3 | 25.4 | 25.2 |
+| 105 kHz, before the cascode | | 25.3 | 21.6 | 26.7 | 23.6 | 23.8 |
+| 1.005 MHz, before the cascode | | 9.2 | 8.4 | 10.5 | 10.1 | 11.4 |
 
-These figures come from `signoff sim signoff/ctia.toml psrr --corner C` at each corner on the extracted core, not from
-a CI run. At 105 kHz and tt the output moves by 0.39 mV in phase with the ripple and by 1.02 mV in quadrature. The
-decks run at reltol 1e-4. At the default of 1e-3 the rejection at 1.005 MHz read up to 2 dB low (9.3 against 11.4 dB
-at slow_hot_low, where reltol 1e-5 and a 10 ns step both give 11.4 dB), and the dark output moved by up to 20 uV from
-one time grid to another. One run of the psrr bench (three copies, 142 us) takes about 2 minutes at each frequency.
+Each follower's drain now sits under a cascode whose gate is set to vdda while its hold is driven and holds that
+level while the hold floats, so the follower's gate-drain capacitance no longer puts vdda onto the hold. That path was
+most of the in-phase error at 5 kHz. What is left at 5 kHz is the charge that vdda puts onto the summing node (the
+input device's drain and the PMOS diffusions of the range switches), and above 100 kHz the amplifier's own supply gain
+divided by the loop gain, nearly in quadrature (at 105 kHz and tt, 37 uV in phase and 998 uV in quadrature). Both
+belong to the amplifier and the bank, and none of the stretch rows at 105 kHz and 1.005 MHz is met yet.
+
+The decks run at reltol 1e-4. At the default of 1e-3 the rejection at 1.005 MHz read up to 2 dB low (9.3 against 11.4
+dB at slow_hot_low, where reltol 1e-5 and a 10 ns step both give 11.4 dB), and the dark output moved by up to 20 uV
+from one time grid to another.
 
 `make psrr-sweep` runs single reads of the psrr_read bench from 1 kHz to 3 MHz at tt, with the ripple on vdda and then
-on vddd, into doc/psrr_sweep.csv and doc/psrr_sweep.png (extracted core). On vdda the rejection falls from 42 dB at
-1 kHz to 31.8 dB at 5 kHz, stays above 30 dB up to 35 kHz, and falls with the loop gain to 9.2 dB at 1.005 MHz
-and 8.2 dB at 1.5 and 2 MHz. Above 5 kHz every frequency is (k + 1/2)/tint, where the CDS difference is largest. At 5 kHz, 105 kHz and 1.005 MHz the single reads agree
-with the psrr bench within 0.1 dB. A 10 mV ripple on vddd moves the output by under 1 uV at every frequency, which is
-the resolution of separate reads, so its rejection is at least 86 dB.
+on vddd, into doc/psrr_sweep.csv and doc/psrr_sweep.png (extracted core, on this tree). On vdda the rejection falls
+from 52 dB at 1 kHz to 41.6 dB at 5 kHz and 34.8 dB at 35 kHz, and with the loop gain to 9.0 dB at 1.005 MHz and
+7.9 dB at 1.5 MHz. Above 5 kHz every frequency is (k + 1/2)/tint, where the CDS difference is largest. A 10 mV ripple
+on vddd moves the output by under 1 uV at every frequency, which is the resolution of separate reads, so its
+rejection is at least 86 dB.
+
+### Load on vref
+
+The reference is the system's, so the channel's draw from it is given for a reference designer. The figures are the
+channel's own current at its vref pin, with the detector's return left out, from the CI run named above (extracted
+core). A negative mean is current that the channel returns into vref.
+
+| condition | tt | fast_hot | bench |
+|---|---|---|---|
+| wake-up, pd release to the first signal sample, peak, CDS on / off | 108.5 / 108.5 uA | 122.4 / 122.4 uA | wake, wake_cds_off |
+| the same, charge, CDS on / off | 82.0 / 85.1 pC | 57.9 / 60.6 pC | wake, wake_cds_off |
+| the same from the end of the wake count, peak, CDS on / off | 10.7 / 15.6 uA | 13.8 / 19.4 uA | wake, wake_cds_off |
+| dual macro, wake-up peak of each channel, CDS on or off | 100.4 uA | 110.4 uA | dual_wake, dual_wake_cds_off |
+| steady 12 nA read, mean over the read / peak | -0.24 nA / 7.5 uA | 1.35 nA / 7.7 uA | wake, second read |
+| wake count | 0.026 uA | 0.032 uA | powerdown (wake_vref_current) |
+| power-down | 0.0003 uA | 0.0050 uA | powerdown (pd_vref_current) |
+
+The wake-up peak is the second stage's sink, whose gate the park joins to vo, drawing through the park before the
+driver comes up. It lasts a few microseconds and the stretch rows of at most 20 uA a channel are not met yet. The peak
+of a steady read is a spike of a few nanoseconds at the signal sample's edge. Before the track resistor, the first
+CDS-off read after a wake-up drew 180 uA at tt and 222 uA at fast_hot, because track_ref connected hold_r, clamped to
+ground until then, to vref through a bare switch. hold_r now tracks vref through 150 kOhm of poly.
 
 ## Dual macro
 
@@ -292,14 +326,14 @@ The rows of the dual macro, from the same CI run as the tables above:
 
 | row | limit | tt | worst corner | source |
 |---|---|---|---|---|
-| dual_function_a: channel a, 12 nA for 100 us on 2 pF, read together with channel b | 0.47 to 0.72 V | 0.568 V | 0.506 V slow_cold, 0.640 V fast_hot | extracted core |
-| dual_function_b: channel b, 48 nA for 100 us on 8 pF in the same read | 0.47 to 0.72 V | 0.567 V | 0.505 V slow_cold, 0.642 V fast_hot | extracted core |
+| dual_function_a: channel a, 12 nA for 100 us on 2 pF, read together with channel b | 0.47 to 0.72 V | 0.567 V | 0.505 V slow_cold, 0.641 V fast_hot | extracted core |
+| dual_function_b: channel b, 48 nA for 100 us on 8 pF in the same read | 0.47 to 0.72 V | 0.567 V | 0.504 V slow_cold, 0.643 V fast_hot | extracted core |
 | dual_sum_low: lowest summing node of either channel against vref, pd release to reset sample | at least -0.2 V | -0.030 V | -0.063 V slow_hot_low | extracted core |
-| dual_crosstalk_ab: channel b's dark output, channel a from dark to 24 nA on 2 pF | at most 60 uV | 1.4 uV | 1.4 uV tt | extracted core |
-| dual_crosstalk_ba: channel a's dark output, channel b from dark to 24 nA on 2 pF | at most 60 uV | 1.4 uV | 1.4 uV tt | extracted core |
+| dual_crosstalk_ab: channel b's dark output, channel a from dark to 24 nA on 2 pF | at most 60 uV | 1.3 uV | 1.4 uV fast_hot | extracted core |
+| dual_crosstalk_ba: channel a's dark output, channel b from dark to 24 nA on 2 pF | at most 60 uV | 1.3 uV | 1.4 uV fast_hot | extracted core |
 | dual_gain_match: gain of channel a against channel b on 2 pF, 10 mismatch samples | at most 0.5% | 0.032% worst sample | (tt only) | extracted core |
-| dual_power: analog supply during reads of both channels | at most 350 uW | 330 uW | (tt only) | extracted core |
-| dual_pd_current: analog supply in power-down | at most 5 uA | (fast_hot only) | 0.149 uA fast_hot | extracted core |
+| dual_power: analog supply during reads of both channels | at most 350 uW | 325 uW | (tt only) | extracted core |
+| dual_pd_current: analog supply in power-down | at most 5 uA | (fast_hot only) | 0.086 uA fast_hot | extracted core |
 | dual_sequencer_bench: failed checks, two-channel build | 0 | 0 | (one run) | logic |
 | dual_sequencer_reset: outputs unknown after reset, two-channel build | 0 | 0 | (one run) | logic |
 | dual_flow_violations: two-channel build | 0 | 0 | (one run) | flow |
@@ -314,14 +348,15 @@ most 1.4 uV, and the lit channel's mean vref current over the integration differ
 nA (fast_hot_low), under 0.3 uV on the reference's 100 Ohm. The T-switched parked units keep a lit channel whose output
 sits at the rail from leaking into vref. Without them the plan's review estimated about 0.4 mV on the other channel.
 
-Both channels wake together, and each draws its wake-up peak from vref at the same time: 178 uA a channel at tt and
-217 uA at fast_hot, from the release to the signal sample (dual_read, extracted core). It is the second stage's sink
-drawing through the output park before the driver comes up, as in the single channel. The dual macro draws 330 uW at tt
-against 170 uW for the single channel. Channel b's mirrors add about 1.4 pF of gate to vbp, so the bias now starts in
-1.29 us at tt, and in 1.98 us at worst over 30 mismatch samples at every corner (startup rows), in the single channel as
+Both channels wake together, and each draws its wake-up peak from vref at the same time: 100.4 uA a channel at tt and
+110.4 uA at fast_hot, from the release to the signal sample, with CDS on or off (dual_wake and dual_wake_cds_off,
+extracted core). It is the second stage's sink drawing through the output park before the driver comes up, as in the
+single channel. Before the track resistor the dual read gave 177 uA at tt, most of it the step of hold_r onto vref. The
+dual macro draws 325 uW at tt against 167 uW for the single channel.
+Channel b's mirrors add about 1.4 pF of gate to vbp, so the bias now starts in 1.29 us at tt, and in 1.98 us at worst over 30 mismatch samples at every corner (startup rows), in the single channel as
 well, because ctia_channel carries the same bias. Before, it started in 0.90 and 1.83 us.
 
-One dual read at tt (wake-up and a 100 us read on both channels, 142 us of transient) takes 39.2 s of CPU, model
+One dual read at tt (wake-up and a 100 us read on both channels, 142 us of transient) takes 50.7 s of CPU, model
 loading included, taken with `/usr/bin/time ngspice -b` on the deck that the dual_read bench of the CI run wrote at tt.
 `make read-dual` runs it through `signoff sim`.
 
@@ -349,10 +384,10 @@ capacitance from inn to out and 0.25 fF from inn to first. In the bank, sum and 
 doc/layout_core.png.
 
 One read at tt on the extracted core (wake-up and a 100 us read, 142 us of transient with the sequencer in d_cosim)
-takes 23.0 s of CPU, model loading included. This was taken with `/usr/bin/time ngspice -b` on the deck that the read
+takes 30.1 s of CPU, model loading included. This was taken with `/usr/bin/time ngspice -b` on the deck that the read
 bench of the CI run wrote at tt, with the transient cut after the first read. `.ci/run` on a clean clone
-with an empty HOME took 1035 s of wall time on 8 cores, 848 s of it in the spec rows of ctia.toml and 150 s in its
-faults.
+with an empty HOME took 1675 s of wall time on 8 cores, 1433 s of it in the spec rows of ctia.toml and 192 s in its
+faults. The psrr bench alone runs 15 transients of three channel copies, about 2 to 3 minutes each.
 
 ## Testbenches
 
