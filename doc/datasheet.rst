@@ -404,7 +404,7 @@ figures run from the pd release to the first signal sample.
    * - dual macro, wake-up peak of each channel, CDS on or off
      - 100.4 uA
      - 110.4 uA
-     - dual_wake, dual_wake_cds_off
+     - dual_wake, both CDS settings
    * - steady 12 nA read, mean / peak
      - -0.24 nA / 7.5 uA
      - 1.35 nA / 7.7 uA
@@ -556,7 +556,7 @@ sequencer in Icarus and its routed netlist).
 
 The two-channel sequencer routes in 287 cells on a die of 93.8 by 93.8 um. Both channels wake together, and each
 draws its wake-up peak from vref at the same time, 100.4 uA a channel at tt and 110.4 uA at fast_hot with CDS on or
-off (dual_wake and dual_wake_cds_off), so the system's reference must serve about twice the single channel's wake-up
+off (dual_wake), so the system's reference must serve about twice the single channel's wake-up
 load. During a read each channel's mean vref
 current stays within a few nanoamperes, also while the other channel sits at its rail.
 

@@ -334,7 +334,7 @@ the last column come from the CI run named in the README, with the extracted cor
      - The wake benches print the peak and the charge that vref gives from the release to the first signal sample,
        with CDS on and off, for the single channel and for each channel of the dual macro, and the datasheet has a
        table of the load on vref. The driver's share of the sink's current comes with the change to the amplifier.
-     - wake, wake_cds_off, dual_wake and dual_wake_cds_off at every corner, as stretch rows of at most 20 uA
+     - wake, wake_cds_off and dual_wake (both CDS settings) at every corner, as stretch rows of at most 20 uA
        (wake-up peak 108.5 uA at tt and 122.4 uA at fast_hot, both modes; dual 100.4 and 110.4 uA a
        channel; not met yet)
    * - R28
@@ -369,7 +369,7 @@ the last column come from the CI run named in the README, with the extracted cor
      - a planned row passes a bad design (vref load)
      - The wake benches run with CDS on and off, their window ending at the first signal sample. hold_r tracks vref
        through 150 kOhm of poly on the vref side of its switch.
-     - wake_cds_off and dual_wake_cds_off (from the end of the wake count, 15.6 uA at tt and 19.4 uA at fast_hot with CDS off, against
+     - wake_cds_off and dual_wake with CDS off (from the end of the wake count, 15.6 uA at tt and 19.4 uA at fast_hot with CDS off, against
        180 and 222 uA before; read_cds_off_8p 0.506 to 0.644 V)
    * - R32
      - A common-gate return for the Miller current needs about three times the pair's transconductance to keep

@@ -278,7 +278,7 @@ core). A negative mean is current that the channel returns into vref.
 | wake-up, pd release to the first signal sample, peak, CDS on / off | 108.5 / 108.5 uA | 122.4 / 122.4 uA | wake, wake_cds_off |
 | the same, charge, CDS on / off | 82.0 / 85.1 pC | 57.9 / 60.6 pC | wake, wake_cds_off |
 | the same from the end of the wake count, peak, CDS on / off | 10.7 / 15.6 uA | 13.8 / 19.4 uA | wake, wake_cds_off |
-| dual macro, wake-up peak of each channel, CDS on or off | 100.4 uA | 110.4 uA | dual_wake, dual_wake_cds_off |
+| dual macro, wake-up peak of each channel, CDS on or off | 100.4 uA | 110.4 uA | dual_wake, both CDS settings |
 | steady 12 nA read, mean over the read / peak | -0.24 nA / 7.5 uA | 1.35 nA / 7.7 uA | wake, second read |
 | wake count | 0.026 uA | 0.032 uA | powerdown (wake_vref_current) |
 | power-down | 0.0003 uA | 0.0050 uA | powerdown (pd_vref_current) |
@@ -349,7 +349,7 @@ nA (fast_hot_low), under 0.3 uV on the reference's 100 Ohm. The T-switched parke
 sits at the rail from leaking into vref. Without them the plan's review estimated about 0.4 mV on the other channel.
 
 Both channels wake together, and each draws its wake-up peak from vref at the same time: 100.4 uA a channel at tt and
-110.4 uA at fast_hot, from the release to the signal sample, with CDS on or off (dual_wake and dual_wake_cds_off,
+110.4 uA at fast_hot, from the release to the signal sample, with CDS on or off (dual_wake at both settings,
 extracted core). It is the second stage's sink drawing through the output park before the driver comes up, as in the
 single channel. Before the track resistor the dual read gave 177 uA at tt, most of it the step of hold_r onto vref. The
 dual macro draws 325 uW at tt against 167 uW for the single channel.
@@ -400,11 +400,11 @@ hold pair and the followers alone with the blocks that they drive. core_ota and 
 The model bench runs model_bank, model_follower, model_hold, model_offset, noise and inl through the corner's header
 and cells, and the model in Icarus. The sequencer and flow benches, at one channel and at two, are command benches with
 no analog corner.
-The dual_read, dual_crosstalk, dual_gain, dual_power, dual_wake and dual_wake_cds_off benches run the two-channel
+The dual_read, dual_crosstalk, dual_gain, dual_power and dual_wake benches run the two-channel
 sequencer through d_cosim with ctia_dual. Every bench that makes reads takes its supplies, clock and shared pins from
-benches/bench_sources.inc, and its channel from benches/read_fixture.inc or benches/dual_fixture.inc. The wake benches
-of each macro differ only in the CDS setting of the first read and share their pins through benches/wake_pins.inc or
-benches/dual_wake_pins.inc.
+benches/bench_sources.inc, and its channel from benches/read_fixture.inc or benches/dual_fixture.inc. wake and
+wake_cds_off differ in the CDS setting of the first read and share their pins through benches/wake_pins.inc. dual_wake
+takes that setting as the parameter cds_first, which its rows set, so one deck serves both.
 The psrr and psrr_read benches take theirs from benches/ripple_fixture.inc, which puts a sine in series above a clean
 supply. psrr_read makes one read a run, so that a ripple on vddd reaches the sequencer's buffers too, and only
 `make psrr-sweep` uses it.
