@@ -18,8 +18,9 @@ read-dual: rtl layout
 	$(SIGNOFF) sim $(CONFIG) dual_read --corner tt
 
 # LAYOUT
+LAYOUT_CELLS := ctia_ota ctia_bank
 layout:
-	$(LAYOUT_PYTHON) layout/ctia_core.py build/layout
+	@for cell in $(LAYOUT_CELLS); do $(LAYOUT_PYTHON) layout/$$cell.py build/layout || exit 1; done
 
 # DRC and LVS of one of each device that the layout script draws, for a change to a device function. CI leaves it
 # out, because the drawn cells in signoff/ctia_core.toml hold every device under DRC and LVS.

@@ -139,7 +139,7 @@ def plot_layout(path):
         axis.imshow(image)
         axis.set_title(cell)
         axis.axis("off")
-    figure.suptitle("Drawn core (layout/ctia_core.py)")
+    figure.suptitle("Drawn leaves (layout/)")
     figure.tight_layout()
     figure.savefig(path, dpi=80)
     from PIL import Image

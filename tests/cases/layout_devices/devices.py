@@ -4,7 +4,7 @@ from pathlib import Path
 import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[3] / "layout"))
-from ctia_core import MET1, MET2, MET3, MET4, NWELL, Canvas, mim, mos, res_high_po, snap, tap, via  # noqa: E402
+from devices import MET1, MET2, MET3, MET4, NWELL, Canvas, mim, mos, res_high_po, snap, tap, via  # noqa: E402
 
 # DEVICES UNDER TEST
 NMOS = {  # model, w, l, nf
