@@ -61,7 +61,9 @@ xcds vdda 0 vo vref hold_r hold_s samp_r_a samp_s_a samp_s_ab track_a clamp_a ct
 xsf_r vdda 0 hold_r out_r ib_sf_r sink clamp_a clamp_ab samp_r_ab track_ab ctia_sf
 xsf_s vdda 0 hold_s out_s ib_sf_s sink clamp_a clamp_ab samp_s_ab vdda ctia_sf
 cw_iin iin 0 30f
-cw_vo vo 0 50f
+cw_vo vo 0 150f
+cw_hs hold_s 0 30f
+cw_hr hold_r 0 30f
 vloop vo fb dc 0 ac 0
 iloop 0 fb dc 0 ac 0
 cadc_r out_r 0 5p

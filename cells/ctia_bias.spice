@@ -42,14 +42,4 @@ XMst3 vbp sx vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.12 as=0.12 pd=1.42 
 XMoffp vbp bias_en vdda vdda sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1  ; pmos gates to vdda
 XMoffn vbn bias_enb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1   ; nmos gates to vss
 XMoffs sx bias_enb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1   ; injector gate to vss
-
-* WIRE ESTIMATES
-Cw_ota ib_ota vss 50f     ; route to the ota
-Cw_out ib_out vss 50f     ; route to the ota
-Cw_sfr ib_sf_r vss 50f    ; route to the follower
-Cw_sfs ib_sf_s vss 50f    ; route to the follower
-Cw_ota_b ib_ota_b vss 100f     ; routes across channel a to channel b
-Cw_out_b ib_out_b vss 100f
-Cw_sfr_b ib_sf_r_b vss 100f
-Cw_sfs_b ib_sf_s_b vss 100f
 .ends ctia_bias

@@ -35,11 +35,6 @@ XMcr hold_r clamp vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.12 as=0.12 pd=
 * vo is held at vref while the clamp is high, so that in power-down the photocurrent flows into vref through the closed
 * reset and the ota wakes from its operating point. The switch is weak, so the ota outdrives it during the wake count.
 XMpk vo clamp vref vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1   ; about 90 kOhm, 10 mV at 120 nA
-
-* WIRE ESTIMATES
-Cw_vo vo vss 100f       ; vo run from the ota to both hold switches
-Cw_hs hold_s vss 30f
-Cw_hr hold_r vss 30f
 .ends ctia_cds
 
 * gate bootstrap of one sample switch: while on is high, gate sits at in plus the charge of Cb, about 0.85 vdda

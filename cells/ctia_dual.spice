@@ -26,4 +26,13 @@ Cw_samp_s samp_s vss 50f
 Cw_track_ref track_ref vss 50f
 Cw_clamp clamp vss 50f
 Cw_sum_park sum_park vss 50f
+* Bias outputs, to slice a and across slice a to slice b.
+Cw_ota_a ib_ota_a vss 50f
+Cw_out_a ib_out_a vss 50f
+Cw_sfr_a ib_sf_r_a vss 50f
+Cw_sfs_a ib_sf_s_a vss 50f
+Cw_ota_b ib_ota_b vss 100f
+Cw_out_b ib_out_b vss 100f
+Cw_sfr_b ib_sf_r_b vss 100f
+Cw_sfs_b ib_sf_s_b vss 100f
 .ends ctia_dual

@@ -44,7 +44,4 @@ XCf sink vss sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85    ; 5 pF
 
 * CLAMP
 XMcl out clamp vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1   ; holds the ADC input at ground in power-down
-
-* WIRE ESTIMATES
-Cw_out out vss 100f     ; route to the macro pin
 .ends ctia_sf

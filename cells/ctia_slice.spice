@@ -23,5 +23,9 @@ Xsf_s vdda vss hold_s out_s ib_sf_s sink clamp_a clamp_ab samp_s_ab vdda ctia_sf
 
 * WIRE ESTIMATES
 Cw_iin iin vss 30f     ; pad to the bank's summing node
-Cw_vo vo vss 50f       ; ota output to the bank
+Cw_vo vo vss 150f      ; ota output to the bank and on to both hold switches
+Cw_hs hold_s vss 30f   ; hold to its follower's gate
+Cw_hr hold_r vss 30f
+Cw_out_r out_r vss 100f     ; route to the macro pin
+Cw_out_s out_s vss 100f
 .ends ctia_slice
