@@ -19,6 +19,7 @@ from measure.table import read_table  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 RUNS = ROOT / "build" / "signoff"
 CONFIG = "signoff/ctia.toml"
+LEAVES = ["ctia_ota", "ctia_bank", "ctia_cds", "ctia_sf", "ctia_bias", "ctia_ls"]
 READ_SIGNALS = "v(xdut.xslice.vo) v(xdut.xslice.hold_r) v(xdut.xslice.hold_s) v(out_r) v(out_s) v(rst) v(samp_r) v(samp_s) v(eor)"
 
 
@@ -121,25 +122,30 @@ def plot_loop(path):
 
 
 def plot_layout(path):
-    """Both drawn cells side by side, from the GDS that make layout writes."""
+    """Every drawn leaf, each at its own scale, from the GDS that make layout writes."""
+    import klayout.db as db
     import klayout.lay as lay
 
     images = []
-    for cell in ("ctia_ota", "ctia_bank"):
+    for cell in LEAVES:
+        gds = ROOT / "build" / "layout" / f"{cell}.gds"
+        layout = db.Layout()
+        layout.read(str(gds))
+        box = layout.top_cell().dbbox()
         view = lay.LayoutView()
         view.set_config("background-color", "#ffffff")
-        view.load_layout(str(ROOT / "build" / "layout" / f"{cell}.gds"))
+        view.load_layout(str(gds))
         view.max_hier()
         view.zoom_fit()
         picture = ROOT / "build" / "layout" / f"{cell}.png"
-        view.save_image(str(picture), 480, 640)
-        images.append((cell, plt.imread(picture)))
-    figure, axes = plt.subplots(1, 2, figsize=(9, 6))
-    for axis, (cell, image) in zip(axes, images):
+        view.save_image(str(picture), 480, 400)
+        images.append((f"{cell}, {box.width():.0f} x {box.height():.0f} um", plt.imread(picture)))
+    figure, axes = plt.subplots(2, 3, figsize=(10, 6.5))
+    for axis, (title, image) in zip(axes.flat, images):
         axis.imshow(image)
-        axis.set_title(cell)
+        axis.set_title(title, fontsize=9)
         axis.axis("off")
-    figure.suptitle("Drawn leaves (layout/)")
+    figure.suptitle("Drawn leaves (layout/), each at its own scale")
     figure.tight_layout()
     figure.savefig(path, dpi=80)
     from PIL import Image
@@ -255,7 +261,7 @@ if __name__ == "__main__":
     plot_read(out / "read_tt.png")
     plot_noise(out / "noise_tt_125c.png")
     plot_loop(out / "loop_tt.png")
-    plot_layout(out / "layout_core.png")
+    plot_layout(out / "layout_leaves.png")
     plot_transfer(out / "transfer_tt.png")
     plot_noise_modes(out / "noise_modes_tt_125c.png")
     plot_wake(out / "wake_tt.png")
