@@ -1,6 +1,8 @@
-"""Writes doc/datasheet_rows.rst from the last whole sign-off runs: make datasheet-rows, after make test."""
+"""Writes doc/datasheet_rows.rst and doc/datasheet_leaves.rst from the last whole sign-off runs: make datasheet-rows,
+after make test."""
 
 import csv
+import json
 import sys
 import tomllib
 from pathlib import Path
@@ -12,16 +14,20 @@ HEADER = """.. This file is written by make datasheet-rows (doc/datasheet_rows.p
    last whole runs of both configurations, and is not edited by hand.
 
 """
+LEAVES_HEADER = """.. This file is written by make datasheet-rows (doc/datasheet_rows.py) from build/signoff/ctia_core/report.json of
+   the last whole run of signoff/ctia_core.toml, and is not edited by hand.
+
+"""
 
 # SOURCE OF EACH FIGURE
-MODEL_ROWS = {"model_agreement": "model against extracted core", "dynamic_range": "model"}
+MODEL_ROWS = {"model_agreement": "model against extracted leaves", "dynamic_range": "model"}
 LOGIC_ROWS = {"sequencer_bench": "logic, Icarus", "sequencer_reset": "logic, Icarus",
               "dual_sequencer_bench": "logic, Icarus", "dual_sequencer_reset": "logic, Icarus"}
 FLOW_PREFIXES = ("flow_", "setup_slack", "hold_slack", "dual_flow_", "dual_setup_slack", "dual_hold_slack")
 # Benches that run a few blocks alone rather than the whole channel.
-BLOCK_ROWS = {"hold_settle": "schematic holds and followers", "hold_injection": "schematic holds and followers",
-              "follower_gain_spread": "schematic bias and followers",
-              "startup": "schematic bias into the extracted ota", "startup_mismatch": "schematic bias into the extracted ota"}
+BLOCK_ROWS = {"hold_settle": "extracted holds and followers", "hold_injection": "extracted holds and followers",
+              "follower_gain_spread": "extracted bias and followers",
+              "startup": "extracted bias, ota and followers", "startup_mismatch": "extracted bias, ota and followers"}
 
 
 def rows_of(config):
@@ -56,7 +62,7 @@ def source(row, config_name):
         return BLOCK_ROWS[name]
     if name.startswith(FLOW_PREFIXES):
         return "routed netlist, OpenROAD"
-    return "extracted core"
+    return "extracted leaves"
 
 
 def limit(row):
@@ -107,6 +113,24 @@ def main():
                          source(row, name), run]
             lines += ["   * - " + row_cells[0]] + [f"     - {cell}" for cell in row_cells[1:]]
     (ROOT / "doc" / "datasheet_rows.rst").write_text("\n".join(lines) + "\n")
+    leaves()
+
+
+def leaves():
+    """Area and extracted wiring capacitance of every drawn leaf."""
+    path = ROOT / "build" / "signoff" / "ctia_core" / "report.json"
+    if not path.is_file():
+        sys.exit(f"datasheet_rows: {path} is missing; run make test first")
+    figures = json.loads(path.read_text())["figures"]
+    cells = tomllib.loads((ROOT / "signoff" / "ctia_core.toml").read_text())["library"]["cells"]
+    lines = [LEAVES_HEADER, ".. list-table::", "   :header-rows: 1", ""]
+    lines += ["   * - Leaf", "     - Area (um2)", "     - Extracted wiring (fF)"]
+    for cell in cells:
+        area, wiring = figures.get(f"{cell}.area_um2"), figures.get(f"{cell}.wiring_fF")
+        if area is None or wiring is None:
+            sys.exit(f"datasheet_rows: {path} has no area or wiring figure for {cell}")
+        lines += [f"   * - {cell}", f"     - {area:.0f}", f"     - {wiring:.0f}"]
+    (ROOT / "doc" / "datasheet_leaves.rst").write_text("\n".join(lines) + "\n")
 
 
 if __name__ == "__main__":
