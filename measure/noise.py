@@ -1,4 +1,5 @@
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -17,14 +18,74 @@ TOTAL_TOLERANCE = 0.01  # the device shares must add up to ngspice's total withi
 # hold_r tracking vref). They give each follower with its sink and its own bias mirror output, the track switch with
 # CDS off with its resistor, and every other device that reaches an output then. The bias noise that both followers carry cancels in
 # the difference only while both holds are alike, so with CDS off a part of it is left and counted.
-FOLLOWER_S = (".xsf_s.", ".xbias.xmsfs.")
-FOLLOWER_R = (".xsf_r.", ".xbias.xmsfr.")
-TRACK = (".xcds.xmtn.", ".xcds.xrtr.", ".xcds.xls_tr.", "onoise_rtr")
+# Each follower's own bias mirror output and the track path are found by their nets in the run's netlist (see
+# netlist_paths), since an extracted leaf numbers its devices.
 DETECTOR = ("onoise_rdet",)
 # A floating hold integrates the noise current of the devices that leak into it, the clamps above all. From the reset
 # sample to the conversion that moves it by at most 1.5 uV (fast_hot_low), but a .noise run counts it from 1 Hz as if
 # the hold had floated for a large part of a second (66 uV there), so the conversion runs leave these devices out.
 HOLD = (".xcds.",)
+
+
+def subcircuits(path):
+    """Every subcircuit of a netlist: its ports, and each device's name, nets and model, in lower case."""
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing: the run's netlist sorts the devices")
+    lines = []
+    for line in path.read_text().lower().splitlines():
+        line = line.split(";")[0].strip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line and not line.startswith("*"):
+            lines.append(line)
+    found, current = {}, None
+    for line in lines:
+        words = line.split()
+        if words[0] == ".subckt":
+            current = found[words[1]] = {"ports": set(words[2:]), "devices": []}
+        elif words[0] == ".ends":
+            current = None
+        elif current is not None and words[0][0] in "xmr":
+            plain = [word for word in words if "=" not in word]
+            current["devices"].append((plain[0], plain[1:-1], plain[-1]))
+    return found
+
+
+def track_devices(cds):
+    """The devices of the track path, from vref through the resistor to the switch onto hold_r."""
+    nets, grown = {"track_r"}, True
+    while grown:
+        grown = False
+        for _, terminals, model in cds["devices"]:
+            if "res_" in model and nets & set(terminals):
+                inner = set(terminals[:2]) - nets - cds["ports"]
+                nets |= inner
+                grown = grown or bool(inner)
+    return [name for name, terminals, model in cds["devices"] if "cap_" not in model and nets & set(terminals[:3])]
+
+
+@dataclass(frozen=True)
+class Paths:
+    """Name patterns of the devices in each path that is sorted by its devices."""
+
+    follower_s: tuple
+    follower_r: tuple
+    track: tuple
+
+
+def netlist_paths(path):
+    """The paths of the netlist that the run simulated: each follower with its bias mirror output, and the track path."""
+    found = subcircuits(path)
+    for cell in ("ctia_cds", "ctia_bias"):
+        if cell not in found:
+            raise MeasureError(f"{path}: no subcircuit {cell}")
+    bias = found["ctia_bias"]["devices"]
+    mirror = {net: [f".xbias.{name}." for name, terminals, model in bias if net in terminals[:3] and "cap_" not in model]
+              for net in ("ib_sf_s", "ib_sf_r")}
+    track = [f".xcds.{name}." for name in track_devices(found["ctia_cds"])]
+    if not all(mirror.values()) or not track:
+        raise MeasureError(f"{path}: no bias mirror output or no track path found")
+    return Paths((".xsf_s.", *mirror["ib_sf_s"]), (".xsf_r.", *mirror["ib_sf_r"]), (".xls_tr.", *track))
 
 
 def window_weight(f_low, f_high, window):
@@ -90,25 +151,27 @@ class Breakdown:
         return np.sqrt(np.sum(chosen, axis=0))
 
 
-def sampling_densities(run):
+def sampling_densities(run, paths):
     """Combined density of each path upstream of the holds in a sampling run."""
+    downstream = paths.follower_s + paths.follower_r + paths.track
     return {
         "detector": run.density(lambda name: is_path(name, DETECTOR)),
-        "amplifier": run.density(lambda name: not is_path(name, FOLLOWER_S + FOLLOWER_R + TRACK + DETECTOR)),
+        "amplifier": run.density(lambda name: not is_path(name, downstream + DETECTOR)),
     }
 
 
-def conversion_densities(run):
+def conversion_densities(run, paths):
     """Combined density of each path at conversion in a conversion run."""
     return {
-        "follower_s": run.density(lambda name: is_path(name, FOLLOWER_S)),
-        "follower_r": run.density(lambda name: is_path(name, FOLLOWER_R)),
-        "track": run.density(lambda name: is_path(name, TRACK)),
-        "shared": run.density(lambda name: not is_path(name, FOLLOWER_S + FOLLOWER_R + TRACK + HOLD)),
+        "follower_s": run.density(lambda name: is_path(name, paths.follower_s)),
+        "follower_r": run.density(lambda name: is_path(name, paths.follower_r)),
+        "track": run.density(lambda name: is_path(name, paths.track)),
+        "shared": run.density(
+            lambda name: not is_path(name, paths.follower_s + paths.follower_r + paths.track + HOLD)),
     }
 
 
-def estimate(open_run, reset_run, convert_on, convert_off, window):
+def estimate(open_run, reset_run, convert_on, convert_off, window, paths):
     """Both CDS modes, path by path, as V^2 of out_s - out_r.
 
     open_run is out_s - out_r with the reset open, the signal hold tracking vo and hold_r tracking vref; reset_run is
@@ -118,23 +181,24 @@ def estimate(open_run, reset_run, convert_on, convert_off, window):
     for run in (open_run, convert_on, convert_off):
         if not run.devices:
             raise MeasureError(f"{run.path}: no device shares")
-    sampled = sampling_densities(open_run)
+    sampled = sampling_densities(open_run, paths)
     upstream = np.sqrt(sampled["detector"] ** 2 + sampled["amplifier"] ** 2)
     freq = open_run.freq
-    paths = {
+    figures = {
         "upstream_on": integrate(freq, upstream, window),
         "detector_off": integrate(freq, sampled["detector"], window),
         "amplifier_off": integrate(freq, sampled["amplifier"]),
         "frozen_off": integrate(reset_run.freq, reset_run.total),
     }
     for mode, run in (("on", convert_on), ("off", convert_off)):
-        for name, density in conversion_densities(run).items():
+        for name, density in conversion_densities(run, paths).items():
             if name != "track" or mode == "off":
-                paths[f"{name}_{mode}"] = integrate(run.freq, density)
-    paths["cds_on"] = paths["upstream_on"] + paths["follower_s_on"] + paths["follower_r_on"] + paths["shared_on"]
-    paths["cds_off"] = (paths["frozen_off"] + paths["detector_off"] + paths["amplifier_off"] + paths["follower_s_off"]
-                        + paths["follower_r_off"] + paths["track_off"] + paths["shared_off"])
-    return paths
+                figures[f"{name}_{mode}"] = integrate(run.freq, density)
+    on = ("upstream_on", "follower_s_on", "follower_r_on", "shared_on")
+    off = ("frozen_off", "detector_off", "amplifier_off", "follower_s_off", "follower_r_off", "track_off", "shared_off")
+    figures["cds_on"] = sum(figures[name] for name in on)
+    figures["cds_off"] = sum(figures[name] for name in off)
+    return figures
 
 
 def read_runs(folder, capacitance):
@@ -143,14 +207,14 @@ def read_runs(folder, capacitance):
             Breakdown(folder / "noise_convert_on.txt"), Breakdown(folder / "noise_convert_off.txt"))
 
 
-def leaders(open_run, convert_on, window, count):
+def leaders(open_run, convert_on, window, count, paths):
     """The devices with the largest share in the CDS-on estimate, for design work."""
     shares = {}
     for name, density in open_run.devices.items():
-        if not is_path(name, FOLLOWER_S + FOLLOWER_R + TRACK):
+        if not is_path(name, paths.follower_s + paths.follower_r + paths.track):
             shares[name] = integrate(open_run.freq, density, window)
     for name, density in convert_on.devices.items():
-        if not is_path(name, TRACK + HOLD):
+        if not is_path(name, paths.track + HOLD):
             shares[name] = shares.get(name, 0.0) + integrate(convert_on.freq, density)
     return sorted(shares.items(), key=lambda item: -item[1])[:count]
 
@@ -159,16 +223,17 @@ def main(argv):
     if len(argv) not in (3, 4) or (len(argv) == 4 and argv[3] != "--devices"):
         raise SystemExit("usage: python3 -m measure.noise FOLDER WINDOW_S [--devices]")
     folder, window = Path(argv[1]), float(argv[2])
+    paths = netlist_paths(folder / "cells.spice")
     for capacitance in RANGES:
         open_run, reset_run, convert_on, convert_off = read_runs(folder, capacitance)
-        paths = estimate(open_run, reset_run, convert_on, convert_off, window)
-        for name, power in paths.items():
+        figures = estimate(open_run, reset_run, convert_on, convert_off, window, paths)
+        for name, power in figures.items():
             print(f"{name}_{capacitance}p_uv = {np.sqrt(power) * 1e6:.3f}")
         print(f"level_{capacitance}p_v = {open_run.level:.4f}")
         if capacitance == 2:
-            print(f"cds_uvrms = {np.sqrt(paths['cds_on']) * 1e6:.3f}")
+            print(f"cds_uvrms = {np.sqrt(figures['cds_on']) * 1e6:.3f}")
             if len(argv) == 4:
-                for name, power in leaders(open_run, convert_on, window, 15):
+                for name, power in leaders(open_run, convert_on, window, 15, paths):
                     print(f"# {np.sqrt(power) * 1e6:8.2f} uV  {name}", file=sys.stderr)
 
 

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure.noise import Breakdown, estimate, integrate, main, window_weight
+from measure.noise import Breakdown, estimate, integrate, main, netlist_paths, window_weight
 from measure.table import MeasureError
 
 FREQ = np.logspace(0, 9, 1801)
@@ -17,6 +17,43 @@ TRACK_RESISTOR = "onoise_r.xdut.xslice.xcds.xrtr.rbody"
 BIAS = "onoise.m.xdut.xbias.xmn1.msky130_fd_pr__nfet_01v8"
 CLAMP_S = "onoise.m.xdut.xslice.xcds.xmcs.msky130_fd_pr__nfet_01v8"
 BAND_S = "onoise_r.xdut.xslice.xcds.xrbs.rbody"
+
+
+# The track path and the bias mirror outputs as the schematics name them, and as an extraction numbers them with the
+# track resistor drawn in two pieces.
+SCHEMATIC = """.subckt ctia_cds vdda vss vo vref hold_r hold_s samp_r samp_s samp_sb track_ref clamp
+XRtr vref track_r vss sky130_fd_pr__res_high_po w=0.35 l=149
+XMtn track_r track_ref hold_r vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15
+XMcr hold_r clamp vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=4
+XCr1 hold_r vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
+.ends ctia_cds
+.subckt ctia_bias vdda vss bias_en bias_enb ib_ota ib_out ib_sf_r ib_sf_s
+XMsfr ib_sf_r vbp vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=4 m=2
+XMsfs ib_sf_s vbp vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=4 m=2
+XMota ib_ota vbp vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=4 m=2
+.ends ctia_bias
+"""
+EXTRACTED = """.subckt ctia_cds vdda vss vo vref hold_r hold_s samp_r samp_s samp_sb track_ref clamp
+X0 vss clamp hold_r vss sky130_fd_pr__nfet_01v8 w=0.42 l=4
+X1 hold_r vss sky130_fd_pr__cap_mim_m3_1 l=31.47 w=31.47
+X2 net_1 vref vss sky130_fd_pr__res_high_po_0p35 l=74.5
+X3 track_r net_1 vss sky130_fd_pr__res_high_po_0p35 l=74.5
+X4 track_r track_ref hold_r vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
+Cw0 hold_r track_r 1.8e-16
+.ends
+.subckt ctia_bias vdda vss bias_en bias_enb ib_ota ib_out ib_sf_r ib_sf_s
+X0 ib_sf_s vbp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=4
+X1 vdda vbp ib_sf_r vdda sky130_fd_pr__pfet_01v8 w=4 l=4
+X2 ib_sf_s vbp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=4
+X3 ib_sf_r vbp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=4
+.ends
+"""
+
+
+def schematic_paths(folder):
+    netlist = folder / "schematic.spice"
+    netlist.write_text(SCHEMATIC)
+    return netlist_paths(netlist)
 
 
 def white(level, corner):
@@ -85,7 +122,7 @@ def paths_of(tmp_path):
     convert_off = Breakdown(write_run(tmp_path / "convert_off.txt", {
         FOLLOWER_S: floating_s, MIRROR_S: mirror, FOLLOWER_R: follower_r, TRACK: track, BIAS: residue,
         CLAMP_S: clamp}))
-    return estimate(open_run, reset_run, convert_on, convert_off, WINDOW)
+    return estimate(open_run, reset_run, convert_on, convert_off, WINDOW, schematic_paths(tmp_path))
 
 
 def test_each_path_takes_its_own_weighting(tmp_path):
@@ -128,9 +165,29 @@ def test_track_resistor_counts_only_without_cds(tmp_path):
     reset_run = Breakdown(write_run(tmp_path / "reset.txt", {}, total=white(2e-7, 1e5), generators=False))
     convert_on = Breakdown(write_run(tmp_path / "convert_on.txt", {UPSTREAM: white(1e-12, 1e6)}))
     convert_off = Breakdown(write_run(tmp_path / "convert_off.txt", {TRACK_RESISTOR: track}))
-    paths = estimate(open_run, reset_run, convert_on, convert_off, WINDOW)
+    paths = estimate(open_run, reset_run, convert_on, convert_off, WINDOW, schematic_paths(tmp_path))
     assert paths["track_off"] == pytest.approx(1e-16 * 1e6, rel=0.02)
     assert paths["cds_on"] == pytest.approx(paths["upstream_on"] + paths["shared_on"], rel=1e-9)
+
+
+def test_extracted_devices_are_sorted_by_their_nets(tmp_path):
+    netlist = tmp_path / "extracted.spice"
+    netlist.write_text(EXTRACTED)
+    paths = netlist_paths(netlist)
+    assert set(paths.track) == {".xls_tr.", ".xcds.x2.", ".xcds.x3.", ".xcds.x4."}
+    assert set(paths.follower_s) == {".xsf_s.", ".xbias.x0.", ".xbias.x2."}
+    assert set(paths.follower_r) == {".xsf_r.", ".xbias.x1.", ".xbias.x3."}
+    assert schematic_paths(tmp_path).track == (".xls_tr.", ".xcds.xrtr.", ".xcds.xmtn.")
+
+
+def test_a_netlist_without_the_track_path_fails(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(SCHEMATIC.replace("track_r", "other"))
+    with pytest.raises(MeasureError, match="track"):
+        netlist_paths(netlist)
+    netlist.unlink()
+    with pytest.raises(MeasureError, match="missing"):
+        netlist_paths(netlist)
 
 
 def test_shares_that_miss_the_total_fail(tmp_path):
@@ -145,6 +202,7 @@ def test_level_off_target_fails(tmp_path):
 
 
 def write_folder(folder, scale):
+    (folder / "cells.spice").write_text(SCHEMATIC)
     for capacitance in (2, 4, 6, 8):
         amplifier = white(scale * 1e-7 * 2 / capacitance, 1e6)
         write_run(folder / f"noise_open_{capacitance}p.txt",
