@@ -15,9 +15,9 @@ rvo level vo 200
 * The clamp grounds both holds until 1 us, samp_r takes the reset sample from 2 to 4 us and samp_s the signal sample
 * from 8 to 10 us. track_ref stays low, as it does with CDS on.
 vclamp clamp 0 pwl(0 {vdd} 1u {vdd} 1.002u 0)
-vsr samp_r 0 pwl(0 0 2u 0 2.002u {vdd} 4u {vdd} 4.002u 0)
-vss_ samp_s 0 pwl(0 0 8u 0 8.002u {vdd} 10u {vdd} 10.002u 0)
-vssb samp_sb 0 pwl(0 {vdd} 8u {vdd} 8.002u 0 10u 0 10.002u {vdd})
+vsamp_r samp_r 0 pwl(0 0 2u 0 2.002u {vdd} 4u {vdd} 4.002u 0)
+vsamp_s samp_s 0 pwl(0 0 8u 0 8.002u {vdd} 10u {vdd} 10.002u 0)
+vsamp_sb samp_sb 0 pwl(0 {vdd} 8u {vdd} 8.002u 0 10u 0 10.002u {vdd})
 vtr track_ref 0 0
 
 xcds vdda 0 vo vref hold_r hold_s samp_r samp_s samp_sb track_ref clamp ctia_cds
@@ -32,7 +32,7 @@ xcouple vdda 0 vref vref hold_r_c hold_s_c 0 0 vdda 0 0 ctia_cds
 set num_threads=1
 * Gear, because trapezoidal steps leave a charge error on the bootstrapped sample gate.
 option method=gear
-save v(hold_s) v(hold_r) v(samp_s)
+save v(hold_s) v(hold_r) v(samp_s) v(hold_r_c)
 
 * BOTH HOLDS FROM 0.75 V
 tran 2n 32u 0 10n
@@ -43,10 +43,10 @@ meas tran hold_r_held find v(hold_r) at=7.9u
 meas tran hold_s_tracked find v(hold_s) at=$&t_tracked
 meas tran hold_s_held find v(hold_s) at=10.9u
 meas tran hold_r_now find v(hold_r) at=10.9u
+* The conversion window runs from 2 to 20 us after eor, which comes with the reset 1 us after the signal sample.
 let held = v(hold_s) - v(hold_r)
 meas tran diff_early find held at=13u
 meas tran diff_late find held at=31u
-* The conversion window runs from 2 to 20 us after eor, which comes with the reset 1 us after the signal sample.
 let pedestal_r_mv = 1e3 * (hold_r_held - hold_r_tracked)
 let pedestal_s_mv = 1e3 * (hold_s_held - hold_s_tracked)
 let pedestal_diff_mv = 1e3 * (hold_s_held - hold_r_now)
@@ -59,9 +59,9 @@ alterparam top = 1.43
 reset
 tran 2n 32u 0 10n
 let held = v(hold_s) - v(hold_r)
-meas tran diff_early find held at=13u
-meas tran diff_late find held at=31u
-let droop_top_uv = 1e6 * abs(diff_late - diff_early)
+meas tran top_early find held at=13u
+meas tran top_late find held at=31u
+let droop_top_uv = 1e6 * abs(top_late - top_early)
 let droop_dark_uv = $droop_dark_uv
 let droop_diff_uv = droop_dark_uv
 if droop_top_uv > droop_dark_uv
