@@ -316,3 +316,22 @@ def write(draw, argv):
     layout.dbu = 0.001
     cell = draw(layout)
     layout.write(str(folder / f"{cell.name}.gds"))
+
+
+# DEEP N-WELL
+DNWELL = (64, 18)
+RING_IN, RING_OUT = 1.3, 0.5  # nwell over the dnwell's edge, inside and outside it (rules: 1.03 and 0.4)
+
+
+def deep_well(canvas, x0, y0, x1, y1, holes):
+    """A dnwell from (x0, y0) to (x1, y1) under one nwell that covers it and its edge, but for the p-well holes.
+
+    holes are boxes (x0, y0, x1, y1) at least RING_IN inside the dnwell; each is an isolated p-well."""
+    for hx0, hy0, hx1, hy1 in holes:
+        if min(hx0 - x0, hy0 - y0, x1 - hx1, y1 - hy1) < RING_IN - 1e-6:
+            raise ValueError(f"p-well ({hx0}, {hy0}, {hx1}, {hy1}) is too close to the dnwell's edge")
+    canvas.box(DNWELL, x0, y0, x1, y1)
+    well = db.Region(db.Box(nm(x0 - RING_OUT), nm(y0 - RING_OUT), nm(x1 + RING_OUT), nm(y1 + RING_OUT)))
+    for hx0, hy0, hx1, hy1 in holes:
+        well -= db.Region(db.Box(nm(hx0), nm(hy0), nm(hx1), nm(hy1)))
+    canvas.cell.shapes(canvas.layout.layer(*NWELL)).insert(well)
