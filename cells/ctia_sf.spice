@@ -5,11 +5,9 @@
 * that its Vgs leaves the cascode room at the top of the swing at slow_cold, and the wider sink below keeps its Vdsat
 * under the output at the reset level at slow_hot_low.
 XMf drain in out out sky130_fd_pr__nfet_01v8_lvt W=60 L=0.9 ad=17.4 as=17.4 pd=120.58 ps=120.58 nf=1   ; Vds of 0.22 V at the top of the swing at slow_cold, long against its 1/f noise
-* The kit's pw2dn diode puts about 3 pOhm of series resistance on out, and the rounding across it moves out by tens of
-* mV under trapezoidal and Gear steps alike. The p-well to deep n-well junctions therefore stand here as capacitances,
-* and their leakage is left out.
-Cpw out vdda 220f       ; junction estimate, p-well under the follower, kept at its former size
-Cpw_drain drain vdda 300f     ; junction estimate, p-well of about 400 um2 under the cascode
+* The p-well junctions to the deep n-well (about 40 fF on out and 135 fF on drain at tt) and the deep n-well's diode to
+* the substrate are no devices in Magic's extraction, so they are left out here for LVS. The drawn cell is simulated
+* from its extracted netlist, to which layout/ctia_sf_wells.py adds the kit's junction capacitances.
 
 * DRAIN CASCODE
 * The follower's gate-drain capacitance would put about 0.9% of any vdda ripple onto the floating hold. The cascode
@@ -23,10 +21,6 @@ XMcs_cl cgate clampb vdda vdda sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.12 as=0.1
 XMcs_sa cgate sampb vdda vdda sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1
 XMcs_tr cgate trackb vdda vdda sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1
 XCc cgate vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47    ; 2 pF, about 15 times the cascode's Cgd
-
-* The deep n-well diode has the same kind of resistance. It stays, because vss and vdda come from ideal sources in
-* every testbench, which hold both of its ends.
-XDdn vss vdda sky130_fd_pr__model__parasitic__diode_ps2dn area=430 perim=84   ; deep n-well to substrate
 
 * SINK
 XMd ib_sf ib_sf vss vss sky130_fd_pr__nfet_01v8 W=2.8 L=4 ad=0.81 as=0.81 pd=6.18 ps=6.18 nf=1      ; takes 1 uA from the bias, a tenth of the sink
