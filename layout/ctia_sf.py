@@ -124,7 +124,7 @@ def sf(layout):
     mim(canvas, 0, cap_y, filter_cap, filter_cap)
     cascode_cap_x = filter_cap + MIM_GAP
     mim(canvas, cascode_cap_x, cap_y, cascode_cap, cascode_cap)
-    canvas.box(MET3, filter_cap, cap_y + 2.0, cascode_cap_x, cap_y + 6.0)
+    canvas.box(MET3, filter_cap, cap_y + 2.0, cascode_cap_x, cap_y + 6.0)  # bottom plates joined on vss
     sink_x = rf2[0][0] + 1.3
     via(canvas, sink_x, sink.gate_y, 1, 4)
     canvas.box(MET4, sink_x - 0.5, sink.gate_y, sink_x + 0.5, cap_y + 1.0)
