@@ -18,7 +18,7 @@ read-dual: rtl layout
 	$(SIGNOFF) sim $(CONFIG) dual_read --corner tt
 
 # LAYOUT
-LAYOUT_CELLS := ctia_ota ctia_bank
+LAYOUT_CELLS := ctia_ota ctia_bank ctia_bias
 layout:
 	@for cell in $(LAYOUT_CELLS); do $(LAYOUT_PYTHON) layout/$$cell.py build/layout || exit 1; done
 
