@@ -33,6 +33,9 @@ TRACK_Y, TRACK_PITCH = 3.8, 0.7
 RES_W, RES_L = 0.69, 18.7
 RES_PITCH = 3.0
 
+# START-UP AND POWER-DOWN NMOS
+STARTUP_NMOS = [("sx", "vbn", 8), ("vbp", "sx", 2), ("vbn", "bias_enb", 0.5), ("sx", "bias_enb", 0.5)]  # drain, gate, L
+
 
 def bias(layout):
     canvas = Canvas(layout, "ctia_bias")
@@ -58,7 +61,7 @@ def bias(layout):
     ground_head, ns_head = heads[0][0], heads[-1][0]
 
     # CORE NMOS
-    # Mn2 as two pairs on either side of Mn1, with a dummy at each end; the gates join in met1 above.
+    # Mn2 as two pairs on either side of Mn1, with a dummy at each end. The gates join in met1 above.
     x = 12.0
     core_west = x
     dummy(canvas, x, nmos_y, nmos, 1, 2, rail)
@@ -94,8 +97,8 @@ def bias(layout):
     canvas.box(MET2, ns_head[0] - 0.16, ns_y - 0.16, ns_strips[-1] + 0.16, ns_y + 0.16)
 
     # START-UP AND POWER-DOWN NMOS
-    # Each device's drain and gate rise in met1 to its track, its source drops to the substrate rail.
-    for drain_net, gate_net, l in (("sx", "vbn", 8), ("vbp", "sx", 2), ("vbn", "bias_enb", 0.5), ("sx", "bias_enb", 0.5)):
+    # Mst2, Mst3, Moffn and Moffs raise drain and gate in met1 to their tracks and drop the source to the rail.
+    for drain_net, gate_net, l in STARTUP_NMOS:
         device = mos(canvas, x, nmos_y, nmos, 0.42, l, 1, gap=0.3, above=(0,))
         source, drain = device.strips
         canvas.box(MET1, source - 0.115, rail, source + 0.115, device.top - 0.2)
@@ -140,7 +143,7 @@ def bias(layout):
             canvas.box(MET1, sx - 0.115, gate_strap, sx + 0.115, top_rail)
 
     # OUTPUTS AND VBN
-    # Outputs run east past the dummy to their labels; vbn runs west, joins the two rows and drops in met3.
+    # Outputs run east past the dummy to their labels. vbn runs west, joins the two rows and drops in met3.
     east_end = east_dummy_x + mos_width(4) + 1.0
     riser_x = west_dummy_x - 1.0
     outputs = {}
@@ -168,7 +171,7 @@ def bias(layout):
     landings["vbp"].append(vbp_x)
 
     # START-UP AND POWER-DOWN PMOS
-    # Mst0 feeds the Mst1 chain at diffusion level; the chain's three L 20 units share one diffusion.
+    # Mst0 feeds the Mst1 chain at diffusion level, and the chain's three L 20 units share one diffusion.
     x = array_x
     mst0 = mos(canvas, x, small_y, pmos, 0.42, 0.5, 1, gap=0.3)
     chain = mos(canvas, mst0.right + SPACE, small_y, lvt, 1.26, 20, 3)
@@ -191,7 +194,7 @@ def bias(layout):
     canvas.box(NWELL, west_dummy_x - 0.6, small_y - 0.6, east_dummy_x + mos_width(4) + 0.6, top_tap_y + 0.71)
 
     # TRACKS
-    # Landings from met1 take a via; the met2 and met3 risers bring their own.
+    # Landings from met1 take a via, while the met2 and met3 risers bring their own.
     risers = set(met2_risers) | {riser_x, vbp_x}
     for net, xs in landings.items():
         y = track_y[net]
