@@ -23,6 +23,7 @@ LOWER_BUSES = ["ib_ota", "ib_sf_s_b", "ib_sf_r_b", "ib_out", "vbn"]  # met2 over
 UPPER_BUSES = ["vbn", "ib_sf_r", "ib_ota_b", "ib_sf_s", "ib_out_b"]
 UNITS = 15
 BUS_PITCH = 0.7
+ARRAY_X = 20.0
 
 # ROUTING CHANNEL
 # met2 tracks between the NMOS row and the start-up PMOS row, bottom first
@@ -34,7 +35,7 @@ RES_W, RES_L = 0.69, 18.7
 RES_PITCH = 3.0
 
 # START-UP AND POWER-DOWN NMOS
-STARTUP_NMOS = [("sx", "vbn", 8), ("vbp", "sx", 2), ("vbn", "bias_enb", 0.5), ("sx", "bias_enb", 0.5)]  # drain, gate, L
+STARTUP_NMOS = [("vbn", "bias_enb", 0.5), ("sx", "vbn", 8), ("vbp", "sx", 2), ("sx", "bias_enb", 0.5)]  # drain, gate, L
 
 
 def bias(layout):
@@ -73,7 +74,6 @@ def bias(layout):
     pair_east = mos(canvas, x, nmos_y, nmos, 2, 2, 2, above=(0, 1))
     x = pair_east.right + SPACE
     dummy(canvas, x, nmos_y, nmos, 1, 2, rail)
-    x += mos_width(2) + SPACE
     vbn_line = mn1.upper_y
     canvas.box(MET1, pair_west.gates[0] - 0.115, vbn_line - 0.145, pair_east.gates[-1] + 0.115, vbn_line + 0.225)
     drain, source = mn1.strips
@@ -96,8 +96,30 @@ def bias(layout):
     canvas.box(MET2, ns_head[0] - 0.16, ns_y, ns_head[0] + 0.16, ns_head[1])
     canvas.box(MET2, ns_head[0] - 0.16, ns_y - 0.16, ns_strips[-1] + 0.16, ns_y + 0.16)
 
+    # START-UP AND POWER-DOWN PMOS
+    # Mst0 feeds the Mst1 chain at diffusion level, and the chain's three L 20 units share one diffusion.
+    mst0 = mos(canvas, ARRAY_X, small_y, pmos, 0.42, 0.5, 1, gap=0.3)
+    chain = mos(canvas, mst0.right + SPACE, small_y, lvt, 1.26, 20, 3)
+    moffp = mos(canvas, chain.right + SPACE, small_y, pmos, 0.42, 0.5, 1, gap=0.3)
+    drop(canvas, mst0, ["vdda", "sp"], "vdda", middle_rail)
+    drop(canvas, moffp, ["vdda", "vbp"], "vdda", middle_rail)
+    canvas.box(MET1, mst0.strips[1] - 0.115, small_y + 0.05, chain.strips[0] + 0.115, small_y + 0.37)
+    descents = [
+        (mst0.gates[0], mst0.gate_y, "bias_enb"),
+        (chain.gates[0], chain.gate_y, "vbn"),
+        (chain.strips[-1], small_y + 0.2, "sx"),
+        (moffp.gates[0], moffp.gate_y, "bias_en"),
+        (moffp.strips[1], small_y + 0.2, "vbp"),
+    ]
+    for dx, dy, net in descents:
+        canvas.box(MET1, dx - 0.115, track_y[net], dx + 0.115, dy)
+        landings[net].append(dx)
+
     # START-UP AND POWER-DOWN NMOS
     # Mst2, Mst3, Moffn and Moffs raise drain and gate in met1 to their tracks and drop the source to the rail.
+    # They sit under the east end of the Mst1 chain to keep sx short, because each fF on sx delays the start-up.
+    group = sum(mos_width(l, gap=0.3) + SPACE for _, _, l in STARTUP_NMOS) - SPACE
+    x = chain.strips[-1] - 0.6 - group
     for drain_net, gate_net, l in STARTUP_NMOS:
         device = mos(canvas, x, nmos_y, nmos, 0.42, l, 1, gap=0.3, above=(0,))
         source, drain = device.strips
@@ -114,12 +136,11 @@ def bias(layout):
     canvas.box(MET1, ground_head[0] - 0.115, rail, ground_head[0] + 0.115, ground_head[1])
 
     # MIRROR ARRAY
-    array_x = 20.0
     array_width = mos_width(4, UNITS)
-    west_dummy_x = array_x - SPACE - mos_width(4)
-    east_dummy_x = array_x + array_width + SPACE
-    lower = mos(canvas, array_x, lower_y, pmos, 4 * UNITS, 4, UNITS, above=range(UNITS))
-    upper = mos(canvas, array_x, upper_y, pmos, 4 * UNITS, 4, UNITS)
+    west_dummy_x = ARRAY_X - SPACE - mos_width(4)
+    east_dummy_x = ARRAY_X + array_width + SPACE
+    lower = mos(canvas, ARRAY_X, lower_y, pmos, 4 * UNITS, 4, UNITS, above=range(UNITS))
+    upper = mos(canvas, ARRAY_X, upper_y, pmos, 4 * UNITS, 4, UNITS)
     gate_strap = lower.upper_y
     canvas.box(MET1, lower.strips[0] - 0.115, gate_strap - 0.225, lower.strips[-1] + 0.115, gate_strap + 0.225)
     drop(canvas, lower, LOWER_STRIPS, "vdda", middle_rail)
@@ -170,25 +191,6 @@ def bias(layout):
     via(canvas, vbp_x, track_y["vbp"], 2, 3)
     landings["vbp"].append(vbp_x)
 
-    # START-UP AND POWER-DOWN PMOS
-    # Mst0 feeds the Mst1 chain at diffusion level, and the chain's three L 20 units share one diffusion.
-    x = array_x
-    mst0 = mos(canvas, x, small_y, pmos, 0.42, 0.5, 1, gap=0.3)
-    chain = mos(canvas, mst0.right + SPACE, small_y, lvt, 1.26, 20, 3)
-    moffp = mos(canvas, chain.right + SPACE, small_y, pmos, 0.42, 0.5, 1, gap=0.3)
-    drop(canvas, mst0, ["vdda", "sp"], "vdda", middle_rail)
-    drop(canvas, moffp, ["vdda", "vbp"], "vdda", middle_rail)
-    canvas.box(MET1, mst0.strips[1] - 0.115, small_y + 0.05, chain.strips[0] + 0.115, small_y + 0.37)
-    descents = [
-        (mst0.gates[0], mst0.gate_y, "bias_enb"),
-        (chain.gates[-1], chain.gate_y, "vbn"),
-        (chain.strips[-1], small_y + 0.2, "sx"),
-        (moffp.gates[0], moffp.gate_y, "bias_en"),
-        (moffp.strips[1], small_y + 0.2, "vbp"),
-    ]
-    for dx, dy, net in descents:
-        canvas.box(MET1, dx - 0.115, track_y[net], dx + 0.115, dy)
-        landings[net].append(dx)
     tap(canvas, west_dummy_x - 0.2, middle_tap_y, east_dummy_x + mos_width(4) + 0.2, "n")
     tap(canvas, west_dummy_x - 0.2, top_tap_y, east_dummy_x + mos_width(4) + 0.2, "n")
     canvas.box(NWELL, west_dummy_x - 0.6, small_y - 0.6, east_dummy_x + mos_width(4) + 0.6, top_tap_y + 0.71)
