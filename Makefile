@@ -18,7 +18,7 @@ read-dual: rtl layout
 	$(SIGNOFF) sim $(CONFIG) dual_read --corner tt
 
 # LAYOUT
-LAYOUT_CELLS := ctia_ota ctia_bank ctia_cds ctia_sf ctia_ls
+LAYOUT_CELLS := ctia_ota ctia_bank ctia_cds ctia_sf ctia_bias ctia_ls
 # Magic counts the follower's p-well junctions at about a quarter of the kit's, so the follower is simulated from
 # Magic's netlist with the kit's junctions put in their place.
 layout:
