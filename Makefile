@@ -19,12 +19,11 @@ read-dual: rtl layout
 
 # LAYOUT
 LAYOUT_CELLS := ctia_ota ctia_bank ctia_cds ctia_sf ctia_bias ctia_ls
-# Magic counts the follower's p-well junctions at about a quarter of the kit's, so the follower is simulated from
-# Magic's netlist with the kit's junctions put in their place.
+# The sign-off simulates every leaf from the netlist that layout/netlists.py makes from Magic's own extraction.
 layout:
 	@for cell in $(LAYOUT_CELLS); do $(LAYOUT_PYTHON) layout/$$cell.py build/layout || exit 1; done
-	$(SIGNOFF) extract -j 1 -D sf_extracted= --out build/signoff/sf_wells --to build/layout/magic signoff/ctia_core.toml ctia_sf \
-		&& $(LAYOUT_PYTHON) layout/ctia_sf_wells.py build/layout/ctia_sf.gds build/layout/magic/ctia_sf.spice build/layout/ctia_sf_wells.spice
+	$(SIGNOFF) extract -j 1 -D netlist= --out build/signoff/magic --to build/layout/magic signoff/ctia_core.toml
+	$(LAYOUT_PYTHON) layout/netlists.py build/layout build/layout/magic build/layout/netlist $(LAYOUT_CELLS)
 
 # DRC and LVS of one of each device that the layout script draws, for a change to a device function. CI leaves it
 # out, because the drawn cells in signoff/ctia_core.toml hold every device under DRC and LVS.

@@ -1,6 +1,3 @@
-import sys
-from pathlib import Path
-
 import klayout.db as db
 
 from devices import DIFF, DNWELL, NWELL, POLY, TAP
@@ -65,8 +62,8 @@ def bodies(netlist):
     return found
 
 
-def main(gds, magic, out):
-    netlist = Path(magic).read_text()
+def junctions(gds, netlist):
+    """Lines that put the kit's junction of every p-well in a dnwell in place of Magic's estimate of it."""
     body = bodies(netlist)
     lines = []
     for area, perimeter, magic_area, sizes in wells(gds):
@@ -81,12 +78,4 @@ def main(gds, magic, out):
         lines.append(f"* p-well on {net}: {area:.1f} um2, {perimeter:.1f} um, {reverse:.2f} V reverse, kit {kit:.1f} fF, "
                      f"Magic {counted:.1f} fF")
         lines.append(f"Cpw_{net} {net} vdda {kit - counted:.2f}f")
-    kept = netlist[:netlist.rindex(".ends")].splitlines()
-    if kept and kept[0].startswith("*"):
-        kept = kept[1:]
-    title = "* ctia_sf, extracted by Magic, with the kit's p-well junctions in place of Magic's estimate of them"
-    Path(out).write_text("\n".join([title] + kept + lines + [".ends ctia_sf", ""]))
-
-
-if __name__ == "__main__":
-    main(*sys.argv[1:4])
+    return lines
