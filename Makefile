@@ -53,7 +53,7 @@ JOBS ?= 3
 psrr-sweep: rtl layout
 	$(PYTHON) doc/psrr_sweep.py --jobs $(JOBS)
 
-# The follower with the kit's p-well to deep n-well junction beside one with its estimate, into build/sf_junction.
+# The follower with the kit's p-well to deep n-well junction diode beside one without it, into build/sf_junction.
 JUNCTION_CORNERS := tt slow_cold fast_hot
 follower-junction:
 	@status=0; for corner in $(JUNCTION_CORNERS); do \

@@ -52,7 +52,7 @@ ngspice -b "$deck" > run.log 2>&1 || { echo "$corner: ngspice failed, see $out/r
 status=0
 for method in trap gear; do
     grep -q "^${method}_end_us = 1.0000000000e+02$" run.log || { echo "$corner: $method run did not reach 100 us" >&2; status=1; }
-    for figure in reset_mv top_mv step_mv estimate_pp_mv junction_pp_mv; do
+    for figure in reset_mv top_mv step_mv plain_pp_mv junction_pp_mv; do
         line=$(grep "^${method}_$figure = " run.log) || { echo "$corner: ${method}_$figure not measured" >&2; status=1; continue; }
         echo "$corner: $line"
     done
