@@ -57,11 +57,9 @@ Switches and followers
   well in the kit's model parted them by up to 885 mV at tt and did not finish at fast_hot in 15 minutes. With the junction in the cell, the wake bench's first read
   was 0.85% of full scale off at tt, and the droop was 1,574 to 7,454 uV at the other four corners. A development copy
   of the kit's model without the series resistance matched the estimate within 0.5 uV in the same windows. The
-  junction therefore stays a capacitance estimate, now 220 fF for the 300 um2 well of the W 140 follower, above the
-  kit's 71 to 132 fF over the corners and the output range. Its leakage (0.24 nA at fast_hot) is left out, so the
-  power-down current reads about 0.5 nA low for the two followers. The
-  deep n-well diode carries the same kind of resistance, but sits between vss and vdda, which every testbench drives
-  from ideal sources.
+  junction therefore stayed a capacitance estimate in the schematic. The drawn follower now carries the kit's junction
+  capacitance computed from its drawn wells (see Drawn leaves). Its leakage (0.24 nA at fast_hot for the W 140
+  follower's well) is left out, so the power-down current reads low by about that much for the two followers.
 
   .. list-table:: Largest difference between the outputs in the hold windows, mV
      :header-rows: 1
@@ -165,7 +163,7 @@ Drawn core
 ----------
 
 These figures come from ``signoff run signoff/ctia_core.toml`` and ``signoff run signoff/ctia.toml`` on the layout
-that layout/ctia_core.py draws.
+that layout/ctia_ota.py and layout/ctia_bank.py draw.
 
 - **The extracted bank reads about 4% high.** Magic's sky130 extraction counts the met4 strap over the met3 bottom
   plate inside each MIM as wiring (84 aF/um2, about 21 fF for each 0.5 pF sub-unit), although the capm plate between
@@ -365,3 +363,58 @@ ripple on vdda at 5 kHz (sf_supply_low_pct at the reset level, sf_supply_high_pc
   26.0 and 9.0 dB after it, and at the worst corner for 5 kHz (slow_hot_low) 25.2 dB before and 28.7 dB after. The in-phase change at 5 kHz fell from 511 to 160 uV (make psrr-sweep, tt). The rest at
   5 kHz is the charge that vdda puts onto the summing node, and above 100 kHz the amplifier's own supply gain, which
   the follower cannot reach.
+
+Drawn leaves
+------------
+
+The figures in this section come from ``signoff sim`` on single benches and corners, with every leaf extracted unless
+an entry says otherwise, and from ``signoff run signoff/ctia_core.toml`` for the leaves alone.
+
+- **The wall taps of the hold cell broke the contact rules.** The vertical substrate walls between the matched switch
+  columns of ctia_cds had contacts over the ends of the tap rows that they meet (licon and mcon spacing). The walls'
+  contacts now stop 0.7 um short of their ends, and the rows' met1 rails run on into the walls, which also closed a met1
+  notch.
+- **Two met3 lines ran 0.8 um from the hold capacitors' bottom plate**, against the 1.2 um that the kit asks between a
+  MIM and other met3 (capm.2b). The hold array was raised to make room. Magic asks 1.34 um between capm and any met3
+  that is not its own plate (capm.11), even for the bootstrap's track that joins that plate, so the bootstrap's
+  capacitor was raised 1.6 um above it.
+- **The holds couple by 4 aF.** Each hold is a column of its own two units, with a met4 shield on vss between the
+  columns and each hold's strap rising in its own column. The hold bench reads 0.004 fF at every corner (hold_coupling,
+  at most 0.3 fF). A hold_s wire laid beside hold_r's strap in a development copy of the cell read 0.71 fF, so the
+  row sees a real coupling. With the extracted holds, wake_error at tt went from 0.0034 to 0.0033% of full scale.
+- **The extracted follower put more of vdda onto its floating hold.** sf_supply_low_pct rose from 0.033 to 0.058% at tt
+  (follower bench). Half comes from 0.5 fF between the follower's gate line and the n-well ring around the deep n-well,
+  which the line must cross, and half from 3.5 fF of fringe between the follower's gate and its drain strips. psrr_5k
+  at tt fell from 41.6 to 41.3 dB with it. Both stay in the layout.
+- **Magic gives the follower's p-well junctions as about a quarter of the kit's.** It extracts no diode for a p-well in
+  a deep n-well, only 0.12 fF/um2 from the p-well to the deep n-well over the area that it reads as p-well (taps and
+  diffusions, grown). That is 10 fF on out and 35 fF on the cascode's drain, where the kit's pw2dn junction gives
+  40 fF on out (106 um2 and 42 um of edge at 1.17 V reverse, tt) and 135 fF on the drain. The kit's diode cannot be
+  simulated for the series resistance noted above, and Magic does not extract the deep n-well diode to the substrate
+  either, so the schematic lost its Cpw estimates and that diode. layout/ctia_sf_wells.py computes each p-well's
+  junction at tt from the drawn area and edge, and layout/netlists.py puts the difference from Magic's term into the
+  follower's netlist as a capacitance to vdda (30 fF on out, 100 fF on the drain). Over the corners and the swing the
+  kit's value moves by about 8 fF, against 5 pF on out. The junction's leakage stays out.
+- **The follower's junctions were first counted twice.** With the follower's own netlist set in ctia_core.toml,
+  ``signoff extract`` handed back that netlist instead of Magic's, so the junctions went in again on every build.
+  make layout now asks for Magic's netlists with the setting emptied (``-D netlist=``).
+- **An Mp2 unit of the bias floated in the first LVS.** The last drain strip of the upper mirror row lay outside the
+  gate strap, which ran from the first gate to the last, so that unit's drain was open and LVS found one pfet more. The
+  strap now spans every strip of the row.
+- **The extracted bias started 0.5 us later at slow_cold** (1.99 against 1.50 us, core_bias). About 8.5 fF of wire on
+  sx, the start-up's sense node, routed 48 um, was the largest part. The start-up NMOS now sit under the east end of the
+  start-up chain, sx carries 3 fF, and the bias starts in 1.74 us. The channel's startup row at slow_cold reads 1.73 us.
+- **The noise estimate lost the track path on the extracted holds.** measure/noise.py sorted the devices by their
+  schematic names (xmtn, xrtr), and Magic numbers them, so at tt and 125 C track_off_2p read 0 and the track devices
+  counted as upstream with CDS on (cds_uvrms 133 against 124 uV). The track path and each follower's bias mirror are
+  now found by their nets in the run's netlist, and the noise row reads 124.7 uV at tt (noise bench).
+- **Every read took twice as long on the extracted leaves.** Magic writes each finger and mirror unit as a device of
+  its own: 60 for the follower's cascode alone, 75 transistors in the follower and 92 in the amplifier. One read at tt
+  took 73 to 84 s of CPU against 43.5 s with the four new leaves from their schematics, which would have taken CI past
+  30 minutes. layout/netlists.py merges the fingers that share nets, model, length and finger width into one device
+  of their width with nf fingers and their summed junctions, and keeps every capacitance. The kit's mismatch scales
+  with a device's total area, so the merged device has the spread of its fingers' mean. The read takes 35.5 s and
+  function_typ is 0.567413 V both ways.
+- **The level shifter's two phases part by up to 2.8 ns** (core_ls, slow_hot_low), because out follows the strong
+  pull-down of x while outb waits for the weak keeper to pull xb up. Every control passes the same shifter, and no row
+  of the channel moved with the extracted shifter, so the skew is printed beside the delay row and not judged.

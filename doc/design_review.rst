@@ -7,8 +7,9 @@ held for the plan as it then stood, and the fix was taken into the first cut of 
 benches. No limit of the specification was eased.
 
 The last column names the run that covers each case. Where that run is not part of the design yet, it says so. The
-figures come from ``signoff run signoff/ctia.toml`` at the five locked corners, with the amplifier and the bank
-extracted from their layout and the other blocks simulated from their schematics.
+figures come from ``signoff run signoff/ctia.toml`` at the five locked corners. Those of R23 and R25 were taken with
+every analog leaf extracted from its layout, and the others with the amplifier and the bank extracted and the other
+blocks simulated from their schematics, as the design then stood.
 
 First review
 ------------
@@ -170,13 +171,15 @@ the five locked corners.
    * - R14
      - The follower's p-well junction is an ideal 80 fF capacitor, and its leakage is left out.
      - risk
-     - Kept as an estimate, now 220 fF for the W 140 follower's well, above the kit's 71 to 132 fF. The kit's pw2dn
-       diode carries a few pOhm of series resistance in ngspice, and the rounding across it moves out by up to 62 mV
-       under trapezoidal and 57 mV under Gear integration. Its leakage, 0.24 nA at fast_hot, is left out, so the
-       power-down current reads about 0.5 nA low for both followers.
-     - ``make follower-junction`` (the follower beside a copy with the kit's junction, tt, slow_cold and fast_hot);
-       read, wake, powerdown and noise benches rerun with the junction in a copy of ctia_sf (wake_error 0.85% and
-       hold_droop up to 18,525 uV with it); design notes, Switches and followers
+     - The drawn follower carries the kit's junction capacitance for its drawn p-wells, computed at tt and put into
+       its netlist in place of Magic's smaller term (40 fF on out, 135 fF on the cascode's drain). The kit's pw2dn
+       diode itself carries a few pOhm of series resistance in ngspice, and the rounding across it moves out by up to
+       62 mV under trapezoidal and 57 mV under Gear integration. Its leakage, 0.24 nA at fast_hot for the W 140
+       follower's well, is left out, so the power-down current reads low by about that much for both followers.
+     - ``make follower-junction`` (the follower beside a copy with the kit's diode, tt, slow_cold and fast_hot);
+       read, wake, powerdown and noise benches rerun with the diode in a copy of ctia_sf (wake_error 0.85% and
+       hold_droop up to 18,525 uV with it); layout/ctia_sf_wells.py; design notes, Switches and followers and Drawn
+       leaves
    * - R15
      - pd and rst_n released the sequencer's state straight from the pins, so a release near a clock edge could break
        recovery, and a start held across it could be taken with its settings half loaded.
@@ -279,8 +282,8 @@ from their schematics.
      - breaks a locked row once ctia_cds is drawn
      - Each hold becomes its own group with a grounded shield between them, and the extracted coupling is printed
        with the holds' row.
-     - comes with the drawing of ctia_cds; today ctia_cds is simulated from its schematic, which has no coupling
-       between the holds
+     - own row hold_coupling in ctia_core.toml on the extracted holds (0.004 fF at every corner, at most 0.3 fF);
+       wake_error on the extracted channel (CI_WAKE_ERROR)
    * - R24
      - A strong switch from the summing node to vref, left on while the loop is closed, carries the amplifier's
        offset as a current from vref and breaks wake_vref_current.
@@ -295,8 +298,9 @@ from their schematics.
      - breaks the fault check
      - Every circuit fault on a drawn cell plants the same slip in the schematic and in the layout script, as the
        Miller fault already does.
-     - comes with the drawing of ctia_sf; the follower's body fault edits its schematic, which ctia.toml still
-       simulates
+     - the follower_body_to_ground fault of ctia.toml, which ties the body to vss in cells/ctia_sf.spice and straps
+       the p-well's tap rail to the substrate rail in layout/ctia_sf.py, rebuilds the layout and is caught by
+       function_typ (CI_FAULT)
    * - R26
      - The two-channel sequencer and its d_cosim wrapper are never checked, and no planned row reads the two channels
        on different ranges, so swapped range selects would pass.

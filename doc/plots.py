@@ -13,7 +13,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from measure.loop import loop_gain, read_probe  # noqa: E402
-from measure.noise import conversion_densities, estimate, read_runs, sampling_densities  # noqa: E402
+from measure.noise import conversion_densities, estimate, netlist_paths, read_runs, sampling_densities  # noqa: E402
 from measure.table import read_table  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -67,7 +67,7 @@ def plot_read(path):
     strobes.set_yticks([3.4, 2.4, 1.4, 0.4], ["rst", "samp_r", "samp_s", "eor"])
     strobes.set_xlabel("time (us)")
     strobes.grid(alpha=0.3)
-    analog.set_title("One read at tt: 12 nA for 100 us on 2 pF with CDS (extracted core)")
+    analog.set_title("One read at tt: 12 nA for 100 us on 2 pF with CDS (extracted leaves)")
     figure.tight_layout()
     figure.savefig(path, dpi=90)
 
@@ -76,8 +76,9 @@ def plot_noise(path):
     simulate("noise", "--at", "temp=125")
     folder = RUNS / "ctia.sim.noise" / "spec" / "noise" / "tt_temp_125.0"
     runs = read_runs(folder, 2)
-    paths = estimate(*runs, 100e-6)
-    sampled, converted = sampling_densities(runs[0]), conversion_densities(runs[2])
+    netlist = netlist_paths(folder / "cells.spice")
+    figures = estimate(*runs, 100e-6, netlist)
+    sampled, converted = sampling_densities(runs[0], netlist), conversion_densities(runs[2], netlist)
     freq = runs[0].freq
     upstream = np.sqrt(sampled["amplifier"] ** 2 + sampled["detector"] ** 2)
     # Above 1/T the weight's mean of 2 is drawn, since the log grid samples its oscillation at random.
@@ -90,8 +91,8 @@ def plot_noise(path):
     axis.set_ylim(1e-9, 1e-4)
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("V/sqrt(Hz) at out_s - out_r")
-    on, off = (np.sqrt(paths[mode]) * 1e6 for mode in ("cds_on", "cds_off"))
-    axis.set_title(f"Noise by path, 2 pF, tt, 125 C (extracted core, .noise): CDS on {on:.0f} uV, off {off:.0f} uV",
+    on, off = (np.sqrt(figures[mode]) * 1e6 for mode in ("cds_on", "cds_off"))
+    axis.set_title(f"Noise by path, 2 pF, tt, 125 C (extracted leaves, .noise): CDS on {on:.0f} uV, off {off:.0f} uV",
                    fontsize=10)
     axis.legend(fontsize=8)
     axis.grid(alpha=0.3, which="both")
@@ -116,7 +117,7 @@ def plot_loop(path):
     phase.set_xlabel("frequency (Hz)")
     for axis in (magnitude, phase):
         axis.grid(alpha=0.3, which="both")
-    magnitude.set_title("Loop gain at the ota-to-bank wire, tt (extracted core)")
+    magnitude.set_title("Loop gain at the ota-to-bank wire, tt (extracted leaves)")
     figure.tight_layout()
     figure.savefig(path, dpi=90)
 
@@ -162,7 +163,7 @@ def plot_transfer(path):
     current, model_output, output = data[:, 0] * 1e9, data[:, 1], data[:, 2]
     line = output[0] + (output[-1] - output[0]) * (current - current[0]) / (current[-1] - current[0])
     figure, (transfer, error) = plt.subplots(2, 1, sharex=True, figsize=(7, 5), gridspec_kw={"height_ratios": [2, 1]})
-    transfer.plot(current, output, "o", label="transistors (extracted core)")
+    transfer.plot(current, output, "o", label="transistors (extracted leaves)")
     transfer.plot(current, model_output, "-", label="model")
     transfer.set_ylabel("out_s - out_r (V)")
     transfer.legend(fontsize=8)
@@ -184,17 +185,18 @@ def plot_noise_modes(path):
     folder = RUNS / "ctia.sim.noise" / "spec" / "noise" / "tt_temp_125.0"
     ranges = (2, 4, 6, 8)
     on, off = [], []
+    netlist = netlist_paths(folder / "cells.spice")
     for capacitance in ranges:
-        paths = estimate(*read_runs(folder, capacitance), 100e-6)
-        on.append(np.sqrt(paths["cds_on"]) * 1e6)
-        off.append(np.sqrt(paths["cds_off"]) * 1e6)
+        figures = estimate(*read_runs(folder, capacitance), 100e-6, netlist)
+        on.append(np.sqrt(figures["cds_on"]) * 1e6)
+        off.append(np.sqrt(figures["cds_off"]) * 1e6)
     figure, axis = plt.subplots(figsize=(6, 3.5))
     x = np.arange(len(ranges))
     axis.bar(x - 0.2, on, 0.4, label="CDS on")
     axis.bar(x + 0.2, off, 0.4, label="CDS off")
     axis.set_xticks(x, [f"{capacitance} pF" for capacitance in ranges])
     axis.set_ylabel("uV rms at out_s - out_r")
-    axis.set_title("Noise by range and mode, tt, 125 C, tint 100 (extracted core, .noise)", fontsize=9)
+    axis.set_title("Noise by range and mode, tt, 125 C, tint 100 (extracted leaves, .noise)", fontsize=9)
     axis.legend(fontsize=8)
     axis.grid(alpha=0.3, axis="y")
     figure.tight_layout()
@@ -225,7 +227,7 @@ def plot_wake(path):
     supply.set_xlabel("time (us)")
     supply.set_xlim(1.5, 8)
     supply.grid(alpha=0.3)
-    analog.set_title("Wake-up at tt, pd released at 2 us with a start, 120 nA (extracted core)", fontsize=10)
+    analog.set_title("Wake-up at tt, pd released at 2 us with a start, 120 nA (extracted leaves)", fontsize=10)
     figure.tight_layout()
     figure.savefig(path, dpi=80)
 

@@ -3,7 +3,7 @@ from pathlib import Path
 
 from ctia_sf_wells import junctions
 
-TITLE = "* {cell}, extracted by Magic, parallel fingers merged into one device by layout/netlists.py"
+TITLE = "* {cell}, extracted by Magic, parallel fingers merged by layout/netlists.py"
 
 
 def statements(text):
@@ -18,9 +18,11 @@ def statements(text):
 
 
 # Magic writes every finger and every unit of a transistor as a device of its own. Fingers and units that share their
-# nets, model, length and finger width are written as one device of their total width with nf fingers and their summed
-# junctions, which ngspice solves several times faster. The kit's mismatch scales with a device's total area, so one
-# draw of the merged device has the spread of the mean of its fingers' draws. Every capacitance is kept.
+# nets, model, length and width are written as one device with m copies of their mean junctions, which ngspice solves
+# several times faster and with the same currents. The kit's mismatch divides by sqrt(mult), so mult is set to the same
+# count, and one draw of the merged device has the spread of its fingers' mean. Merging into one wider device with nf
+# fingers instead moved the bias's currents by up to 4%, since the kit's bins and width terms then see the whole width.
+# Every capacitance is kept.
 def merged(text):
     """Magic's netlist with parallel fingers merged, and the number of devices before and after."""
     out, groups, count = [], {}, 0
@@ -44,11 +46,12 @@ def merged(text):
         for name in group["sums"]:
             group["sums"][name] += float(values[name])
     for group in groups.values():
-        sums, fingers = group["sums"], group["fingers"]
-        width = float(group["values"]["w"]) * fingers
-        junction = " ".join(f"{name}={sums[name]:.6g}" for name in ("ad", "pd", "as", "ps"))
-        out[group["line"]] = (" ".join(group["words"]) + f" {junction} w={width:.6g} l={group['values']['l']}"
-                              f" nf={fingers}")
+        sums, copies = group["sums"], group["fingers"]
+        junction = " ".join(f"{name}={sums[name] / copies:.6g}" for name in ("ad", "pd", "as", "ps"))
+        values = group["values"]
+        out[group["line"]] = " ".join(group["words"]) + f" {junction} w={values['w']} l={values['l']}"
+        if copies > 1:
+            out[group["line"]] += f" m={copies} mult={copies}"
     return out, count, len(groups)
 
 
