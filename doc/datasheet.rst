@@ -572,8 +572,11 @@ alone.
 Layout
 ------
 
-The amplifier and the bank are drawn by layout/ctia_core.py and signed off in ``signoff run signoff/ctia_core.toml``
-(extracted block rows in the table above). ctia_ota is 95.0 by 77.9 um and ctia_bank 104.4 by 143.5 um, as drawn by
-``make layout``.
+Every analog leaf is drawn by its own script in layout/ and signed off alone in ``signoff run signoff/ctia_core.toml``
+(extracted block rows in the table above). The table gives each leaf's drawn area and the wiring capacitance that
+Magic extracts in it, from the CI run named in the README. The slice, channel and dual levels are not drawn yet, so the
+macro's area is not given.
 
-.. image:: layout_core.png
+.. include:: datasheet_leaves.rst
+
+.. image:: layout_leaves.png

@@ -411,10 +411,15 @@ an entry says otherwise, and from ``signoff run signoff/ctia_core.toml`` for the
 - **Every read took twice as long on the extracted leaves.** Magic writes each finger and mirror unit as a device of
   its own: 60 for the follower's cascode alone, 75 transistors in the follower and 92 in the amplifier. One read at tt
   took 73 to 84 s of CPU against 43.5 s with the four new leaves from their schematics, which would have taken CI past
-  30 minutes. layout/netlists.py merges the fingers that share nets, model, length and finger width into one device
-  of their width with nf fingers and their summed junctions, and keeps every capacitance. The kit's mismatch scales
-  with a device's total area, so the merged device has the spread of its fingers' mean. The read takes 35.5 s and
-  function_typ is 0.567413 V both ways.
+  30 minutes. layout/netlists.py merges the fingers that share nets, model, length and width into one device with m
+  copies and keeps every capacitance, and the read takes 35 s with function_typ at 0.567413 V both ways.
+- **Merging fingers into one wide device moved the bias currents by 4%.** The first merge wrote W 600 nf 60 for the
+  cascode and W 4 nf 4 for the bias's Mn2, which ran 3.7% below Magic's netlist at fast_hot (bias_low 143.95 against
+  149.53%, core_bias), since the kit's bins and width terms see the whole width. Four W 1 units drew 18.56 uA in a
+  development deck, W 4 nf 4 drew 18.21 uA and four copies by m drew 18.56 uA. The kit's mismatch divides by
+  sqrt(mult), and with m alone 60 draws gave a spread of 1.83% against 0.86% for four separate units, so the merged
+  devices carry mult equal to m (0.98%). core_bias on the merged netlists now gives the same rows as on Magic's to
+  the fourth digit.
 - **The level shifter's two phases part by up to 2.8 ns** (core_ls, slow_hot_low), because out follows the strong
   pull-down of x while outb waits for the weak keeper to pull xb up. Every control passes the same shifter, and no row
   of the channel moved with the extracted shifter, so the skew is printed beside the delay row and not judged.

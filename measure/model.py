@@ -165,11 +165,12 @@ def hold_parameters(found, where):
     return {"droop_r": droop_r, "droop_s": droop_s}
 
 
-def noise_parameters(folder):
+def noise_parameters(folder, netlist):
     """CDS on and off output noise by range from the per-path .noise estimate, tint 100 us."""
     parameters = {}
+    sorted_paths = noise.netlist_paths(Path(netlist))
     for capacitance in RANGES:
-        paths = noise.estimate(*noise.read_runs(folder, capacitance), WINDOW)
+        paths = noise.estimate(*noise.read_runs(folder, capacitance), WINDOW, sorted_paths)
         parameters[f"sigma_on_{capacitance}p"] = math.sqrt(paths["cds_on"])
         parameters[f"sigma_off_{capacitance}p"] = math.sqrt(paths["cds_off"])
     return parameters
@@ -230,7 +231,7 @@ def main(argv):
     parameters.update(bank_parameters(runs["benches/model_bank.sp"][1], "model_bank"))
     parameters.update(follower_parameters(runs["benches/model_follower.sp"][1], "model_follower"))
     parameters.update(hold_parameters(runs["benches/model_hold.sp"][1], "model_hold"))
-    parameters.update(noise_parameters(runs["benches/noise.sp"][0]))
+    parameters.update(noise_parameters(runs["benches/noise.sp"][0], netlist))
     parameters.update(offset_parameters(folder, parameters, runs["benches/model_offset.sp"][1], "model_offset"))
     write_parameters(folder / "ctia_params.txt", parameters)
 

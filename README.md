@@ -18,10 +18,10 @@ end-of-read flag, powers the channel down and times its wake-up. The channel run
  sequencer (vddd): bias_en rst samp_r samp_s track_ref sel1..3 clamp sum_park eor ─> level shifters at every block
 ```
 
-The amplifier (ctia_ota) and the bank (ctia_bank) form the drawn core. Every other block is a hand-written SPICE
-schematic with junction areas and estimated wire loads. The six analog cells (ctia_ls, ctia_bias, ctia_ota, ctia_bank,
-ctia_cds and ctia_sf) are leaves that take their controls on vdda, and ctia_slice, ctia_channel and ctia_dual only wire
-them, with a level shifter from vddd for every control (tests/test_cells.py holds this).
+The six analog cells (ctia_ls, ctia_bias, ctia_ota, ctia_bank, ctia_cds and ctia_sf) are drawn leaves that take
+their controls on vdda. ctia_slice, ctia_channel and ctia_dual are hand-written SPICE levels that only wire them, with a
+level shifter from vddd for every control and estimated loads for the wires between the leaves (tests/test_cells.py
+holds this).
 
 The wake-up keeps the detector out of forward bias. In power-down and for the first two cycles of the wake count the
 sequencer's sum_park strobe holds the amplifier output at vref through a strong switch, and the closed reset holds the
@@ -32,9 +32,9 @@ at vss, so that no leakage that follows vo reaches vref.
 ## Results
 
 The figures below come from `.ci/run` on a clean clone of this tree, in which `signoff run signoff/ctia.toml` and
-`signoff run signoff/ctia_core.toml` both ended in SIGNOFF PASS. In ctia.toml the amplifier (ctia_ota) and the bank
-(ctia_bank) are simulated from their extracted layout (Magic, capacitance only) and the other blocks from their
-schematics, so "extracted core" below means exactly that mix. "Model" means the real-number model with the parameters
+`signoff run signoff/ctia_core.toml` both ended in SIGNOFF PASS. In ctia.toml every leaf is simulated from its
+extracted layout (Magic, capacitance only, see Drawn leaves), so "extracted leaves" below means exactly that, with the
+wires between the leaves estimated. "Model" means the real-number model with the parameters
 that the model bench took from block runs at that corner, "logic" the sequencer in Icarus and "flow" its routed
 netlist. The corners are:
 
@@ -360,34 +360,55 @@ One dual read at tt (wake-up and a 100 us read on both channels, 142 us of trans
 loading included, taken with `/usr/bin/time ngspice -b` on the deck that the dual_read bench of the CI run wrote at tt.
 `make read-dual` runs it through `signoff sim`.
 
-## Drawn core
+## Drawn leaves
 
-layout/ctia_core.py draws ctia_ota and ctia_bank with klayout.db, with its own transistor, tap, MIM and res_high_po
-functions. `signoff run signoff/ctia_core.toml` signs the two cells off on their own: it ended in SIGNOFF PASS on this
-tree, with no DRC error in the kit's KLayout deck or in Magic's full rules, an LVS match for both cells (shorted
-dummies dropped), and the rows below on the extracted cells.
+Every analog leaf is drawn by a short klayout.db script of its own in layout/ (ctia_ota.py, ctia_bank.py, ctia_cds.py,
+ctia_sf.py, ctia_bias.py and ctia_ls.py), with the transistor, tap, MIM, res_high_po and deep n-well functions that
+they share in layout/devices.py. `signoff run signoff/ctia_core.toml` signs the six leaves off on their own: it ended
+in SIGNOFF PASS in the CI run named under Results, with no DRC error in the kit's KLayout deck or in Magic's full
+rules, an LVS match for every leaf (shorted dummies dropped), and the rows below on each extracted leaf alone.
 
-| cell | size | extracted wiring | content |
-|---|---|---|---|
-| ctia_ota | 95.0 by 77.9 um | 650 fF | input pair interdigitated ABBAABBAAB with an LVT dummy at each end, load mirror in common centroid with dummies, four Miller MIM units, sink filter MIM and res_high_po chain, output park and sink start switches |
-| ctia_bank | 104.4 by 143.5 um | 1111 fF | 4 by 4 common-centroid array of 0.5 pF sub-units, four a unit, ringed by 20 dummies, switches under the buses with those on sum to the west and the fb T-switches to the east |
+| leaf | size | area | extracted wiring | content |
+|---|---|---|---|---|
+| ctia_ota | 95.0 by 77.9 um | 7398 um2 | 650 fF | input pair interdigitated ABBAABBAAB with an LVT dummy at each end, load mirror in common centroid with dummies, four Miller MIM units, sink filter MIM and res_high_po chain, output park and sink start switches |
+| ctia_bank | 104.4 by 143.5 um | 14978 um2 | 1111 fF | 4 by 4 common-centroid array of 0.5 pF sub-units, four a unit, ringed by 20 dummies, switches under the buses with those on sum to the west and the fb T-switches to the east |
+| ctia_cds | 67.3 by 103.1 um | 6940 um2 | 431 fF | each hold a column of its own two 2 pF units with a met4 shield on vss between the columns, the matched sample, band, track and clamp devices of both holds in two alike columns between substrate walls, the bootstrap to the west, the track resistor and park to the east |
+| ctia_sf | 83.8 by 69.6 um | 5834 um2 | 749 fF | sink, its diode, filter resistors and clamp on the substrate, the follower and its cascode in p-wells of their own in one deep n-well, the filter and cascode-gate MIMs above |
+| ctia_bias | 90.9 by 23.7 um | 2154 um2 | 251 fF | resistor string, core NMOS with dummies, start-up, and both channels' output mirrors with the core's PMOS in one two-row array with dummies, each channel b output at the point reflection of its channel a copy |
+| ctia_ls | 13.7 by 11.1 um | 152 um2 | 20 fF | input inverter in a vddd well, cross-coupled pair and output buffers in a vdda well |
 
-| row (extracted cell alone) | limit | tt | slow_cold | fast_hot | fast_hot_low | slow_hot_low |
+| row (extracted leaf alone) | limit | tt | slow_cold | fast_hot | fast_hot_low | slow_hot_low |
 |---|---|---|---|---|---|---|
 | bank_ratio: 8 pF against 2 pF range from sum to fb, distance from 4 | at most 0.3% | 0.060% | 0.053% | 0.068% | 0.068% | 0.068% |
-| ota_pm: unity gain, 10.5 pF on out | at least 50 deg | 70.2 | 77.3 | 64.2 | 64.0 | 63.6 |
+| ota_pm: unity gain, 10.5 pF on out | at least 50 deg | 70.2 | 77.3 | 64.2 | 64.1 | 63.6 |
 | ota_gain: DC open-loop gain with out at 1.43 V | at least 66 dB | 77.7 | 72.8 | 78.6 | 70.0 | 70.2 |
+| hold_pedestal_diff: hold_s - hold_r sampled from one vo at 0.75 V | -0.6 to 0.6 mV | -0.061 | -0.007 | -0.061 | 0.016 | 0.017 |
+| hold_droop_diff: change of hold_s - hold_r from 2 to 20 us after eor | at most 30 uV | 8.8 | 7.8 | 12.9 | 13.0 | 11.3 |
+| hold_coupling: capacitance from hold_s to hold_r | at most 0.3 fF | 0.004 | 0.004 | 0.004 | 0.004 | 0.004 |
+| sf_gain: follower slope from 0.75 to 1.35 V | at least 0.97 | 0.986 | 0.985 | 0.987 | 0.986 | 0.986 |
+| sf_lowest: lowest hold with the gain within 0.5% of its value at 1.43 V | at most 0.72 V | 0.660 | 0.692 | 0.616 | 0.604 | 0.651 |
+| bias_nominal: worst output against 1, 2, 1, 1 uA | at most 2% | 0.072% | | | | |
+| bias_low and bias_high: outputs against nominal | 60 to 180% | 99.9 to 100.0 | 67.9 | 149.5 to 149.6 | 144.6 to 144.7 | 168.7 to 168.8 |
+| bias_match: worst channel a against b output, 30 mismatch samples | at most 10% | 6.3 | 5.6 | 7.0 | 6.9 | 7.6 |
+| bias_startup: outputs within 1% after the enable and after a vdda ramp | at most 5 us | 1.25 | 1.74 | 1.21 | 1.23 | 1.22 |
+| bias_pd_current: vdda current with bias_en low | at most 50 nA | 0.05 | 0.04 | 0.31 | 0.29 | 0.25 |
+| ls_delay: control on vddd to either phase on vdda, vdda and vddd 1.62 and 1.98 V both ways | at most 10 ns | 3.8 | 4.3 | 3.2 | 3.2 | 4.6 |
 
-The summing node keeps clear of vo. In the extraction of `signoff run signoff/ctia_core.toml`, the amplifier has no
-capacitance from inn to out and 0.25 fF from inn to first. In the bank, sum and fb share 0.6 fF outside the capacitors
-(85.8 fF in all, less the 85.25 fF of the strap error inside U1). The layout is pictured in
-doc/layout_core.png.
+Both configurations simulate each leaf from the netlist that `make layout` writes into build/layout/netlist with
+layout/netlists.py: Magic's extraction (capacitance only), with the fingers and units that share their nets, model,
+length and width merged into one device with m copies and the kit's mult set to the same count, so that currents and
+mismatch spread stay those of the separate fingers while a read runs in half the time. The follower's netlist also
+carries the kit's p-well to deep n-well junctions for its drawn wells (layout/ctia_sf_wells.py), which Magic gives at
+about a quarter. ctia_slice, ctia_channel and ctia_dual are schematic levels that wire the leaves with estimated wire
+loads. `signoff sim signoff/ctia.toml read --corner tt` reports "Configured netlists": no leaf is simulated from its
+schematic.
 
-One read at tt on the extracted core (wake-up and a 100 us read, 142 us of transient with the sequencer in d_cosim)
-takes 30.1 s of CPU, model loading included. This was taken with `/usr/bin/time ngspice -b` on the deck that the read
-bench of the CI run wrote at tt, with the transient cut after the first read. `.ci/run` on a clean clone
-with an empty HOME took 1675 s of wall time on 8 cores, 1433 s of it in the spec rows of ctia.toml and 192 s in its
-faults. The psrr bench alone runs 15 transients of three channel copies, about 2 to 3 minutes each.
+The holds couple by 0.004 fF, against the 0.3 fF at which the first read after wake-up would move by 0.1 mV. The
+summing node keeps clear of vo. In the amplifier's extraction there is no capacitance from inn to out and 0.25 fF from
+inn to first. In the bank, sum and fb share 0.6 fF outside the capacitors (85.8 fF in all, less the 85.25 fF of the
+strap error inside U1). The leaves are pictured in doc/layout_leaves.png, each at its own scale.
+
+CI_TIME_PARAGRAPH
 
 ## Testbenches
 
