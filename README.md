@@ -417,7 +417,8 @@ sequencer through d_cosim on Icarus, driving every switch through the level shif
 stability and noise benches are small-signal runs, in which no logic can act, so their controls come from static
 sources through the same 1 kOhm pin resistance. The stability bench wires the blocks itself, with its loop probe in its
 own copy of the wire from the ota output to the bank. The startup, holdsettle and follower benches test the bias, the
-hold pair and the followers alone with the blocks that they drive. core_ota and core_bank test the drawn cells alone.
+hold pair and the followers alone with the blocks that they drive. core_ota, core_bank, core_cds, core_sf, core_bias and
+core_ls test the drawn leaves alone.
 The model bench runs model_bank, model_follower, model_hold, model_offset, noise and inl through the corner's header
 and cells, and the model in Icarus. The sequencer and flow benches, at one channel and at two, are command benches with
 no analog corner.
@@ -433,8 +434,9 @@ supply. psrr_read makes one read a run, so that a ripple on vddd reaches the seq
 The plots in doc/ are made by `make plots` from fresh runs at tt: one read (doc/read_tt.png), the transfer with its
 INL and the model (doc/transfer_tt.png), the noise density by path at 125 C (doc/noise_tt_125c.png), the noise of
 both modes on every range (doc/noise_modes_tt_125c.png), the wake-up (doc/wake_tt.png), the sequencer's timing
-(doc/timing.png), the loop gain (doc/loop_tt.png) and the drawn core (doc/layout_core.png). doc/datasheet.rst is the
-datasheet, with the table of every row (doc/datasheet_rows.rst, written by `make datasheet-rows` after `make test`).
+(doc/timing.png), the loop gain (doc/loop_tt.png) and the drawn leaves (doc/layout_leaves.png). doc/datasheet.rst is
+the datasheet, with the table of every row and the table of the leaves (doc/datasheet_rows.rst and
+doc/datasheet_leaves.rst, written by `make datasheet-rows` after `make test`).
 
 [signoff/pending](signoff/pending) lists what is not built yet. It holds no row of the specification and is empty
 now.
@@ -446,7 +448,7 @@ d_cosim, Icarus Verilog 13, GNU make, Python 3 with numpy, pytest, matplotlib an
 flow Yosys, OpenROAD and OpenROAD-flow-scripts at $FLOW_HOME with the kit at $PDK_ROOT. Only a run that ends in
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in signoff/pending.
 
-One read at tt on the extracted core, printing its figures:
+One read at tt on the extracted leaves, printing its figures:
 
     make read
 
@@ -459,25 +461,25 @@ Other targets, outside CI, with their records:
 
 | target | what it runs | record |
 |---|---|---|
-| `make layout` | the drawn core into build/layout | build/layout/*.gds |
-| `make read-dual` | one read of the dual macro at tt on the extracted core | printed |
+| `make layout` | every drawn leaf into build/layout, and the netlists that the sign-off simulates | build/layout/*.gds, build/layout/netlist/*.spice |
+| `make read-dual` | one read of the dual macro at tt on the extracted leaves | printed |
 | `make sequencer` | the sequencer bench and reset test at one channel and at two (`make sequencer-one`, `make sequencer-dual` for one build) | printed |
 | `make flow` | the sequencer through the OpenROAD flow into build/flow | printed |
 | `make flow-dual` | the two-channel sequencer through the OpenROAD flow into build/flow_dual | printed |
 | `make psrr-sweep` | supply rejection at tt from 1 kHz to 3 MHz, ripple on vdda and on vddd, on 3 cores (JOBS) | doc/psrr_sweep.csv, doc/psrr_sweep.png |
 | `make crossings` | read and powerdown at slow_cold and fast_hot_low with vdda and vddd at opposite ends | doc/crossings.rst |
 | `make model-records` | the model bench at every corner, then the model's long records and one transistor dark read | doc/model_records.rst |
-| `make follower-junction` | the follower with the kit's p-well junction beside its estimate | printed |
-| `make layout-devices` | DRC and LVS of one of each device that the layout script draws | printed |
+| `make follower-junction` | the follower with the kit's p-well junction diode beside one without it | printed |
+| `make layout-devices` | DRC and LVS of one of each device that layout/devices.py draws | printed |
 | `make plots` | the datasheet plots | doc/*.png |
-| `make datasheet-rows` | the datasheet's table of rows from the last `make test` | doc/datasheet_rows.rst |
+| `make datasheet-rows` | the datasheet's tables of rows and of leaves from the last `make test` | doc/datasheet_rows.rst, doc/datasheet_leaves.rst |
 
 ## Layout of the tree
 
 | folder | content |
 |---|---|
 | cells/ | one SPICE subcircuit a block: ctia_ls, ctia_bias, ctia_ota, ctia_bank, ctia_cds, ctia_sf, and the levels that wire them, ctia_slice, ctia_channel and ctia_dual |
-| layout/ | the klayout.db script that draws ctia_ota and ctia_bank |
+| layout/ | one klayout.db script a drawn leaf, the device functions that they share (devices.py), and the netlist writer (netlists.py) |
 | rtl/ | the sequencer, its d_cosim wrapper and their make rules |
 | model/ | the real-number model and its sweep testbench |
 | flow/ | the sequencer's OpenROAD flow settings, constraints and script |
@@ -486,5 +488,5 @@ Other targets, outside CI, with their records:
 | signoff/ | both sign-off configurations, the copy of the locked limits and the pending list |
 | tests/faults/ | planted faults, each a patch that the sign-off applies to a copy |
 | tests/sequencer/ | the self-checking sequencer bench and its runner |
-| tests/cases/ | test inputs written here, such as the device test cell of the layout script and the follower junction deck |
+| tests/cases/ | test inputs written here, such as the device test cell of layout/devices.py and the follower junction deck |
 | doc/ | the design review, the design notes, the datasheet, the supply crossings, the model records and the plots with their generators |
