@@ -10,16 +10,15 @@ CDS is chosen per read by a pin.
 
 Every figure below names the run that made it and its source:
 
-- **extracted core**: ``signoff run signoff/ctia.toml``, with the amplifier and the bank simulated from their
-  extracted layout (Magic, capacitance only) and every other block from its schematic with junction areas and
-  estimated wire loads;
-- **extracted block**: ``signoff run signoff/ctia_core.toml``, one drawn cell alone;
+- **extracted leaves**: ``signoff run signoff/ctia.toml``, with every analog leaf simulated from its extracted layout
+  (Magic, capacitance only) and estimated loads on the wires between the leaves;
+- **extracted block**: ``signoff run signoff/ctia_core.toml``, one drawn leaf alone;
 - **model**: the real-number model, with parameters that the model bench takes from block runs at each corner;
 - **logic**: the sequencer in Icarus, or its routed netlist from the OpenROAD flow.
 
 Noise is an estimate from .noise runs, because ngspice has no periodic noise analysis and its devices are silent in a
 transient. The extracted bank reads about 4% high, because Magic counts the met4 strap over each MIM's bottom plate as
-wiring, so the outputs are about 4% lower than on the schematic (read bench at tt: 0.568 V on the extracted core against
+wiring, so the outputs are about 4% lower than on the schematic (read bench at tt: 0.567 V on the extracted leaves against
 0.592 V with every block from its schematic). All figures are untrimmed.
 
 Operating conditions
@@ -163,8 +162,8 @@ again, and eor rises with the reset. A read therefore takes tint + 4 cycles from
 .. image:: timing.png
 
 The outputs must be converted after eor, within 20 us of it, and before the next start is accepted, since the next read
-moves hold_r from its accepting edge on. The CDS output moved by at most 37 uV between 2 and 20 us after eor
-(hold_droop, extracted core, slow_cold). Both hold nodes carry the same devices, so their leakage at 125 C drains them
+moves hold_r from its accepting edge on. The CDS output moved by at most 13 uV between 2 and 20 us after eor
+(hold_droop, extracted leaves, fast_hot). Both hold nodes carry the same devices, so their leakage at 125 C drains them
 alike and cancels in out_s - out_r after eor.
 
 .. image:: read_tt.png
@@ -181,15 +180,15 @@ the amplifier start, and a weak switch keeps vo at vref for the rest of it. A st
 the wake count is kept with its settings and served when the count ends, and only pd or rst_n drops it.
 
 The summing node, which is the detector's cathode, stays close to vref through every start and stop of the amplifier.
-From the release to the reset sample it fell at most 65 mV below vref with 120 nA through power-down (sum_low_wake,
-slow_hot_low) and 64 mV with 12 nA (sum_low_read, slow_hot_low), and from a pd in the middle of a read to the next
-reset sample at most 114 mV (sum_low_pd, fast_hot), all on the extracted core. At 0.2 V of forward bias a 1 pF
+From the release to the reset sample it fell at most 67 mV below vref with 120 nA through power-down (sum_low_wake,
+slow_hot_low) and 66 mV with 12 nA (sum_low_read, slow_hot_low), and from a pd in the middle of a read to the next
+reset sample at most 113 mV (sum_low_pd, fast_hot), all on the extracted leaves. At 0.2 V of forward bias a 1 pF
 detector carries well under a nanoampere.
 
 The reset sample of a start given at the release edge fell 15.5 us after the release at every corner (wake_sample,
-extracted core), and that read differed from the next steady read by at most 0.0038% of full scale (wake_error,
-fast_hot). A read started at the release after a pd that cut a read in its middle differed from a steady read by
-at most 0.0038% (pd_read_error, fast_hot). In the sequencer bench (logic, ``make sequencer``) the latest reset sample
+extracted leaves), and that read differed from the next steady read by at most 0.0045% of full scale (wake_error,
+fast_hot_low). A read started at the release after a pd that cut a read in its middle differed from a steady read by
+at most 0.0046% (pd_read_error, fast_hot_low). In the sequencer bench (logic, ``make sequencer``) the latest reset sample
 over every release phase and start position was 16.0 us after the release.
 
 .. image:: wake_tt.png
@@ -231,9 +230,9 @@ release leaves on the bank adds q_off / Cint inside the bracket. The model carri
 doc/model_records.rst lists their values at every corner.
 
 Full scale is 12 nA for 100 us on 2 pF. Its CDS output was 0.567 V at tt, 0.505 V at slow_cold (high MIM) and 0.641 V
-at fast_hot (low MIM) (function and function_typ, extracted core). The INL over 0 to 12 nA in 2 nA steps was at most
-0.024% of span (inl, extracted core, slow_hot_low) and 0.010% at tt. The follower's small-signal gain at the reset
-level is within 0.31% of its gain at the top of the swing at every corner (follower_gain_spread, schematic,
+at fast_hot (low MIM) (function and function_typ, extracted leaves). The INL over 0 to 12 nA in 2 nA steps was at most
+0.023% of span (inl, extracted leaves, slow_hot_low) and 0.009% at tt. The follower's small-signal gain at the reset
+level is within 0.32% of its gain at the top of the swing at every corner (follower_gain_spread, extracted leaves,
 slow_cold). The model agreed with the transistor sweep within 0.054% of full scale at every corner
 (model_agreement, model against extracted core, slow_cold).
 
@@ -242,9 +241,9 @@ slow_cold). The model agreed with the transistor sweep within 0.054% of full sca
 Offset and dark signal
 ~~~~~~~~~~~~~~~~~~~~~~
 
-With mismatch (10 samples at tt, tint 20) the dark CDS output had a mean of 0.1 mV and a sigma of 1.1 mV with CDS
-on, and a mean of 2.6 mV and a sigma of 1.3 mV with CDS off (dark_spread_cds_on and dark_spread_cds_off, extracted
-core, CI run). The run before the dual macro drew other samples from the same seeds, because the netlist then held
+With mismatch (10 samples at tt, tint 20) the dark CDS output had a mean of -0.2 mV and a sigma of 0.9 mV with CDS
+on, and a mean of 2.2 mV and a sigma of 1.4 mV with CDS off (dark_spread_cds_on and dark_spread_cds_off, extracted
+leaves, CI run). The run before the dual macro drew other samples from the same seeds, because the netlist then held
 fewer devices, and gave sigmas of 2.4 and 2.8 mV. Ten samples fix a sigma only to within about a quarter, so a
 sigma of 2.4 mV with CDS on and 2.8 mV with CDS off is the spread to expect. Most of the spread is the difference of
 the two followers' Vgs.
@@ -288,7 +287,8 @@ parameters of each corner (model, ``make model-records``).
      - -4.13 mV
      - -16.6 mV
 
-One transistor dark read at tint 1023 at fast_hot (dark_long bench in ``make model-records``, extracted core) gave -15.2
+One transistor dark read at tint 1023 at fast_hot (dark_long bench in ``make model-records``, taken before the holds,
+followers and bias were drawn) gave -15.2
 mV, 0.26% of full scale from the model. A full-scale read with tint = 1023 at 125 C therefore needs the dark level
 subtracted, which a dark read with the same tint and range gives.
 
@@ -298,7 +298,7 @@ Noise and the CDS setting
 -------------------------
 
 The noise is estimated from .noise runs at 125 C, path by path, with the holds as they are when each path adds its noise
-(noise bench of the CI run, extracted core). One
+(noise bench of the CI run, extracted leaves). One
 sampling run per range takes every device's share of out_s - out_r with the reset open, the signal hold tracking vo and
 hold_r tracking vref. Noise that enters before the holds takes the weighting of the mode from it. With CDS on it is the
 difference of two samples one window apart. With CDS off it is the charge that reset release freezes on the summing
@@ -325,8 +325,8 @@ included.
    * - 2 pF
      - 125 uV
      - 196 uV
-     - 134 uV
-     - 215 uV
+     - 133 uV
+     - 214 uV
      - cds_en = 1
    * - 4 pF
      - 115 uV
@@ -335,9 +335,9 @@ included.
      - 151 uV
      - cds_en = 1
    * - 6 pF
-     - 112 uV
+     - 111 uV
      - 128 uV
-     - 116 uV
+     - 115 uV
      - 137 uV
      - cds_en = 1
    * - 8 pF
@@ -348,7 +348,7 @@ included.
      - cds_en = 1
 
 CDS on is the quieter setting on every range and corner, so we recommend cds_en = 1 on all four ranges. The margin
-shrinks from 67 uV on 2 pF to 9 uV on 8 pF at tt, because the frozen reset charge falls with the range while the
+shrinks from 71 uV on 2 pF to 13 uV on 8 pF at tt, because the frozen reset charge falls with the range while the
 amplifier's 1/f noise, which only CDS removes, does not. The dynamic range on 2 pF with CDS on, full scale over the
 model's noise at the corner's own temperature, is 74.1 dB at tt and at least 73.3 dB (dynamic_range, model bench,
 ``signoff sim signoff/ctia.toml model --corner C``, fast_hot_low).
@@ -360,26 +360,26 @@ Stability
 
 The loop is measured at the wire from the amplifier output to the bank, with both holds tracking vo. The phase margin
 was at least 78.9 degrees on every range at 0.75, 1.05 and 1.43 V, and 68.2 degrees with the reset closed
-(pm_2p to pm_8p and pm_reset, extracted core, slow_hot_low).
+(pm_2p to pm_8p and pm_reset, extracted leaves, slow_hot_low).
 
 .. image:: loop_tt.png
 
 Power
 -----
 
-The analog supply draws 167 uW at tt during back-to-back reads (power, extracted core), and 0.043 uA in power-down at
-1.98 V, ff, 125 C (pd_current, extracted core). The p-well junction leakage of each follower and its cascode is not in the power-down
-figure, because the junctions stand in the schematic as capacitances. The kit's junction model gave about 0.24 nA for a
-follower's well of 300 um2 at fast_hot. The bias starts within 1.58 us of the release
-(startup, slow_cold), and within 1.98 us in 30 mismatch samples at every corner (startup_mismatch), both with the
-schematic bias driving the extracted amplifier. The bias carries channel b's mirrors in the single channel too, and
+The analog supply draws 166 uW at tt during back-to-back reads (power, extracted leaves), and 0.033 uA in power-down at
+1.98 V, ff, 125 C (pd_current, extracted leaves). The p-well junction leakage of each follower and its cascode is not in
+the power-down figure, because the drawn follower's junctions are simulated as capacitances. The kit's junction model
+gave about 0.24 nA for a follower's well of 300 um2 at fast_hot, and the drawn wells are 106 and 338 um2. The bias
+starts within 1.81 us of the release (startup, slow_cold), and within 2.04 us in 30 mismatch samples at every corner
+(startup_mismatch), both on the extracted leaves. The bias carries channel b's mirrors in the single channel too, and
 their gates on vbp slow the start by about 0.4 us.
 
 Load on vref
 ------------
 
 The reference is the system's. The table gives the channel's own current at its vref pin, with the detector's return
-left out, from the CI run (extracted core). A negative mean is current that the channel returns into vref. The wake-up
+left out, from the CI run (extracted leaves). A negative mean is current that the channel returns into vref. The wake-up
 figures run from the pd release to the first signal sample.
 
 .. list-table::
@@ -390,24 +390,24 @@ figures run from the pd release to the first signal sample.
      - fast_hot
      - Bench
    * - wake-up peak, CDS on / off
-     - 108.5 / 108.5 uA
-     - 122.4 / 122.4 uA
+     - 109.5 / 109.5 uA
+     - 124.9 / 124.9 uA
      - wake, wake_cds_off
    * - wake-up charge, CDS on / off
-     - 82.0 / 85.1 pC
-     - 57.9 / 60.6 pC
+     - 76.2 / 79.5 pC
+     - 55.3 / 58.3 pC
      - wake, wake_cds_off
    * - peak from the end of the wake count, CDS on / off
-     - 10.7 / 15.6 uA
-     - 13.8 / 19.4 uA
+     - 8.2 / 13.6 uA
+     - 11.2 / 16.5 uA
      - wake, wake_cds_off
    * - dual macro, wake-up peak of each channel, CDS on or off
-     - 100.4 uA
-     - 110.4 uA
+     - 104.8 uA
+     - 116.9 uA
      - dual_wake, both CDS settings
    * - steady 12 nA read, mean / peak
-     - -0.24 nA / 7.5 uA
-     - 1.35 nA / 7.7 uA
+     - -0.24 nA / 6.1 uA
+     - 1.34 nA / 6.9 uA
      - wake, second read
    * - late in the wake count
      - 0.026 uA
@@ -419,7 +419,7 @@ figures run from the pd release to the first signal sample.
      - powerdown (pd_vref_current)
 
 The wake-up peak lasts a few microseconds. It is the amplifier's second-stage sink, whose gate the park joins to vo,
-drawing through the park before the driver is up, and at slow_hot_low it is 55 uA. The peak of a steady read is a spike
+drawing through the park before the driver is up, and at slow_hot_low it is 58 uA. The peak of a steady read is a spike
 of a few nanoseconds at the signal sample's edge. A reference for this macro must hold its level through these loads
 within its own settling before the reset sample, 15.5 us after the release.
 
@@ -429,7 +429,7 @@ Supply rejection
 A ripple on vdda that reaches the amplifier output or a hold at the two sample instants enters out_s - out_r in full.
 The rejection below is 20 log10(20 mV / dCDS) for a 10 mV sine on vdda in a dark read on 2 pF with CDS on and tint 100,
 where dCDS is the root sum of squares of the changes in two reads, one with the samples on the sine's opposite peaks
-and one a quarter period later (psrr bench, CI run, extracted core).
+and one a quarter period later (psrr bench, CI run, extracted leaves).
 
 .. list-table::
    :header-rows: 1
@@ -441,23 +441,23 @@ and one a quarter period later (psrr bench, CI run, extracted core).
      - fast_hot_low
      - slow_hot_low
    * - 5 kHz
-     - 41.5 dB
-     - 30.1 dB
-     - 40.1 dB
-     - 29.0 dB
-     - 28.7 dB
+     - 41.3 dB
+     - 30.0 dB
+     - 39.8 dB
+     - 28.9 dB
+     - 28.6 dB
    * - 105 kHz
      - 26.0 dB
      - 22.4 dB
-     - 28.0 dB
-     - 25.4 dB
-     - 25.8 dB
+     - 27.9 dB
+     - 25.3 dB
+     - 25.7 dB
    * - 1.005 MHz
-     - 9.0 dB
-     - 8.1 dB
-     - 10.3 dB
-     - 10.0 dB
-     - 11.2 dB
+     - 9.1 dB
+     - 8.3 dB
+     - 10.4 dB
+     - 10.1 dB
+     - 11.3 dB
 
 The curve comes from ``make psrr-sweep`` at tt (single reads, extracted core). A 10 mV ripple on vddd moved the output
 by under 1 uV at every frequency, so its rejection is at least 86 dB. Above about 100 kHz the amplifier's output
@@ -507,8 +507,7 @@ channel keeps its meaning, and the pins below replace iin, out_r, out_s and rang
      - each channel's range, 0 to 3 select 2, 4, 6 or 8 pF, latched at the accepted start
 
 vref reaches each slice on its own wire from the pin. The figures below come from the CI run that the README names,
-with the amplifier and the bank extracted and the other blocks from their schematics (logic and flow rows from the
-sequencer in Icarus and its routed netlist).
+with every leaf extracted (logic and flow rows from the sequencer in Icarus and its routed netlist).
 
 .. list-table::
    :header-rows: 1
@@ -527,24 +526,24 @@ sequencer in Icarus and its routed netlist).
      - 0.504 V slow_cold, 0.643 V fast_hot
    * - dual_sum_low: lowest summing node against vref, pd release to reset sample
      - at least -0.2 V
-     - -0.030 V
-     - -0.063 V slow_hot_low
+     - -0.033 V
+     - -0.065 V slow_hot_low
    * - dual_crosstalk_ab and dual_crosstalk_ba: the dark channel while the other takes 24 nA on 2 pF
      - at most 60 uV
-     - 1.3 uV
-     - 1.4 uV fast_hot
+     - 1.1 and 1.2 uV
+     - 1.2 uV
    * - dual_gain_match: channel a against channel b on 2 pF, 10 mismatch samples
      - at most 0.5%
-     - 0.032% worst sample
+     - 0.036% worst sample
      - (tt only)
    * - dual_power: analog supply during reads of both channels
      - at most 350 uW
-     - 325 uW
+     - 324 uW
      - (tt only)
    * - dual_pd_current: analog supply in power-down
      - at most 5 uA
      - (fast_hot only)
-     - 0.086 uA
+     - 0.066 uA
    * - dual_sequencer_bench, dual_sequencer_reset
      - 0
      - 0, 0
@@ -555,7 +554,7 @@ sequencer in Icarus and its routed netlist).
      - (flow)
 
 The two-channel sequencer routes in 287 cells on a die of 93.8 by 93.8 um. Both channels wake together, and each
-draws its wake-up peak from vref at the same time, 100.4 uA a channel at tt and 110.4 uA at fast_hot with CDS on or
+draws its wake-up peak from vref at the same time, 104.8 uA a channel at tt and 116.9 uA at fast_hot with CDS on or
 off (dual_wake), so the system's reference must serve about twice the single channel's wake-up
 load. During a read each channel's mean vref
 current stays within a few nanoamperes, also while the other channel sits at its rail.

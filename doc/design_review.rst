@@ -283,7 +283,7 @@ from their schematics.
      - Each hold becomes its own group with a grounded shield between them, and the extracted coupling is printed
        with the holds' row.
      - own row hold_coupling in ctia_core.toml on the extracted holds (0.004 fF at every corner, at most 0.3 fF);
-       wake_error on the extracted channel (CI_WAKE_ERROR)
+       wake_error on the extracted leaves (at most 0.0045% of full scale, fast_hot_low)
    * - R24
      - A strong switch from the summing node to vref, left on while the loop is closed, carries the amplifier's
        offset as a current from vref and breaks wake_vref_current.
@@ -300,7 +300,7 @@ from their schematics.
        Miller fault already does.
      - the follower_body_to_ground fault of ctia.toml, which ties the body to vss in cells/ctia_sf.spice and straps
        the p-well's tap rail to the substrate rail in layout/ctia_sf.py, rebuilds the layout and is caught by
-       function_typ (CI_FAULT)
+       function_typ (0.496 V at tt in the CI run)
    * - R26
      - The two-channel sequencer and its d_cosim wrapper are never checked, and no planned row reads the two channels
        on different ranges, so swapped range selects would pass.
@@ -319,7 +319,7 @@ probing the wake bench for the current that vref sources, and by dark reads with
 extracted core and the other blocks from their schematics. The plan for supply rejection, the reference's load and
 overload was then reviewed by reading and hand calculation, and its findings were checked against probes where a probe
 could show them. R29, R32 and R33 come with the change to the amplifier and have no covering run yet. The figures in
-the last column come from the CI run named in the README, with the extracted core.
+the last column come from the CI run named in the README, with every leaf extracted.
 
 .. list-table::
    :header-rows: 1
@@ -339,7 +339,7 @@ the last column come from the CI run named in the README, with the extracted cor
        with CDS on and off, for the single channel and for each channel of the dual macro, and the datasheet has a
        table of the load on vref. The driver's share of the sink's current comes with the change to the amplifier.
      - wake, wake_cds_off and dual_wake (both CDS settings) at every corner, as stretch rows of at most 20 uA
-       (wake-up peak 108.5 uA at tt and 122.4 uA at fast_hot, both modes; dual 100.4 and 110.4 uA a
+       (wake-up peak 109.5 uA at tt and 124.9 uA at fast_hot, both modes; dual 104.8 and 116.9 uA a
        channel; not met yet)
    * - R28
      - No row or bench measured supply rejection. About 33 fF from vdda to the summing node, the followers'
@@ -349,9 +349,10 @@ the last column come from the CI run named in the README, with the extracted cor
      - The psrr bench and its datasheet curve. The follower has a drain cascode whose gate holds the level that vdda
        had at the last sample, so its drain no longer carries vdda onto the hold. The summing-node and amplifier paths
        come with the change to the amplifier.
-     - psrr at every corner, as stretch rows of at least 40, 34 and 20 dB (41.5, 26.0 and 9.0 dB at tt; worst 28.7 dB at 5 kHz
-       slow_hot_low, 22.4 dB at 105 kHz and 8.1 dB at 1.005 MHz slow_cold; only 5 kHz at tt and fast_hot met); follower bench, supply's
-       move of a floating hold 0.014 to 0.064% against 0.88 to 1.01% before; make psrr-sweep
+     - psrr at every corner, as stretch rows of at least 40, 34 and 20 dB (41.3, 26.0 and 9.1 dB at tt; worst 28.6 dB
+       at 5 kHz slow_hot_low, 22.4 dB at 105 kHz and 8.3 dB at 1.005 MHz slow_cold; only 5 kHz at tt met); follower
+       bench, supply's move of a floating hold 0.037 to 0.093% on the drawn follower against 0.88 to 1.01% before the
+       cascode; make psrr-sweep
    * - R29
      - Once vo stops at its rail the loop no longer holds the summing node, and a read of 24 nA for 100 us on 2 pF takes
        it 0.26 V below vref at the hot low-supply corners. The plan said that the summing node never leaves vref by
@@ -373,8 +374,8 @@ the last column come from the CI run named in the README, with the extracted cor
      - a planned row passes a bad design (vref load)
      - The wake benches run with CDS on and off, their window ending at the first signal sample. hold_r tracks vref
        through 150 kOhm of poly on the vref side of its switch.
-     - wake_cds_off and dual_wake with CDS off (from the end of the wake count, 15.6 uA at tt and 19.4 uA at fast_hot with CDS off, against
-       180 and 222 uA before; read_cds_off_8p 0.506 to 0.644 V)
+     - wake_cds_off and dual_wake with CDS off (from the end of the wake count, 13.6 uA at tt and 16.5 uA at fast_hot
+       with CDS off, against 180 and 222 uA before; read_cds_off_8p 0.506 to 0.644 V)
    * - R32
      - A common-gate return for the Miller current needs about three times the pair's transconductance to keep
        pm_reset, about 10 uA or 18 uW at tt, which breaks the own power rows as a branch of its own.

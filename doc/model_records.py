@@ -28,8 +28,8 @@ HEADER = """Model records
 =============
 
 This file is written by ``make model-records`` (doc/model_records.py) and is not edited by hand. The model bench ran
-at every corner (``signoff sim doc/records.toml model``), on the extracted core (ctia_ota and ctia_bank from their
-layout) and the schematics of the other blocks, and each corner's parameters drive the real-number model in Icarus
+at every corner (``signoff sim doc/records.toml model``), on the extracted leaves (every analog leaf from its layout),
+and each corner's parameters drive the real-number model in Icarus
 for the records below. The transistor dark read is ``signoff sim doc/records.toml dark_long --corner fast_hot``.
 These runs are outside CI.
 

@@ -4,7 +4,7 @@ import klayout.db as db
 
 from devices import (
     LICON_SIZE, MET1, MET2, MET3, MET4, MET5, MIM_GAP, NWELL, PLATE_MARGIN, VIA4, Canvas, mim, mim_tie,
-    mos, snap, tap, via, write,
+    mos, riser, snap, tap, via, write,
 )
 
 
@@ -70,9 +70,7 @@ def bank(layout):
                 if net == "vss":  # a shunt's source rises on met1 straight into the tap rail
                     canvas.box(MET1, sx - 0.115, device.top, sx + 0.115, tap_y + 0.3)
                     continue
-                via(canvas, sx, device.top + 0.35, 1, 2)
-                canvas.box(MET2, sx - 0.15, device.top + 0.35, sx + 0.15, track_y[net])
-                via(canvas, sx, track_y[net], 2, 3, landing=True)
+                riser(canvas, sx, device.top + 0.35, track_y[net])
                 reach.setdefault(net, []).append(sx)
             gx = device.gates[0]
             canvas.box(MET1, gx - 0.115, control_y[gate] - 0.16, gx + 0.115, device.gate_y - 0.2)

@@ -4,7 +4,7 @@ import klayout.db as db
 
 from devices import (
     LI, LICON, LICON_SIZE, MCON, MET1, MET2, MET3, MET4, MIM_GAP, NWELL, PLATE_MARGIN, PSDM, SPACE, TAP, TOP_INSET,
-    VIA3, Canvas, cut_row, fits, mim, mos, res_high_po, snap, tap, via, write,
+    VIA3, Canvas, cut_row, fits, mim, mos, res_high_po, riser, snap, tap, via, write,
 )
 
 
@@ -97,9 +97,7 @@ def cds(layout):
                 if net in ("vss", "top"):  # straight into the tap rail of the row
                     canvas.box(MET1, sx - 0.115, device.top, sx + 0.115, rail_y + 0.1)
                     continue
-                via(canvas, sx, device.top + 0.35, 1, 2)
-                canvas.box(MET2, sx - 0.15, device.top + 0.35, sx + 0.15, BOOT_TRACKS[net])
-                via(canvas, sx, BOOT_TRACKS[net], 2, 3, landing=True)
+                riser(canvas, sx, device.top + 0.35, BOOT_TRACKS[net])
                 reach.setdefault(net, []).append(sx)
             gx = device.gates[0]
             line = BOOT_LINES[gate]

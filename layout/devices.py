@@ -289,6 +289,13 @@ def strap(canvas, device, nets, levels):
         canvas.box(MET2, xs[0] - 0.16, y - 0.16, xs[-1] + 0.16, y + 0.16)
 
 
+def riser(canvas, x, y, track):
+    """Takes a strip at x from met1 at y up through met2 to a met3 track at the height track."""
+    via(canvas, x, y, 1, 2)
+    canvas.box(MET2, x - 0.15, y, x + 0.15, track)
+    via(canvas, x, track, 2, 3, landing=True)
+
+
 def drop(canvas, device, nets, net, y):
     """Runs the strips of net in met1 to a rail at y, above or below the diffusion."""
     for sx, name in zip(device.strips, nets):

@@ -48,23 +48,23 @@ netlist. The corners are:
 
 | row | limit | tt | worst corner | source |
 |---|---|---|---|---|
-| function_typ: CDS output, 12 nA, 100 us, 2 pF | 0.55 to 0.61 V | 0.568 V | (tt only) | extracted core |
-| function: the same read at every corner | 0.47 to 0.72 V | 0.567 V | 0.505 V slow_cold, 0.641 V fast_hot | extracted core |
-| inl: 0 to 12 nA in 2 nA steps | at most 0.2% | 0.010% | 0.024% slow_hot_low | extracted core |
-| noise: after CDS, 2 pF, dark, 125 C | at most 300 uV | 125 uV | 134 uV fast_hot_low | extracted core, estimated from .noise (noise bench, see below) |
-| pm_2p | at least 50 deg | 85.0 | 84.5 fast_hot_low | extracted core |
-| pm_4p | at least 50 deg | 82.8 | 80.3 slow_hot_low | extracted core |
-| pm_6p | at least 50 deg | 82.2 | 79.0 slow_hot_low | extracted core |
-| pm_8p | at least 50 deg | 82.1 | 78.9 slow_hot_low | extracted core |
-| pm_reset: reset closed, 2 pF | at least 50 deg | 78.7 | 68.2 slow_hot_low | extracted core |
-| wake_sample: reset sample after pd release | at most 20 us | 15.5 us | 15.5 us | extracted core |
-| wake_error: first read against a steady read | at most 0.1% FS | 0.0034% | 0.0038% fast_hot | extracted core |
-| power: analog supply during reads | at most 250 uW | 167 uW | (tt only) | extracted core |
-| pd_current: analog supply in power-down | at most 5 uA | (fast_hot only) | 0.043 uA fast_hot | extracted core |
-| model_agreement: model against transistors, 0 to 12 nA | at most 0.5% FS | 0.018% | 0.054% slow_cold | model against extracted core |
-| startup: bias within 1%, enable or supply ramp | at most 10 us | 1.29 us | 1.58 us slow_cold | schematic bias into the extracted ota |
+| function_typ: CDS output, 12 nA, 100 us, 2 pF | 0.55 to 0.61 V | 0.567 V | (tt only) | extracted leaves |
+| function: the same read at every corner | 0.47 to 0.72 V | 0.567 V | 0.505 V slow_cold, 0.641 V fast_hot | extracted leaves |
+| inl: 0 to 12 nA in 2 nA steps | at most 0.2% | 0.009% | 0.023% slow_hot_low | extracted leaves |
+| noise: after CDS, 2 pF, dark, 125 C | at most 300 uV | 125 uV | 133 uV fast_hot_low | extracted leaves, estimated from .noise (noise bench, see below) |
+| pm_2p | at least 50 deg | 85.0 | 84.5 fast_hot_low | extracted leaves |
+| pm_4p | at least 50 deg | 82.8 | 80.3 slow_hot_low | extracted leaves |
+| pm_6p | at least 50 deg | 82.2 | 79.0 slow_hot_low | extracted leaves |
+| pm_8p | at least 50 deg | 82.1 | 78.9 slow_hot_low | extracted leaves |
+| pm_reset: reset closed, 2 pF | at least 50 deg | 78.7 | 68.2 slow_hot_low | extracted leaves |
+| wake_sample: reset sample after pd release | at most 20 us | 15.5 us | 15.5 us | extracted leaves |
+| wake_error: first read against a steady read | at most 0.1% FS | 0.0036% | 0.0045% fast_hot_low | extracted leaves |
+| power: analog supply during reads | at most 250 uW | 166 uW | (tt only) | extracted leaves |
+| pd_current: analog supply in power-down | at most 5 uA | (fast_hot only) | 0.033 uA fast_hot | extracted leaves |
+| model_agreement: model against transistors, 0 to 12 nA | at most 0.5% FS | 0.018% | 0.054% slow_cold | model against extracted leaves |
+| startup: bias within 1%, enable or supply ramp | at most 10 us | 1.33 us | 1.81 us slow_cold | extracted leaves |
 | dynamic_range (stretch): full scale over the model's noise, 2 pF, CDS on | at least 72 dB | 74.5 dB | 73.6 dB fast_hot_low | model (model bench, see below) |
-| gain_ratio (stretch): 8 pF against 2 pF, 10 mismatch samples | at most 0.3% | 0.071% worst sample | (tt only) | extracted core |
+| gain_ratio (stretch): 8 pF against 2 pF, 10 mismatch samples | at most 0.3% | 0.074% worst sample | (tt only) | extracted leaves |
 | sequencer_bench: failed checks | 0 | 0 | (one run) | logic |
 | sequencer_reset: outputs unknown after reset | 0 | 0 | (one run) | logic |
 | flow_violations: routing, antenna, electrical and constraint | 0 | 0 | (one run) | flow |
@@ -75,7 +75,7 @@ The noise bench takes each follower path from its hold as it is while the output
 with CDS on and hold_s floating with CDS off.
 
 The extracted bank reads about 4% high, which lowers every output by the same amount against the schematic (read bench
-at tt: 0.568 V on the extracted core in the CI run against 0.592 V with every block from its schematic in
+at tt: 0.568 V on the extracted leaves in the CI run against 0.592 V with every block from its schematic in
 `signoff sim signoff/ctia.toml read --schematic`). Magic counts the met4 top-plate strap over the met3 bottom plate
 inside each MIM as wiring (84 aF/um2), where the capm plate in between screens it. The ratio between ranges is
 untouched.
@@ -84,32 +84,32 @@ The project adds rows of its own for cases found in review. Their figures from t
 
 | row | limit | tt | worst corner | source |
 |---|---|---|---|---|
-| pd_vref_current: vref current in power-down after a CDS-off read | at most 0.1 uA | 0.0003 uA | 0.0050 uA fast_hot_low | extracted core |
-| wake_vref_current: vref current late in the wake count after it | at most 0.1 uA | 0.026 uA | 0.032 uA fast_hot | extracted core |
-| overload_vref_current: vref current in the last 10 us of a read at 24 nA, 100 us, 2 pF | at most 0.1 uA | 0.0065 uA | 0.0066 uA fast_hot | extracted core |
-| sum_low_read: lowest summing node against vref from the pd release to the reset sample, 12 nA | at least -0.2 V | -0.031 V | -0.064 V slow_hot_low | extracted core |
-| sum_low_wake: the same with 120 nA through power-down | at least -0.2 V | -0.031 V | -0.065 V slow_hot_low | extracted core |
-| sum_low_pd: the same from pd asserted in the middle of a read to the next reset sample, 12 nA | at least -0.2 V | -0.103 V | -0.114 V fast_hot | extracted core |
-| pd_read_error: first read after that power-down against a steady read | at most 0.1% FS | 0.0035% | 0.0038% fast_hot | extracted core |
-| hold_droop: CDS output change from 2 to 20 us after eor | at most 60 uV | 8 uV | 14 uV fast_hot | extracted core |
-| hold_settle: signal hold after two track cycles, 0.75 to 1.43 V | at most 0.01% FS | 0.0002% | 0.0003% fast_hot | schematic (holds and followers) |
-| hold_injection: nonlinearity of the held level, pedestal included | at most 0.03% | 0.0007% | 0.011% fast_hot | schematic (holds and followers) |
-| follower_gain_spread: follower gain at the reset level against the top of the swing | at most 0.5% | 0.005% | 0.30% slow_cold | schematic (bias and followers) |
-| overload_read: 24 nA for 1023 us on 2 pF | at least 0.72 V | (fast_hot only) | 1.204 V fast_hot | extracted core |
-| read_cds_off_8p: 48 nA, 100 us, 8 pF, CDS off | 0.47 to 0.72 V | 0.568 V | 0.506 V slow_cold, 0.644 V slow_hot_low | extracted core |
-| park_low_read: lowest vo and sum from power-down to the reset sample, 12 nA | at least -0.1 V | 0.702 V | 0.681 V slow_hot_low | extracted core |
-| park_high_read: highest vo and sum above vdda, 12 nA | at most 0.1 V | -1.042 V | -0.860 V fast_hot_low | extracted core |
-| park_low_wake: the same with 120 nA through power-down | at least -0.1 V | 0.702 V | 0.680 V slow_hot_low | extracted core |
-| park_high_wake: the same above vdda, 120 nA | at most 0.1 V | -1.041 V | -0.860 V fast_hot_low | extracted core |
-| startup_mismatch: startup row, 30 samples at every corner | at most 10 us | 1.59 us worst sample | 1.98 us slow_cold | schematic bias into the extracted ota |
-| dark_spread_cds_on: dark CDS output, mean and 3 sigma, 10 samples | -30 to 30 mV | -3.3 to 3.5 mV | (tt only) | extracted core |
-| dark_spread_cds_off: the same with CDS off | -30 to 30 mV | -1.4 to 6.7 mV | (tt only) | extracted core |
-| noise_cds_off_2p (stretch) | at most 300 uV | 196 uV | 215 uV fast_hot | extracted core, estimated from .noise (noise bench, as noise above) |
-| noise_cds_on_8p (stretch) | at most 300 uV | 110 uV | 113 uV fast_hot_low | extracted core, estimated from .noise (noise bench, as noise above) |
-| noise_cds_off_8p (stretch) | at most 300 uV | 123 uV | 131 uV slow_hot_low | extracted core, estimated from .noise (noise bench, as noise above) |
+| pd_vref_current: vref current in power-down after a CDS-off read | at most 0.1 uA | 0.0003 uA | 0.0050 uA fast_hot_low | extracted leaves |
+| wake_vref_current: vref current late in the wake count after it | at most 0.1 uA | 0.026 uA | 0.032 uA fast_hot | extracted leaves |
+| overload_vref_current: vref current in the last 10 us of a read at 24 nA, 100 us, 2 pF | at most 0.1 uA | 0.0065 uA | 0.0066 uA fast_hot | extracted leaves |
+| sum_low_read: lowest summing node against vref from the pd release to the reset sample, 12 nA | at least -0.2 V | -0.033 V | -0.066 V slow_hot_low | extracted leaves |
+| sum_low_wake: the same with 120 nA through power-down | at least -0.2 V | -0.034 V | -0.067 V slow_hot_low | extracted leaves |
+| sum_low_pd: the same from pd asserted in the middle of a read to the next reset sample, 12 nA | at least -0.2 V | -0.102 V | -0.113 V fast_hot | extracted leaves |
+| pd_read_error: first read after that power-down against a steady read | at most 0.1% FS | 0.0036% | 0.0046% fast_hot_low | extracted leaves |
+| hold_droop: CDS output change from 2 to 20 us after eor | at most 60 uV | 7 uV | 13 uV fast_hot | extracted leaves |
+| hold_settle: signal hold after two track cycles, 0.75 to 1.43 V | at most 0.01% FS | 0.0002% | 0.0003% fast_hot_low | extracted holds and followers |
+| hold_injection: nonlinearity of the held level, pedestal included | at most 0.03% | 0.0031% | 0.0053% fast_hot | extracted holds and followers |
+| follower_gain_spread: follower gain at the reset level against the top of the swing | at most 0.5% | 0.007% | 0.31% slow_cold | extracted bias and followers |
+| overload_read: 24 nA for 1023 us on 2 pF | at least 0.72 V | (fast_hot only) | 1.204 V fast_hot | extracted leaves |
+| read_cds_off_8p: 48 nA, 100 us, 8 pF, CDS off | 0.47 to 0.72 V | 0.568 V | 0.506 V slow_cold, 0.644 V slow_hot_low | extracted leaves |
+| park_low_read: lowest vo and sum from power-down to the reset sample, 12 nA | at least -0.1 V | 0.701 V | 0.678 V slow_hot_low | extracted leaves |
+| park_high_read: highest vo and sum above vdda, 12 nA | at most 0.1 V | -1.042 V | -0.860 V slow_hot_low | extracted leaves |
+| park_low_wake: the same with 120 nA through power-down | at least -0.1 V | 0.701 V | 0.677 V slow_hot_low | extracted leaves |
+| park_high_wake: the same above vdda, 120 nA | at most 0.1 V | -1.041 V | -0.860 V slow_hot_low | extracted leaves |
+| startup_mismatch: startup row, 30 samples at every corner | at most 10 us | 1.51 us worst sample | 2.04 us slow_cold | extracted leaves |
+| dark_spread_cds_on: dark CDS output, mean and 3 sigma, 10 samples | -30 to 30 mV | -2.8 to 2.5 mV | (tt only) | extracted leaves |
+| dark_spread_cds_off: the same with CDS off | -30 to 30 mV | -2.0 to 6.4 mV | (tt only) | extracted leaves |
+| noise_cds_off_2p (stretch) | at most 300 uV | 196 uV | 214 uV fast_hot | extracted leaves, estimated from .noise (noise bench, as noise above) |
+| noise_cds_on_8p (stretch) | at most 300 uV | 110 uV | 113 uV fast_hot_low | extracted leaves, estimated from .noise (noise bench, as noise above) |
+| noise_cds_off_8p (stretch) | at most 300 uV | 123 uV | 131 uV slow_hot_low | extracted leaves, estimated from .noise (noise bench, as noise above) |
 
-With mismatch (dark bench, 10 samples at tt, extracted core), the dark CDS output has a mean of 0.1 mV and a sigma of
-1.1 mV with CDS on, and a mean of 2.6 mV and a sigma of 1.3 mV with CDS off. Most of the spread is the difference of the
+With mismatch (dark bench, 10 samples at tt, extracted leaves), the dark CDS output has a mean of -0.2 mV and a sigma
+of 0.9 mV with CDS on, and a mean of 2.2 mV and a sigma of 1.4 mV with CDS off. Most of the spread is the difference of the
 two followers' Vgs. The run before the dual macro gave sigmas of 2.4 and 2.8 mV at the same seeds. The draws follow
 the netlist: adding only channel b's bias mirrors, which carry no current in the single channel, to that older tree
 moved the CDS-on band from -7.0 to 7.7 mV to -5.2 to 4.7 mV (dark bench, `signoff sim` at tt on a copy of the tree).
@@ -118,7 +118,7 @@ expect.
 
 Five planted faults ran in the same CI run, each on a copy of the tree, and each was caught by its row: the Miller
 capacitor returned to vss instead of the output, in the schematic and the drawn amplifier (pm_2p), the follower's body
-on ground, which moves the model's follower gain (function_typ), the reset decoded in the gap cycle after the signal
+on ground, in the schematic and the drawn follower, which moves the model's follower gain (function_typ), the reset decoded in the gap cycle after the signal
 sample (sequencer_bench), the two-channel sequencer's range selects swapped between the channels (dual_function_a), and
 a sum strap drawn beside fb in the bank (bank_ratio, in ctia_core.toml).
 
@@ -130,7 +130,7 @@ it falls about 3.5 us after the release) closes a W 4 LVT switch from the amplif
 reset holds the summing node with it. While it is high the second stage's sink gate is joined to the output, so the
 driver, not the 2 uA bias, charges the sink's 5 pF filter in about 0.2 us. Before this the summing node fell 0.39 to
 0.66 V below vref at the release and at a pd in the middle of a read (read, wake and pd_read benches at the five
-corners, extracted core). The park opens before the wake count's vref current is read, so wake_vref_current is as
+corners, amplifier and bank extracted). The park opens before the wake count's vref current is read, so wake_vref_current is as
 before. The pd in the middle of a read is now the worst case, because the park closes on vo at mid-swing before the
 reset has evened the feedback capacitor. At the supply crossings (`make crossings`, outside CI, doc/crossings.rst) the
 read bench's summing node fell at most 0.143 V below vref, at slow_cold with vdda at 1.98 V and vddd at 1.62 V.
@@ -138,25 +138,27 @@ read bench's summing node fell at most 0.143 V below vref, at slow_cold with vdd
 A deselected bank unit keeps both plates at vref, and its fb switch is a T-switch whose middle node a long NMOS holds at
 vss. Before, the fb-side LVT PMOS of each parked unit leaked into the park at vref whenever vo sat near the rail, 4.58
 uA at fast_hot in the overload_vref bench. The T-switch stores no charge, so a range change takes the summing node at
-most 27 mV below vref (read bench's second read on 8 pF, probed at the five corners outside CI, extracted core), where
+most 27 mV below vref (read bench's second read on 8 pF, probed at the five corners outside CI, amplifier and bank
+extracted), where
 parking the bottom plates at vss took it 0.15 V below (schematic, slow_cold).
 
 The first INL step came from the followers. At slow_hot_low the bias gives each follower sink 20 uA, and with out at
 0.30 V at the reset level the sink sat at the edge of saturation. A W 140 follower first mended it by its lower Vgs.
 The follower now has a drain cascode (below, Supply rejection), which takes headroom at the top of the swing, so it is
-W 60 by L 0.9 with a W 28 sink. The inl row (extracted core, CI run) and the follower bench of the same run
-(schematic bias and followers) are:
+W 60 by L 0.9 with a W 28 sink. The inl row and the follower bench of the CI run (extracted leaves) are:
 
 | corner | inl | follower gain at 0.75 V | follower gain at 1.43 V | out at 0.75 V | supply onto a floating hold, 5 kHz |
 |---|---|---|---|---|---|
-| tt | 0.010% | 0.9853 | 0.9853 | 0.298 V | 0.033 to 0.038% |
-| slow_cold | 0.011% | 0.9836 | 0.9806 | 0.238 V | 0.014 to 0.030% |
-| fast_hot | 0.015% | 0.9857 | 0.9869 | 0.369 V | 0.060 to 0.063% |
-| fast_hot_low | 0.015% | 0.9851 | 0.9845 | 0.368 V | 0.051 to 0.064% |
-| slow_hot_low | 0.024% | 0.9824 | 0.9837 | 0.311 V | 0.014 to 0.028% |
+| tt | 0.009% | 0.9853 | 0.9852 | 0.298 V | 0.058 to 0.063% |
+| slow_cold | 0.012% | 0.9836 | 0.9806 | 0.238 V | 0.037 to 0.053% |
+| fast_hot | 0.015% | 0.9857 | 0.9869 | 0.369 V | 0.089 to 0.093% |
+| fast_hot_low | 0.017% | 0.9851 | 0.9845 | 0.367 V | 0.080 to 0.093% |
+| slow_hot_low | 0.023% | 0.9824 | 0.9837 | 0.311 V | 0.038 to 0.052% |
 
 Before the W 140 follower inl was 0.101% at slow_hot_low, with a follower gain of 0.968 at the reset level against
-0.984 at the top. Before the cascode a ripple on vdda moved a floating hold by 0.88 to 1.01% of its size.
+0.984 at the top. Before the cascode a ripple on vdda moved a floating hold by 0.88 to 1.01% of its size, and with the
+cascode and the follower from its schematic by 0.014 to 0.064%. The drawn follower adds 0.5 fF from its gate line to
+the deep n-well's ring and 3.5 fF of fringe from its gate to its drain strips (design notes, Drawn leaves).
 
 ### The model
 
@@ -206,25 +208,25 @@ Two conversion runs take the same difference with both sample switches open. Wit
 sampled levels, and with CDS off hold_s floats while hold_r tracks vref. Each follower path counts in full from 1 Hz
 from these runs, so the share of its noise that the follower's gate capacitance returns onto a floating hold is
 included. The track switch with CDS off comes from them too, as does the part of the bias noise common to both followers
-that no longer cancels between a floating and a tracking hold (6 uV at tt). For .op each floating hold is pinned by a
+that no longer cancels between a floating and a tracking hold (4 uV at tt). For .op each floating hold is pinned by a
 1e15 H inductor from a source at its held level, because the hold devices leak tens of pA at 125 C. The devices on the
 holds (clamps, open switches) are left out of these runs, since their noise current only integrates on a floating hold.
 It moves a hold by at most 1.5 uV from the reset sample to the conversion (fast_hot_low), while a run from 1 Hz would
 count 66 uV of it. Junction shot noise is not modelled by the kit in ngspice and is not in these figures.
 
-The table comes from the noise bench of the CI run named above (extracted core).
+The table comes from the noise bench of the CI run named above (extracted leaves).
 
 | range | CDS on, tt | CDS off, tt | CDS on, worst corner | CDS off, worst corner | recommended |
 |---|---|---|---|---|---|
-| 2 pF | 125 uV | 196 uV | 134 uV | 215 uV | cds_en = 1 |
+| 2 pF | 125 uV | 196 uV | 133 uV | 214 uV | cds_en = 1 |
 | 4 pF | 115 uV | 141 uV | 120 uV | 151 uV | cds_en = 1 |
-| 6 pF | 112 uV | 128 uV | 116 uV | 137 uV | cds_en = 1 |
+| 6 pF | 111 uV | 128 uV | 115 uV | 137 uV | cds_en = 1 |
 | 8 pF | 110 uV | 123 uV | 113 uV | 131 uV | cds_en = 1 |
 
 CDS on is quieter on every range at every corner, so we recommend cds_en = 1 on all four ranges. The gap closes as the
-range grows, from 71 uV on 2 pF to 13 uV on 8 pF at tt. In the noise bench's per-path estimate (extracted core, tt, 125
-C), with CDS on the noise on 2 pF is 97 uV upstream of the holds (the input pair and the 25 kOhm band resistors lead)
-and 56 uV from each follower path. The reset and signal followers share their sink's gate, so the noise of the
+range grows, from 71 uV on 2 pF to 13 uV on 8 pF at tt. In the noise bench's per-path estimate (extracted leaves, tt,
+125 C), with CDS on the noise on 2 pF is 96 uV upstream of the holds (the input pair and the 25 kOhm band resistors
+lead) and 57 uV from each follower path. The reset and signal followers share their sink's gate, so the noise of the
 sink's mirror reaches both outputs alike and cancels in out_s - out_r. With CDS off the
 amplifier's noise at the signal sample (147 uV, most of it the 1/f noise of the pair and the loads) and the frozen reset
 charge (94 uV) dominate.
@@ -237,14 +239,15 @@ and every time step. One runs from the clean supply, one has the sine's opposite
 the opposite zero crossings there. The rejection is 20 log10(20 mV / dCDS), where dCDS is the root sum of squares of
 the two rippled copies' changes of out_s - out_r against the clean one, because the peaks alone would miss the part of
 the response in quadrature. Our own stretch rows ask for at least 40, 34 and 20 dB. The figures come from the CI run
-named above (extracted core), and the figures before the follower's cascode from `signoff sim signoff/ctia.toml psrr
---corner C` on the tree before it.
+named above (extracted leaves), and the figures before the follower's cascode from `signoff sim signoff/ctia.toml psrr
+--corner C` on the tree before it, with the amplifier and the bank extracted and the other blocks from their
+schematics.
 
 | ripple on vdda | limit | tt | slow_cold | fast_hot | fast_hot_low | slow_hot_low |
 |---|---|---|---|---|---|---|
-| 5 kHz | at least 40 dB | 41.5 | 30.1 | 40.1 | 29.0 | 28.7 |
-| 105 kHz | at least 34 dB | 26.0 | 22.4 | 28.0 | 25.4 | 25.8 |
-| 1.005 MHz | at least 20 dB | 9.0 | 8.1 | 10.3 | 10.0 | 11.2 |
+| 5 kHz | at least 40 dB | 41.3 | 30.0 | 39.8 | 28.9 | 28.6 |
+| 105 kHz | at least 34 dB | 26.0 | 22.4 | 27.9 | 25.3 | 25.7 |
+| 1.005 MHz | at least 20 dB | 9.1 | 8.3 | 10.4 | 10.1 | 11.3 |
 | 5 kHz, before the cascode | | 31.8 | 26.2 | 31.3 | 25.4 | 25.2 |
 | 105 kHz, before the cascode | | 25.3 | 21.6 | 26.7 | 23.6 | 23.8 |
 | 1.005 MHz, before the cascode | | 9.2 | 8.4 | 10.5 | 10.1 | 11.4 |
@@ -254,7 +257,8 @@ level while the hold floats, so the follower's gate-drain capacitance no longer 
 most of the in-phase error at 5 kHz. What is left at 5 kHz is the charge that vdda puts onto the summing node (the
 input device's drain and the PMOS diffusions of the range switches), and above 100 kHz the amplifier's own supply gain
 divided by the loop gain, nearly in quadrature (at 105 kHz and tt, 37 uV in phase and 998 uV in quadrature). Both
-belong to the amplifier and the bank, and none of the stretch rows at 105 kHz and 1.005 MHz is met yet.
+belong to the amplifier and the bank. Of the stretch rows only 5 kHz at tt is met, and with the drawn follower
+5 kHz at fast_hot fell from 40.1 to 39.8 dB.
 
 The decks run at reltol 1e-4. At the default of 1e-3 the rejection at 1.005 MHz read up to 2 dB low (9.3 against 11.4
 dB at slow_hot_low, where reltol 1e-5 and a 10 ns step both give 11.4 dB), and the dark output moved by up to 20 uV
@@ -271,15 +275,15 @@ rejection is at least 86 dB.
 
 The reference is the system's, so the channel's draw from it is given for a reference designer. The figures are the
 channel's own current at its vref pin, with the detector's return left out, from the CI run named above (extracted
-core). A negative mean is current that the channel returns into vref.
+leaves). A negative mean is current that the channel returns into vref.
 
 | condition | tt | fast_hot | bench |
 |---|---|---|---|
-| wake-up, pd release to the first signal sample, peak, CDS on / off | 108.5 / 108.5 uA | 122.4 / 122.4 uA | wake, wake_cds_off |
-| the same, charge, CDS on / off | 82.0 / 85.1 pC | 57.9 / 60.6 pC | wake, wake_cds_off |
-| the same from the end of the wake count, peak, CDS on / off | 10.7 / 15.6 uA | 13.8 / 19.4 uA | wake, wake_cds_off |
-| dual macro, wake-up peak of each channel, CDS on or off | 100.4 uA | 110.4 uA | dual_wake, both CDS settings |
-| steady 12 nA read, mean over the read / peak | -0.24 nA / 7.5 uA | 1.35 nA / 7.7 uA | wake, second read |
+| wake-up, pd release to the first signal sample, peak, CDS on / off | 109.5 / 109.5 uA | 124.9 / 124.9 uA | wake, wake_cds_off |
+| the same, charge, CDS on / off | 76.2 / 79.5 pC | 55.3 / 58.3 pC | wake, wake_cds_off |
+| the same from the end of the wake count, peak, CDS on / off | 8.2 / 13.6 uA | 11.2 / 16.5 uA | wake, wake_cds_off |
+| dual macro, wake-up peak of each channel, CDS on or off | 104.8 uA | 116.9 uA | dual_wake, both CDS settings |
+| steady 12 nA read, mean over the read / peak | -0.24 nA / 6.1 uA | 1.34 nA / 6.9 uA | wake, second read |
 | wake count | 0.026 uA | 0.032 uA | powerdown (wake_vref_current) |
 | power-down | 0.0003 uA | 0.0050 uA | powerdown (pd_vref_current) |
 
@@ -326,14 +330,14 @@ The rows of the dual macro, from the same CI run as the tables above:
 
 | row | limit | tt | worst corner | source |
 |---|---|---|---|---|
-| dual_function_a: channel a, 12 nA for 100 us on 2 pF, read together with channel b | 0.47 to 0.72 V | 0.567 V | 0.505 V slow_cold, 0.641 V fast_hot | extracted core |
-| dual_function_b: channel b, 48 nA for 100 us on 8 pF in the same read | 0.47 to 0.72 V | 0.567 V | 0.504 V slow_cold, 0.643 V fast_hot | extracted core |
-| dual_sum_low: lowest summing node of either channel against vref, pd release to reset sample | at least -0.2 V | -0.030 V | -0.063 V slow_hot_low | extracted core |
-| dual_crosstalk_ab: channel b's dark output, channel a from dark to 24 nA on 2 pF | at most 60 uV | 1.3 uV | 1.4 uV fast_hot | extracted core |
-| dual_crosstalk_ba: channel a's dark output, channel b from dark to 24 nA on 2 pF | at most 60 uV | 1.3 uV | 1.4 uV fast_hot | extracted core |
-| dual_gain_match: gain of channel a against channel b on 2 pF, 10 mismatch samples | at most 0.5% | 0.032% worst sample | (tt only) | extracted core |
-| dual_power: analog supply during reads of both channels | at most 350 uW | 325 uW | (tt only) | extracted core |
-| dual_pd_current: analog supply in power-down | at most 5 uA | (fast_hot only) | 0.086 uA fast_hot | extracted core |
+| dual_function_a: channel a, 12 nA for 100 us on 2 pF, read together with channel b | 0.47 to 0.72 V | 0.567 V | 0.505 V slow_cold, 0.641 V fast_hot | extracted leaves |
+| dual_function_b: channel b, 48 nA for 100 us on 8 pF in the same read | 0.47 to 0.72 V | 0.567 V | 0.504 V slow_cold, 0.643 V fast_hot | extracted leaves |
+| dual_sum_low: lowest summing node of either channel against vref, pd release to reset sample | at least -0.2 V | -0.033 V | -0.065 V slow_hot_low | extracted leaves |
+| dual_crosstalk_ab: channel b's dark output, channel a from dark to 24 nA on 2 pF | at most 60 uV | 1.1 uV | 1.2 uV fast_hot_low | extracted leaves |
+| dual_crosstalk_ba: channel a's dark output, channel b from dark to 24 nA on 2 pF | at most 60 uV | 1.2 uV | 1.2 uV slow_hot_low | extracted leaves |
+| dual_gain_match: gain of channel a against channel b on 2 pF, 10 mismatch samples | at most 0.5% | 0.036% worst sample | (tt only) | extracted leaves |
+| dual_power: analog supply during reads of both channels | at most 350 uW | 324 uW | (tt only) | extracted leaves |
+| dual_pd_current: analog supply in power-down | at most 5 uA | (fast_hot only) | 0.066 uA fast_hot | extracted leaves |
 | dual_sequencer_bench: failed checks, two-channel build | 0 | 0 | (one run) | logic |
 | dual_sequencer_reset: outputs unknown after reset, two-channel build | 0 | 0 | (one run) | logic |
 | dual_flow_violations: two-channel build | 0 | 0 | (one run) | flow |
@@ -344,17 +348,18 @@ Crosstalk is read on three copies of the macro that one sequencer drives in one 
 and 100 Ohm source. The first copy stays dark, and in the second channel a, in the third channel b, takes 24 nA for the
 read on 2 pF, which drives its output to the rail at every corner. The copies share every time step, so the dark
 channels differ only by what the lit channel gives them. Each dark channel moved by at
-most 1.4 uV, and the lit channel's mean vref current over the integration differed from the dark one's by at most 2.8
-nA (fast_hot_low), under 0.3 uV on the reference's 100 Ohm. The T-switched parked units keep a lit channel whose output
+most 1.2 uV, and the lit channel's mean vref current over the integration differed from the dark one's by at most 1.5
+nA (slow_hot_low), under 0.2 uV on the reference's 100 Ohm. The T-switched parked units keep a lit channel whose output
 sits at the rail from leaking into vref. Without them the plan's review estimated about 0.4 mV on the other channel.
 
-Both channels wake together, and each draws its wake-up peak from vref at the same time: 100.4 uA a channel at tt and
-110.4 uA at fast_hot, from the release to the signal sample, with CDS on or off (dual_wake at both settings,
-extracted core). It is the second stage's sink drawing through the output park before the driver comes up, as in the
+Both channels wake together, and each draws its wake-up peak from vref at the same time: 104.8 uA a channel at tt and
+116.9 uA at fast_hot, from the release to the signal sample, with CDS on or off (dual_wake at both settings,
+extracted leaves). It is the second stage's sink drawing through the output park before the driver comes up, as in the
 single channel. Before the track resistor the dual read gave 177 uA at tt, most of it the step of hold_r onto vref. The
-dual macro draws 325 uW at tt against 167 uW for the single channel.
-Channel b's mirrors add about 1.4 pF of gate to vbp, so the bias now starts in 1.29 us at tt, and in 1.98 us at worst over 30 mismatch samples at every corner (startup rows), in the single channel as
-well, because ctia_channel carries the same bias. Before, it started in 0.90 and 1.83 us.
+dual macro draws 324 uW at tt against 166 uW for the single channel.
+Channel b's mirrors add about 1.4 pF of gate to vbp, so the bias starts in 1.33 us at tt, and in 2.04 us at worst over 30 mismatch samples at every corner (startup rows,
+extracted leaves), in the single channel as well, because ctia_channel carries the same bias. Before those mirrors it
+started in 0.90 and 1.83 us, with the bias from its schematic.
 
 One dual read at tt (wake-up and a 100 us read on both channels, 142 us of transient) takes 50.7 s of CPU, model
 loading included, taken with `/usr/bin/time ngspice -b` on the deck that the dual_read bench of the CI run wrote at tt.
