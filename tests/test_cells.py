@@ -4,9 +4,9 @@ import pytest
 
 CELLS = Path(__file__).resolve().parent.parent / "cells"
 
-# Estimated parasitics are the only lumped elements allowed in a cell: wire loads (Cw_, Rw_) and the follower's well
-# junction (Cpw). Every device is an instance of a kit device or of another cell.
-ESTIMATES = ("cw_", "rw_", "cpw")
+# Estimated wire loads (Cw_, Rw_) are the only lumped elements allowed in a cell, and only in the levels that wire the
+# leaves. Every device is an instance of a kit device or of another cell.
+ESTIMATES = ("cw_", "rw_")
 
 
 def elements(text):
@@ -18,13 +18,13 @@ def elements(text):
         yield line.split()[0]
 
 
-def ideal_elements(text):
+def ideal_elements(text, allowed=ESTIMATES):
     found = []
     for name in elements(text):
         lowered = name.lower()
         if lowered.startswith("x"):
             continue
-        if lowered.startswith(ESTIMATES):
+        if allowed and lowered.startswith(allowed):
             continue
         found.append(name)
     return found
@@ -55,9 +55,10 @@ def test_source_and_ideal_elements_are_found(line):
 
 
 def test_estimates_and_comments_pass():
-    text = (".subckt cell a b\n* Vnot a source\nCw_a a vss 10f   ; wire\nRw_a a b 5   ; wire\nCpw a vdda 80f\n"
+    text = (".subckt cell a b\n* Vnot a source\nCw_a a vss 10f   ; wire\nRw_a a b 5   ; wire\n"
             "+ continued\n.ends cell\n")
     assert ideal_elements(text) == []
+    assert ideal_elements(text, allowed=()) == ["Cw_a", "Rw_a"]
 
 
 # LEAVES
@@ -81,6 +82,12 @@ def instantiated_cells(text):
 
 def defined_cells(text):
     return {line.split()[1] for line in text.splitlines() if line.lower().startswith(".subckt")}
+
+
+# A drawn leaf is matched against its layout, so it holds no estimate either: its wiring comes from the extraction.
+@pytest.mark.parametrize("leaf", LEAVES)
+def test_leaf_holds_no_estimate(leaf):
+    assert ideal_elements((CELLS / f"{leaf}.spice").read_text(), allowed=()) == []
 
 
 @pytest.mark.parametrize("leaf", LEAVES)
