@@ -233,8 +233,8 @@ Full scale is 12 nA for 100 us on 2 pF. Its CDS output was 0.567 V at tt, 0.505 
 at fast_hot (low MIM) (function and function_typ, extracted leaves). The INL over 0 to 12 nA in 2 nA steps was at most
 0.023% of span (inl, extracted leaves, slow_hot_low) and 0.009% at tt. The follower's small-signal gain at the reset
 level is within 0.32% of its gain at the top of the swing at every corner (follower_gain_spread, extracted leaves,
-slow_cold). The model agreed with the transistor sweep within 0.054% of full scale at every corner
-(model_agreement, model against extracted core, slow_cold).
+slow_cold). The model agreed with the transistor sweep within 0.052% of full scale at every corner
+(model_agreement, model against extracted leaves, slow_cold).
 
 .. image:: transfer_tt.png
 
@@ -350,8 +350,8 @@ included.
 CDS on is the quieter setting on every range and corner, so we recommend cds_en = 1 on all four ranges. The margin
 shrinks from 71 uV on 2 pF to 13 uV on 8 pF at tt, because the frozen reset charge falls with the range while the
 amplifier's 1/f noise, which only CDS removes, does not. The dynamic range on 2 pF with CDS on, full scale over the
-model's noise at the corner's own temperature, is 74.1 dB at tt and at least 73.3 dB (dynamic_range, model bench,
-``signoff sim signoff/ctia.toml model --corner C``, fast_hot_low).
+model's noise at the corner's own temperature, is 74.5 dB at tt and at least 73.7 dB (dynamic_range, model bench of
+the CI run, fast_hot_low).
 
 .. image:: noise_modes_tt_125c.png
 

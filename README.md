@@ -61,9 +61,9 @@ netlist. The corners are:
 | wake_error: first read against a steady read | at most 0.1% FS | 0.0036% | 0.0045% fast_hot_low | extracted leaves |
 | power: analog supply during reads | at most 250 uW | 166 uW | (tt only) | extracted leaves |
 | pd_current: analog supply in power-down | at most 5 uA | (fast_hot only) | 0.033 uA fast_hot | extracted leaves |
-| model_agreement: model against transistors, 0 to 12 nA | at most 0.5% FS | 0.018% | 0.054% slow_cold | model against extracted leaves |
+| model_agreement: model against transistors, 0 to 12 nA | at most 0.5% FS | 0.018% | 0.052% slow_cold | model against extracted leaves |
 | startup: bias within 1%, enable or supply ramp | at most 10 us | 1.33 us | 1.81 us slow_cold | extracted leaves |
-| dynamic_range (stretch): full scale over the model's noise, 2 pF, CDS on | at least 72 dB | 74.5 dB | 73.6 dB fast_hot_low | model (model bench, see below) |
+| dynamic_range (stretch): full scale over the model's noise, 2 pF, CDS on | at least 72 dB | 74.5 dB | 73.7 dB fast_hot_low | model (model bench, see below) |
 | gain_ratio (stretch): 8 pF against 2 pF, 10 mismatch samples | at most 0.3% | 0.074% worst sample | (tt only) | extracted leaves |
 | sequencer_bench: failed checks | 0 | 0 | (one run) | logic |
 | sequencer_reset: outputs unknown after reset | 0 | 0 | (one run) | logic |
@@ -361,7 +361,7 @@ Channel b's mirrors add about 1.4 pF of gate to vbp, so the bias starts in 1.33 
 extracted leaves), in the single channel as well, because ctia_channel carries the same bias. Before those mirrors it
 started in 0.90 and 1.83 us, with the bias from its schematic.
 
-One dual read at tt (wake-up and a 100 us read on both channels, 142 us of transient) takes 50.7 s of CPU, model
+One dual read at tt (wake-up and a 100 us read on both channels, 142 us of transient) takes 30.9 s of CPU, model
 loading included, taken with `/usr/bin/time ngspice -b` on the deck that the dual_read bench of the CI run wrote at tt.
 `make read-dual` runs it through `signoff sim`.
 
