@@ -249,7 +249,7 @@ sigma of 2.4 mV with CDS on and 2.8 mV with CDS off is the spread to expect. Mos
 the two followers' Vgs.
 
 The dark signal grows with tint at 125 C. At fast_hot the summing node takes in 48 pA on the 2 pF range (model_bank,
-extracted bank), which lowers vo, while hold_r falls at 9.45 V/s from the reset sample on (model_hold, schematic), which
+extracted bank), which lowers vo, while hold_r falls at 9.06 V/s from the reset sample on (model_hold, extracted holds), which
 raises the CDS output. The first wins. The table gives the model's dark CDS output on 2 pF with CDS on, with the
 parameters of each corner (model, ``make model-records``).
 
@@ -262,34 +262,33 @@ parameters of each corner (model, ``make model-records``).
      - tint 256
      - tint 1023
    * - tt, 27 C
-     - 0.04 mV
-     - 0.02 mV
-     - -0.05 mV
-     - -0.31 mV
+     - 0.03 mV
+     - 0.01 mV
+     - -0.06 mV
+     - -0.34 mV
    * - slow_cold, -40 C
-     - 0.02 mV
+     - 0.03 mV
      - 0.03 mV
      - 0.05 mV
-     - 0.14 mV
+     - 0.13 mV
    * - fast_hot, 125 C
      - -0.03 mV
-     - -1.01 mV
-     - -4.17 mV
-     - -16.8 mV
+     - -1.04 mV
+     - -4.27 mV
+     - -17.2 mV
    * - fast_hot_low, 125 C
-     - 0.00 mV
-     - -0.92 mV
-     - -3.85 mV
-     - -15.5 mV
+     - -0.03 mV
+     - -0.97 mV
+     - -3.98 mV
+     - -16.0 mV
    * - slow_hot_low, 125 C
      - -0.04 mV
-     - -1.02 mV
-     - -4.13 mV
-     - -16.6 mV
+     - -1.04 mV
+     - -4.22 mV
+     - -16.9 mV
 
-One transistor dark read at tint 1023 at fast_hot (dark_long bench in ``make model-records``, taken before the holds,
-followers and bias were drawn) gave -15.2
-mV, 0.26% of full scale from the model. A full-scale read with tint = 1023 at 125 C therefore needs the dark level
+One transistor dark read at tint 1023 at fast_hot (dark_long bench in ``make model-records``, extracted leaves) gave
+-15.7 mV, 0.25% of full scale from the model. A full-scale read with tint = 1023 at 125 C therefore needs the dark level
 subtracted, which a dark read with the same tint and range gives.
 
 .. image:: dark_signal.png
@@ -459,7 +458,7 @@ and one a quarter period later (psrr bench, CI run, extracted leaves).
      - 10.1 dB
      - 11.3 dB
 
-The curve comes from ``make psrr-sweep`` at tt (single reads, extracted core). A 10 mV ripple on vddd moved the output
+The curve comes from ``make psrr-sweep`` at tt (single reads, extracted leaves). A 10 mV ripple on vddd moved the output
 by under 1 uV at every frequency, so its rejection is at least 86 dB. Above about 100 kHz the amplifier's output
 follows vdda, divided by the loop gain, and a supply ripple at 0.1 to 3 MHz must be filtered before vdda.
 

@@ -220,7 +220,7 @@ the five locked corners.
      - The hold leakage was cut with R18's fix (long clamps, smaller track switch, equal devices on both holds). The
        model carries the summing-node leakage by range and the fall rate of each hold at each corner, from block
        runs. At fast_hot the 48 pA that flows into the summing node on 2 pF outweighs hold_r's fall, and the dark
-       CDS output at tint 1023 is -16.8 mV in the model against -15.2 mV in one transistor read. The datasheet gives
+       CDS output at tint 1023 is -17.2 mV in the model against -15.7 mV in one transistor read. The datasheet gives
        the dark signal against tint and temperature.
      - model bench at every corner in CI; ``make model-records`` (dark signal against tint at the five corners, and
        the dark_long bench at tint 1023 at fast_hot, recorded in doc/model_records.rst); overload bench at fast_hot

@@ -256,7 +256,7 @@ Each follower's drain now sits under a cascode whose gate is set to vdda while i
 level while the hold floats, so the follower's gate-drain capacitance no longer puts vdda onto the hold. That path was
 most of the in-phase error at 5 kHz. What is left at 5 kHz is the charge that vdda puts onto the summing node (the
 input device's drain and the PMOS diffusions of the range switches), and above 100 kHz the amplifier's own supply gain
-divided by the loop gain, nearly in quadrature (at 105 kHz and tt, 37 uV in phase and 998 uV in quadrature). Both
+divided by the loop gain, nearly in quadrature (at 105 kHz and tt, 35 uV in phase and 1004 uV in quadrature, make psrr-sweep). Both
 belong to the amplifier and the bank. Of the stretch rows only 5 kHz at tt is met, and with the drawn follower
 5 kHz at fast_hot fell from 40.1 to 39.8 dB.
 
@@ -265,9 +265,9 @@ dB at slow_hot_low, where reltol 1e-5 and a 10 ns step both give 11.4 dB), and t
 from one time grid to another.
 
 `make psrr-sweep` runs single reads of the psrr_read bench from 1 kHz to 3 MHz at tt, with the ripple on vdda and then
-on vddd, into doc/psrr_sweep.csv and doc/psrr_sweep.png (extracted core, on this tree). On vdda the rejection falls
-from 52 dB at 1 kHz to 41.6 dB at 5 kHz and 34.8 dB at 35 kHz, and with the loop gain to 9.0 dB at 1.005 MHz and
-7.9 dB at 1.5 MHz. Above 5 kHz every frequency is (k + 1/2)/tint, where the CDS difference is largest. A 10 mV ripple
+on vddd, into doc/psrr_sweep.csv and doc/psrr_sweep.png (extracted leaves, on this tree). On vdda the rejection falls
+from 51.9 dB at 1 kHz to 41.3 dB at 5 kHz and 34.7 dB at 35 kHz, and with the loop gain to 9.1 dB at 1.005 MHz and
+8.1 dB at 1.5 MHz. Above 5 kHz every frequency is (k + 1/2)/tint, where the CDS difference is largest. A 10 mV ripple
 on vddd moves the output by under 1 uV at every frequency, which is the resolution of separate reads, so its
 rejection is at least 86 dB.
 
