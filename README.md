@@ -31,7 +31,7 @@ at vss, so that no leakage that follows vo reaches vref.
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of this tree, in which `signoff run signoff/ctia.toml` and
+The figures below come from `.ci/run` on a clean clone of 518b04f ("the CI run"), in which `signoff run signoff/ctia.toml` and
 `signoff run signoff/ctia_core.toml` both ended in SIGNOFF PASS. In ctia.toml every leaf is simulated from its
 extracted layout (Magic, capacitance only, see Drawn leaves), so "extracted leaves" below means exactly that, with the
 wires between the leaves estimated. "Model" means the real-number model with the parameters
@@ -75,7 +75,7 @@ The noise bench takes each follower path from its hold as it is while the output
 with CDS on and hold_s floating with CDS off.
 
 The extracted bank reads about 4% high, which lowers every output by the same amount against the schematic (read bench
-at tt: 0.568 V on the extracted leaves in the CI run against 0.592 V with every block from its schematic in
+at tt: 0.567 V on the extracted leaves in the CI run against 0.592 V with every block from its schematic in
 `signoff sim signoff/ctia.toml read --schematic`). Magic counts the met4 top-plate strap over the met3 bottom plate
 inside each MIM as wiring (84 aF/um2), where the capm plate in between screens it. The ratio between ranges is
 untouched.
@@ -413,7 +413,12 @@ summing node keeps clear of vo. In the amplifier's extraction there is no capaci
 inn to first. In the bank, sum and fb share 0.6 fF outside the capacitors (85.8 fF in all, less the 85.25 fF of the
 strap error inside U1). The leaves are pictured in doc/layout_leaves.png, each at its own scale.
 
-CI_TIME_PARAGRAPH
+One read at tt on the extracted leaves (wake-up and a 100 us read, 142 us of transient with the sequencer in d_cosim)
+takes 15.0 s of CPU, model loading included, against 30.1 s with the amplifier and the bank extracted and the other
+leaves from their schematics. This was taken with `/usr/bin/time ngspice -b` on the deck that the read bench of the CI
+run wrote at tt, with the transient cut after the first read. `.ci/run` on a clean clone of 518b04f with an empty HOME
+took 1400 s of wall time on 8 cores (160 pytest tests, then both configurations), 1173 s of it in the spec rows of
+ctia.toml and 151 s in its faults. The psrr bench alone runs 15 transients of three channel copies.
 
 ## Testbenches
 
