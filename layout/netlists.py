@@ -43,8 +43,11 @@ def merged(text):
             out.append(None)
         group = groups[key]
         group["fingers"] += 1
+        # A finger drawn the other way round brings its drain junction to the merged device's source.
+        flipped = drain != group["words"][1]
         for name in group["sums"]:
-            group["sums"][name] += float(values[name])
+            side = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}[name] if flipped else name
+            group["sums"][side] += float(values[name])
     for group in groups.values():
         sums, copies = group["sums"], group["fingers"]
         junction = " ".join(f"{name}={sums[name] / copies:.6g}" for name in ("ad", "pd", "as", "ps"))
