@@ -529,7 +529,7 @@ with every leaf extracted (logic and flow rows from the sequencer in Icarus and 
      - -0.065 V slow_hot_low
    * - dual_crosstalk_ab and dual_crosstalk_ba: the dark channel while the other takes 24 nA on 2 pF
      - at most 60 uV
-     - 1.1 and 1.2 uV
+     - 1.2 uV
      - 1.2 uV
    * - dual_gain_match: channel a against channel b on 2 pF, 10 mismatch samples
      - at most 0.5%
@@ -542,7 +542,7 @@ with every leaf extracted (logic and flow rows from the sequencer in Icarus and 
    * - dual_pd_current: analog supply in power-down
      - at most 5 uA
      - (fast_hot only)
-     - 0.066 uA
+     - 0.065 uA
    * - dual_sequencer_bench, dual_sequencer_reset
      - 0
      - 0, 0

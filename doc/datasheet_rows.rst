@@ -53,45 +53,45 @@
    * - pm_2p
      - loop phase margin, 2 pF range (extracted core)
      - >= 50
-     - 84.52
-     - 85.03
-     - 86.57
+     - 84.51
+     - 85.02
+     - 86.56
      - deg
      - extracted leaves
      - signoff run signoff/ctia.toml
    * - pm_4p
      - loop phase margin, 4 pF range (extracted core)
      - >= 50
-     - 80.33
-     - 82.88
-     - 82.88
+     - 80.32
+     - 82.87
+     - 82.87
      - deg
      - extracted leaves
      - signoff run signoff/ctia.toml
    * - pm_6p
      - loop phase margin, 6 pF range (extracted core)
      - >= 50
-     - 79.08
-     - 82.29
-     - 82.29
+     - 79.06
+     - 82.28
+     - 82.28
      - deg
      - extracted leaves
      - signoff run signoff/ctia.toml
    * - pm_8p
      - loop phase margin, 8 pF range (extracted core)
      - >= 50
-     - 78.88
-     - 82.17
-     - 82.17
+     - 78.87
+     - 82.15
+     - 82.15
      - deg
      - extracted leaves
      - signoff run signoff/ctia.toml
    * - pm_reset
      - loop phase margin with the reset switch closed (extracted core)
      - >= 50
-     - 68.22
-     - 78.69
-     - 78.69
+     - 68.2
+     - 78.67
+     - 78.67
      - deg
      - extracted leaves
      - signoff run signoff/ctia.toml
@@ -107,9 +107,9 @@
    * - wake_error
      - first read after power-down release against a steady-state read, of 0.6 V full scale (transistors)
      - <= 0.1
-     - 0.003417
+     - 0.003433
      - 0.003633
-     - 0.00445
+     - 0.004467
      - % FS
      - extracted leaves
      - signoff run signoff/ctia.toml
@@ -125,9 +125,9 @@
    * - pd_current
      - power-down current on the analog supply, from a transient (transistors)
      - <= 5
-     - 0.03308
+     - 0.03287
      - 
-     - 0.03308
+     - 0.03287
      - uA
      - extracted leaves
      - signoff run signoff/ctia.toml
@@ -143,7 +143,7 @@
    * - startup
      - bias current within 1% of its final value, after power-down release and after a supply ramp, the later of the two (transistors)
      - <= 10
-     - 1.24
+     - 1.242
      - 1.327
      - 1.809
      - us
@@ -152,8 +152,8 @@
    * - dynamic_range
      - dynamic range on the 2 pF range, CDS on (model) (stretch, gates nothing)
      - >= 72
-     - 73.66
-     - 74.54
+     - 73.65
+     - 74.53
      - 78.03
      - dB
      - model
@@ -163,7 +163,7 @@
      - <= 0.3
      - 0.02346
      - 0.05112 (mean)
-     - 0.07393
+     - 0.07391
      - %
      - extracted leaves
      - signoff run signoff/ctia.toml
@@ -233,9 +233,9 @@
    * - pd_vref_current
      - current drawn from vref in power-down entered after a read with CDS off (transistors)
      - <= 0.1
-     - 0.0002995
-     - 0.0003436
-     - 0.005042
+     - 0.0002993
+     - 0.0003434
+     - 0.005017
      - uA
      - extracted leaves
      - signoff run signoff/ctia.toml
@@ -244,15 +244,15 @@
      - <= 0.1
      - 0.01369
      - 0.02559
-     - 0.03158
+     - 0.03159
      - uA
      - extracted leaves
      - signoff run signoff/ctia.toml
    * - hold_droop
      - change of the CDS output from 2 to 20 us after eor, the latest end of conversion (transistors)
      - <= 60
-     - 6.2
-     - 7.4
+     - 6.3
+     - 7.5
      - 12.6
      - uV
      - extracted leaves
@@ -262,7 +262,7 @@
      - <= 300
      - 177.3
      - 195.7
-     - 214.3
+     - 214.4
      - uV
      - extracted leaves
      - signoff run signoff/ctia.toml
@@ -270,7 +270,7 @@
      - output noise after CDS, 8 pF range, dark, 125 C (transistors, estimated from .noise) (stretch, gates nothing)
      - <= 300
      - 105.4
-     - 109.7
+     - 109.8
      - 113.2
      - uV
      - extracted leaves
@@ -279,7 +279,7 @@
      - output noise without CDS, 8 pF range, dark, 125 C (transistors, estimated from .noise) (stretch, gates nothing)
      - <= 300
      - 119.1
-     - 122.8
+     - 122.9
      - 131.2
      - uV
      - extracted leaves
@@ -378,8 +378,8 @@
      - lowest of the summing node against vref from the power-down release to the reset sample, 12 nA (transistors)
      - >= -0.2
      - -0.06646
-     - -0.03331
-     - -0.03331
+     - -0.03329
+     - -0.03329
      - V
      - extracted leaves
      - signoff run signoff/ctia.toml
@@ -387,15 +387,15 @@
      - lowest of the summing node against vref from the power-down release to the reset sample, 120 nA through power-down (transistors)
      - >= -0.2
      - -0.06718
-     - -0.03358
-     - -0.03358
+     - -0.03356
+     - -0.03356
      - V
      - extracted leaves
      - signoff run signoff/ctia.toml
    * - wake_vref_peak_cds_on
      - peak current sourced by vref from the power-down release to the first signal sample, first read with CDS on (transistors) (stretch, gates nothing)
      - <= 20
-     - 58.3
+     - 58.27
      - 109.5
      - 124.9
      - uA
@@ -404,7 +404,7 @@
    * - wake_vref_peak_cds_off
      - peak current sourced by vref from the power-down release to the first signal sample, first read with CDS off (transistors) (stretch, gates nothing)
      - <= 20
-     - 58.3
+     - 58.27
      - 109.5
      - 124.9
      - uA
@@ -413,9 +413,9 @@
    * - sum_low_pd
      - lowest of the summing node against vref from power-down asserted in the middle of a read to the next reset sample, 12 nA (transistors)
      - >= -0.2
-     - -0.113
-     - -0.1017
-     - -0.0457
+     - -0.1131
+     - -0.1018
+     - -0.04567
      - V
      - extracted leaves
      - signoff run signoff/ctia.toml
@@ -431,9 +431,9 @@
    * - startup_mismatch
      - bias start-up as the startup row, under mismatch at every corner (transistors); 30 mismatch samples
      - <= 10
-     - 1.202
-     - 1.399 (mean)
-     - 2.044
+     - 1.201
+     - 1.398 (mean)
+     - 2.045
      - us
      - extracted bias, ota and followers
      - signoff run signoff/ctia.toml
@@ -539,45 +539,45 @@
    * - dual_sum_low
      - lowest summing node of either channel against vref from the power-down release to the reset sample (transistors)
      - >= -0.2
-     - -0.065
-     - -0.03254
-     - -0.03254
+     - -0.06499
+     - -0.03252
+     - -0.03252
      - V
      - extracted leaves
      - signoff run signoff/ctia.toml
    * - dual_wake_vref_peak_a_cds_on
      - peak current sourced by vref into channel a of the dual macro from the power-down release to the first signal sample, CDS on (transistors) (stretch, gates nothing)
      - <= 20
-     - 57.43
+     - 57.39
      - 104.8
-     - 116.9
+     - 117
      - uA
      - extracted leaves
      - signoff run signoff/ctia.toml
    * - dual_wake_vref_peak_b_cds_on
      - peak current sourced by vref into channel b of the dual macro from the power-down release to the first signal sample, CDS on (transistors) (stretch, gates nothing)
      - <= 20
-     - 57.11
+     - 57.08
      - 104.7
-     - 116.7
+     - 116.8
      - uA
      - extracted leaves
      - signoff run signoff/ctia.toml
    * - dual_wake_vref_peak_a_cds_off
      - peak current sourced by vref into channel a of the dual macro from the power-down release to the first signal sample, CDS off (transistors) (stretch, gates nothing)
      - <= 20
-     - 57.43
+     - 57.39
      - 104.8
-     - 116.9
+     - 117
      - uA
      - extracted leaves
      - signoff run signoff/ctia.toml
    * - dual_wake_vref_peak_b_cds_off
      - peak current sourced by vref into channel b of the dual macro from the power-down release to the first signal sample, CDS off (transistors) (stretch, gates nothing)
      - <= 20
-     - 57.11
+     - 57.08
      - 104.7
-     - 116.7
+     - 116.8
      - uA
      - extracted leaves
      - signoff run signoff/ctia.toml
@@ -585,7 +585,7 @@
      - move of channel b's dark CDS output when channel a goes from dark to 24 nA for 100 us on 2 pF (transistors)
      - <= 60
      - 1.1
-     - 1.1
+     - 1.2
      - 1.2
      - uV
      - extracted leaves
@@ -603,8 +603,8 @@
      - gain of channel a against channel b on 2 pF, each a slope from a dark and a full-swing read, under mismatch (transistors); 10 mismatch samples
      - <= 0.5
      - 0.000476
-     - 0.01897 (mean)
-     - 0.03598
+     - 0.01898 (mean)
+     - 0.036
      - %
      - extracted leaves
      - signoff run signoff/ctia.toml
@@ -620,9 +620,9 @@
    * - dual_pd_current
      - power-down current of the dual macro on the analog supply, from a transient (transistors)
      - <= 5
-     - 0.06566
+     - 0.06529
      - 
-     - 0.06566
+     - 0.06529
      - uA
      - extracted leaves
      - signoff run signoff/ctia.toml
@@ -648,7 +648,7 @@
      - rejection of a 10 mV sine at 1.005 MHz on vdda in a dark read, 2 pF, CDS on, RSS of the reads with the samples on its peaks and on its zero crossings (transistors) (stretch, gates nothing)
      - >= 20
      - 8.293
-     - 9.116
+     - 9.114
      - 11.33
      - dB
      - extracted leaves
@@ -665,16 +665,16 @@
    * - ota_pm
      - phase margin in unity-gain feedback with 10.5 pF on out, the reset-closed load, inp at 0.75 V (extracted ota)
      - >= 50
-     - 63.59
-     - 70.23
-     - 77.27
+     - 63.57
+     - 70.22
+     - 77.25
      - deg
      - extracted block alone
      - signoff run signoff/ctia_core.toml
    * - ota_gain
      - DC open-loop gain with out held at 1.43 V and inn at 0.75 V (extracted ota)
      - >= 66
-     - 70.02
+     - 70.01
      - 77.65
      - 78.64
      - dB
@@ -728,7 +728,7 @@
    * - sf_lowest
      - lowest hold level at which the small-signal gain is within 0.5% of its value at the top of the swing (1.43 V), 1 uA into ib_sf (extracted follower)
      - <= 0.72
-     - 0.6042
+     - 0.6043
      - 0.6601
      - 0.6919
      - V
@@ -784,7 +784,7 @@
      - <= 50
      - 0.04246
      - 0.05071
-     - 0.3102
+     - 0.2612
      - nA
      - extracted block alone
      - signoff run signoff/ctia_core.toml

@@ -418,8 +418,9 @@ an entry says otherwise, and from ``signoff run signoff/ctia_core.toml`` for the
   149.53%, core_bias), since the kit's bins and width terms see the whole width. Four W 1 units drew 18.56 uA in a
   development deck, W 4 nf 4 drew 18.21 uA and four copies by m drew 18.56 uA. The kit's mismatch divides by
   sqrt(mult), and with m alone 60 draws gave a spread of 1.83% against 0.86% for four separate units, so the merged
-  devices carry mult equal to m (0.98%). core_bias on the merged netlists now gives the same rows as on Magic's to
-  the fourth digit.
+  devices carry mult equal to m (0.98%). Each finger's drain and source junctions go to the side of the merged device
+  that they face, since Magic draws some fingers the other way round and gives them unequal junctions. core_bias on
+  the merged netlists now gives the same rows as on Magic's to the fourth digit.
 - **The level shifter's two phases part by up to 2.8 ns** (core_ls, slow_hot_low), because out follows the strong
   pull-down of x while outb waits for the weak keeper to pull xb up. Every control passes the same shifter, and no row
   of the channel moved with the extracted shifter, so the skew is printed beside the delay row and not judged.

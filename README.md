@@ -31,7 +31,7 @@ at vss, so that no leakage that follows vo reaches vref.
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of 518b04f ("the CI run"), in which `signoff run signoff/ctia.toml` and
+The figures below come from `.ci/run` on a clean clone of 2ebf3c3 ("the CI run"), in which `signoff run signoff/ctia.toml` and
 `signoff run signoff/ctia_core.toml` both ended in SIGNOFF PASS. In ctia.toml every leaf is simulated from its
 extracted layout (Magic, capacitance only, see Drawn leaves), so "extracted leaves" below means exactly that, with the
 wires between the leaves estimated. "Model" means the real-number model with the parameters
@@ -91,7 +91,7 @@ The project adds rows of its own for cases found in review. Their figures from t
 | sum_low_wake: the same with 120 nA through power-down | at least -0.2 V | -0.034 V | -0.067 V slow_hot_low | extracted leaves |
 | sum_low_pd: the same from pd asserted in the middle of a read to the next reset sample, 12 nA | at least -0.2 V | -0.102 V | -0.113 V fast_hot | extracted leaves |
 | pd_read_error: first read after that power-down against a steady read | at most 0.1% FS | 0.0036% | 0.0046% fast_hot_low | extracted leaves |
-| hold_droop: CDS output change from 2 to 20 us after eor | at most 60 uV | 7 uV | 13 uV fast_hot | extracted leaves |
+| hold_droop: CDS output change from 2 to 20 us after eor | at most 60 uV | 7.5 uV | 13 uV fast_hot | extracted leaves |
 | hold_settle: signal hold after two track cycles, 0.75 to 1.43 V | at most 0.01% FS | 0.0002% | 0.0003% fast_hot_low | extracted holds and followers |
 | hold_injection: nonlinearity of the held level, pedestal included | at most 0.03% | 0.0031% | 0.0053% fast_hot | extracted holds and followers |
 | follower_gain_spread: follower gain at the reset level against the top of the swing | at most 0.5% | 0.007% | 0.31% slow_cold | extracted bias and followers |
@@ -333,11 +333,11 @@ The rows of the dual macro, from the same CI run as the tables above:
 | dual_function_a: channel a, 12 nA for 100 us on 2 pF, read together with channel b | 0.47 to 0.72 V | 0.567 V | 0.505 V slow_cold, 0.641 V fast_hot | extracted leaves |
 | dual_function_b: channel b, 48 nA for 100 us on 8 pF in the same read | 0.47 to 0.72 V | 0.567 V | 0.504 V slow_cold, 0.643 V fast_hot | extracted leaves |
 | dual_sum_low: lowest summing node of either channel against vref, pd release to reset sample | at least -0.2 V | -0.033 V | -0.065 V slow_hot_low | extracted leaves |
-| dual_crosstalk_ab: channel b's dark output, channel a from dark to 24 nA on 2 pF | at most 60 uV | 1.1 uV | 1.2 uV fast_hot_low | extracted leaves |
-| dual_crosstalk_ba: channel a's dark output, channel b from dark to 24 nA on 2 pF | at most 60 uV | 1.2 uV | 1.2 uV slow_hot_low | extracted leaves |
+| dual_crosstalk_ab: channel b's dark output, channel a from dark to 24 nA on 2 pF | at most 60 uV | 1.2 uV | 1.2 uV slow_cold | extracted leaves |
+| dual_crosstalk_ba: channel a's dark output, channel b from dark to 24 nA on 2 pF | at most 60 uV | 1.2 uV | 1.2 uV slow_cold | extracted leaves |
 | dual_gain_match: gain of channel a against channel b on 2 pF, 10 mismatch samples | at most 0.5% | 0.036% worst sample | (tt only) | extracted leaves |
 | dual_power: analog supply during reads of both channels | at most 350 uW | 324 uW | (tt only) | extracted leaves |
-| dual_pd_current: analog supply in power-down | at most 5 uA | (fast_hot only) | 0.066 uA fast_hot | extracted leaves |
+| dual_pd_current: analog supply in power-down | at most 5 uA | (fast_hot only) | 0.065 uA fast_hot | extracted leaves |
 | dual_sequencer_bench: failed checks, two-channel build | 0 | 0 | (one run) | logic |
 | dual_sequencer_reset: outputs unknown after reset, two-channel build | 0 | 0 | (one run) | logic |
 | dual_flow_violations: two-channel build | 0 | 0 | (one run) | flow |
@@ -385,7 +385,7 @@ rules, an LVS match for every leaf (shorted dummies dropped), and the rows below
 | row (extracted leaf alone) | limit | tt | slow_cold | fast_hot | fast_hot_low | slow_hot_low |
 |---|---|---|---|---|---|---|
 | bank_ratio: 8 pF against 2 pF range from sum to fb, distance from 4 | at most 0.3% | 0.060% | 0.053% | 0.068% | 0.068% | 0.068% |
-| ota_pm: unity gain, 10.5 pF on out | at least 50 deg | 70.2 | 77.3 | 64.2 | 64.1 | 63.6 |
+| ota_pm: unity gain, 10.5 pF on out | at least 50 deg | 70.2 | 77.3 | 64.2 | 64.0 | 63.6 |
 | ota_gain: DC open-loop gain with out at 1.43 V | at least 66 dB | 77.7 | 72.8 | 78.6 | 70.0 | 70.2 |
 | hold_pedestal_diff: hold_s - hold_r sampled from one vo at 0.75 V | -0.6 to 0.6 mV | -0.061 | -0.007 | -0.061 | 0.016 | 0.017 |
 | hold_droop_diff: change of hold_s - hold_r from 2 to 20 us after eor | at most 30 uV | 8.8 | 7.8 | 12.9 | 13.0 | 11.3 |
@@ -396,7 +396,7 @@ rules, an LVS match for every leaf (shorted dummies dropped), and the rows below
 | bias_low and bias_high: outputs against nominal | 60 to 180% | 99.9 to 100.0 | 67.9 | 149.5 to 149.6 | 144.6 to 144.7 | 168.7 to 168.8 |
 | bias_match: worst channel a against b output, 30 mismatch samples | at most 10% | 6.3 | 5.6 | 7.0 | 6.9 | 7.6 |
 | bias_startup: outputs within 1% after the enable and after a vdda ramp | at most 5 us | 1.25 | 1.74 | 1.21 | 1.23 | 1.22 |
-| bias_pd_current: vdda current with bias_en low | at most 50 nA | 0.05 | 0.04 | 0.31 | 0.29 | 0.25 |
+| bias_pd_current: vdda current with bias_en low | at most 50 nA | 0.05 | 0.04 | 0.26 | 0.24 | 0.20 |
 | ls_delay: control on vddd to either phase on vdda, vdda and vddd 1.62 and 1.98 V both ways | at most 10 ns | 3.8 | 4.3 | 3.2 | 3.2 | 4.6 |
 
 Both configurations simulate each leaf from the netlist that `make layout` writes into build/layout/netlist with
@@ -416,9 +416,9 @@ strap error inside U1). The leaves are pictured in doc/layout_leaves.png, each a
 One read at tt on the extracted leaves (wake-up and a 100 us read, 142 us of transient with the sequencer in d_cosim)
 takes 15.0 s of CPU, model loading included, against 30.1 s with the amplifier and the bank extracted and the other
 leaves from their schematics. This was taken with `/usr/bin/time ngspice -b` on the deck that the read bench of the CI
-run wrote at tt, with the transient cut after the first read. `.ci/run` on a clean clone of 518b04f with an empty HOME
-took 1400 s of wall time on 8 cores (160 pytest tests, then both configurations), 1173 s of it in the spec rows of
-ctia.toml and 151 s in its faults. The psrr bench alone runs 15 transients of three channel copies.
+run wrote at tt, with the transient cut after the first read. `.ci/run` on a clean clone of 2ebf3c3 with an empty HOME
+took 1299 s of wall time on 8 cores (160 pytest tests, then both configurations), 1072 s of it in the spec rows of
+ctia.toml and 141 s in its faults. The psrr bench alone runs 15 transients of three channel copies.
 
 ## Testbenches
 
