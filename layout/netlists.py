@@ -19,7 +19,7 @@ def statements(text):
 
 # Magic writes every finger and every unit of a transistor as a device of its own. Fingers and units that share their
 # nets, model, length and width are written as one device with m copies of their mean junctions, which ngspice solves
-# several times faster and with the same currents. The kit's mismatch divides by sqrt(mult), so mult is set to the same
+# in about half the time and with the same currents. The kit's mismatch divides by sqrt(mult), so mult is set to the same
 # count, and one draw of the merged device has the spread of its fingers' mean. Merging into one wider device with nf
 # fingers instead moved the bias's currents by up to 4%, since the kit's bins and width terms then see the whole width.
 # Every capacitance is kept.
