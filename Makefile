@@ -4,7 +4,7 @@ CONFIG := signoff/ctia.toml
 # The layout scripts need KLayout's klayout.db module, which the design machines' $PYTHON_EXE has.
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all read read-dual test plots crossings psrr-sweep follower-junction layout layout-devices model-records datasheet-rows clean
+.PHONY: all read read-dual test plots crossings adc-sampler psrr-sweep follower-junction layout layout-devices model-records datasheet-rows clean
 all: rtl layout
 
 include rtl/rtl.mk
@@ -46,6 +46,12 @@ plots: rtl layout
 # Read and powerdown with vdda and vddd at opposite ends, at slow_cold and fast_hot_low, into doc/crossings.rst.
 crossings: rtl
 	$(PYTHON) doc/crossings.py
+
+# Acquisition time of a 5 pF ADC sampler that starts at ground or at vdda, after a full-scale read, at the five
+# corners and at ff, 1.98 V, -40 C with R and C high, with the bias currents there. Figures for the datasheet's ADC
+# input.
+adc-sampler: rtl layout
+	$(SIGNOFF) sim signoff/adc_sampler.toml adc_sampler core_bias --out build/adc_sampler -j 6
 
 # Supply rejection at tt from 1 kHz to 3 MHz, with the ripple on vdda and on vddd, into doc/psrr_sweep.csv and
 # doc/psrr_sweep.png. 49 single reads, about 10 minutes on 3 cores.

@@ -42,7 +42,13 @@ Operating conditions
    * - photocurrent
      - 0 to 6 nA per pF of range for a 100 us integration (full scale 0.6 V at the amplifier output)
    * - ADC input
-     - 5 pF on each of out_r and out_s
+     - 5 pF on each of out_r and out_s, which may be a sampling capacitor. A follower pulls its output down with its
+       sink current alone, so a sampler that starts above the output needs a longer acquisition. After a full-scale
+       read, a sampler that closes through 1 kOhm, with 100 fF of route left on the output, settled within 0.01% of full
+       scale in 0.09 to 0.10 us from ground at every corner and at ff, 1.98 V, -40 C with R and C high, where the bias
+       gives 65% of its nominal current against 68% at slow_cold. From vdda it took 0.79 us at tt, 0.98 us at slow_cold,
+       0.64 us at fast_hot, 0.55 us at fast_hot_low, 0.47 us at slow_hot_low and 1.24 us at that crossing
+       (``make adc-sampler``, extracted leaves).
 
 The corners of every run are:
 
@@ -181,9 +187,9 @@ the wake count is kept with its settings and served when the count ends, and onl
 
 The summing node, which is the detector's cathode, stays close to vref through every start and stop of the amplifier.
 From the release to the reset sample it fell at most 67 mV below vref with 120 nA through power-down (sum_low_wake,
-slow_hot_low) and 66 mV with 12 nA (sum_low_read, slow_hot_low), and from a pd in the middle of a read to the next
-reset sample at most 113 mV (sum_low_pd, fast_hot), all on the extracted leaves. At 0.2 V of forward bias a 1 pF
-detector carries well under a nanoampere.
+slow_hot_low) and 66 mV with 12 nA (sum_low_read, slow_hot_low), and from a pd half way through a 12 nA read to the next
+reset sample at most 113 mV (sum_low_pd, fast_hot), all on the extracted leaves. The dip at a pd grows with the output
+level at that instant. At 0.2 V of forward bias a 1 pF detector carries well under a nanoampere.
 
 The reset sample of a start given at the release edge fell 15.5 us after the release at every corner (wake_sample,
 extracted leaves), and that read differed from the next steady read by at most 0.0045% of full scale (wake_error,

@@ -233,7 +233,7 @@ unless an entry says schematic.
   the dark read at fast_hot from -1.47 to +2.15 mV, and model_agreement rose from 0.025% to 0.60%, because the model
   takes its dark current from the bank alone. The park now sits on the amplifier output, where its leakage meets a
   low impedance, and model_agreement is back to 0.025%.
-- **A pd assertion in the middle of a read is now the worst case.** The park closes on vo at mid-swing within a
+- **A pd assertion in the middle of a read still dips the summing node.** The park closes on vo at mid-swing within a
   nanosecond, before the reset has evened the feedback capacitor, so the summing node dips for about 2 ns while vref
   rises by about 19 mV with the park's current (-0.115 V at fast_hot, pd_read bench). A W 2 park gave -0.092 V there
   but -0.100 V on the wake at slow_hot_low, against -0.067 V with W 4 (schematic), so W 4 stays. A pull-down on the

@@ -131,9 +131,10 @@ reset holds the summing node with it. While it is high the second stage's sink g
 driver, not the 2 uA bias, charges the sink's 5 pF filter in about 0.2 us. Before this the summing node fell 0.39 to
 0.66 V below vref at the release and at a pd in the middle of a read (read, wake and pd_read benches at the five
 corners, amplifier and bank extracted). The park opens before the wake count's vref current is read, so wake_vref_current is as
-before. The pd in the middle of a read is now the worst case, because the park closes on vo at mid-swing before the
-reset has evened the feedback capacitor. At the supply crossings (`make crossings`, outside CI, doc/crossings.rst) the
-read bench's summing node fell at most 0.143 V below vref, at slow_cold with vdda at 1.98 V and vddd at 1.62 V.
+before. At a pd during a read the park closes on vo before the reset has evened the feedback capacitor, so the summing
+node dips, and the dip grows with vo at the pd (sum_low_pd takes the pd half way through a read). At the supply
+crossings (`make crossings`, outside CI, doc/crossings.rst) the read bench's summing node fell at most 0.143 V below
+vref, at slow_cold with vdda at 1.98 V and vddd at 1.62 V.
 
 A deselected bank unit keeps both plates at vref, and its fb switch is a T-switch whose middle node a long NMOS holds at
 vss. Before, the fb-side LVT PMOS of each parked unit leaked into the park at vref whenever vo sat near the rail, 4.58
@@ -478,6 +479,7 @@ Other targets, outside CI, with their records:
 | `make flow-dual` | the two-channel sequencer through the OpenROAD flow into build/flow_dual | printed |
 | `make psrr-sweep` | supply rejection at tt from 1 kHz to 3 MHz, ripple on vdda and on vddd, on 3 cores (JOBS) | doc/psrr_sweep.csv, doc/psrr_sweep.png |
 | `make crossings` | read and powerdown at slow_cold and fast_hot_low with vdda and vddd at opposite ends | doc/crossings.rst |
+| `make adc-sampler` | settling of a 5 pF ADC sampler from ground and from vdda after a full-scale read, at the five corners and at ff, 1.98 V, -40 C with R and C high | printed |
 | `make model-records` | the model bench at every corner, then the model's long records and one transistor dark read | doc/model_records.rst |
 | `make follower-junction` | the follower with the kit's p-well junction diode beside one without it | printed |
 | `make layout-devices` | DRC and LVS of one of each device that layout/devices.py draws | printed |
@@ -495,7 +497,7 @@ Other targets, outside CI, with their records:
 | flow/ | the sequencer's OpenROAD flow settings, constraints and script |
 | benches/ | the ngspice testbenches, named after the specification's figures |
 | measure/ | Python measurements that a deck cannot make, tested in tests/ |
-| signoff/ | both sign-off configurations, the copy of the locked limits and the pending list |
+| signoff/ | both sign-off configurations, the copy of the locked limits, the pending list and the configuration of `make adc-sampler` |
 | tests/faults/ | planted faults, each a patch that the sign-off applies to a copy |
 | tests/sequencer/ | the self-checking sequencer bench and its runner |
 | tests/cases/ | test inputs written here, such as the device test cell of layout/devices.py and the follower junction deck |
