@@ -40,18 +40,19 @@ csamp_s samp_cap_s 0 5p
 
 .control
 set num_threads=1
-* Gear, because trapezoidal steps leave a charge error on the bootstrapped sample gate.
-option method=gear
+* Gear, because trapezoidal steps leave a charge error on the bootstrapped sample gate. reltol 1e-5 and chgtol 1e-17,
+* because at the default tolerance the 60 uV tail of a step from ground ends a third early.
+option method=gear reltol=1e-5 chgtol=1e-17
 * The static ADC load of the fixture becomes the route left on each output.
 alter cadc_r 100f
 alter cadc_s 100f
-save v(out_r) v(out_s) v(eor) v(acquire)
+save v(samp_cap_r) v(samp_cap_s) v(eor) v(acquire)
 
 * SETTLING FROM EITHER PRECHARGE
-* 0.01% of the 0.6 V full scale is 60 uV. The final value is the output at the latest end of conversion, 20 us after
-* eor. The 10 ns step bounds the error of each settling time.
+* 0.01% of the 0.6 V full scale is 60 uV, taken across the sampler plates. The final value is their difference at the
+* latest end of conversion, 20 us after eor. The 10 ns step bounds the error of each settling time.
 tran 10n 280u 0 10n
-let cds = v(out_s) - v(out_r)
+let cds = v(samp_cap_s) - v(samp_cap_r)
 let settle = vector(2)
 let close_delay = vector(2)
 let level = vector(2)

@@ -45,10 +45,10 @@ Operating conditions
      - 5 pF on each of out_r and out_s, which may be a sampling capacitor. A follower pulls its output down with its
        sink current alone, so a sampler that starts above the output needs a longer acquisition. After a full-scale
        read, a sampler that closes through 1 kOhm, with 100 fF of route left on the output, settled within 0.01% of full
-       scale in 0.09 to 0.10 us from ground at every corner and at ff, 1.98 V, -40 C with R and C high, where the bias
-       gives 65% of its nominal current against 68% at slow_cold. From vdda it took 0.79 us at tt, 0.98 us at slow_cold,
-       0.64 us at fast_hot, 0.55 us at fast_hot_low, 0.47 us at slow_hot_low and 1.24 us at that crossing
-       (``make adc-sampler``, extracted leaves).
+       scale across its plates in 0.14 to 0.16 us from ground at every corner and at ff, 1.98 V, -40 C with R and C
+       high, where the bias gives 65% of its nominal current against 68% at slow_cold. From vdda it took 0.80 us at tt,
+       0.98 us at slow_cold, 0.64 us at fast_hot, 0.56 us at fast_hot_low, 0.48 us at slow_hot_low and 1.25 us at that
+       crossing (``make adc-sampler``, extracted leaves).
 
 The corners of every run are:
 
