@@ -158,7 +158,8 @@ Testbenches
 - **At the default reltol of 1e-3 the rejection at 1.005 MHz read up to 2 dB low** (psrr bench, 9.3 against 11.4 dB at
   slow_hot_low, where reltol 1e-5 and a 10 ns step both gave 11.4 dB), and the dark output moved by up to 20 uV from
   one time grid to another. The psrr decks run at reltol 1e-4. At the default the adc_sampler bench also ended the
-  60 uV tail of a step from ground a third early (0.10 against 0.15 us at tt), so it runs at reltol 1e-5.
+  60 uV tail of a step from ground a third early (0.10 against 0.15 us at tt, ``make adc-sampler``, extracted
+  leaves), so it runs at reltol 1e-5.
 - **The adc_sampler bench's outputs followed the precharge source.** An ngspice switch is on while its control is
   above vt, so the precharge switch closed together with the sampling switch instead of opening before it. Its
   control is now minus acquire, which opens it first.
